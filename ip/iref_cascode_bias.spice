@@ -1,0 +1,15 @@
+.subckt iref_cascode_bias vdd vss vg vcas
+
+* REFERENCE CURRENT
+* 2.5 uA copy of vg, cascoded by its own output like every other device on vg
+XMR sr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=9 ad=1.51 as=1.51 pd=10.98 ps=10.98
+XCR nr vcas sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS MIRROR
+XN1 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 vcas nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE GATE
+* A weak diode sets vcas one VSG plus a source's saturation voltage below vdd
+XMD vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78
+.ends iref_cascode_bias
