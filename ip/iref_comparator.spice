@@ -13,12 +13,12 @@ xph3 vdd3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * STAGE 1
 * The pin is the input. During reset the stage closes on itself through xr1, so the pin is held at
 * the trip point and the offset of the stage is stored on the pin capacitance.
-xn1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 16.6 at 11.6 uA (tt), 0.9 uA at ss still sinks 3.5 uA within 60 mV
+xn1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 16.6 at 11.6 uA (tt), l=1 for gain, 0.9 uA at ss still holds the pin within 70 mV at 3.5 uA
 xp1 s1 in vdd1 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12.6, twice the nfet width puts the trip point at 0.61 to 0.71 V
-xr1 in reset s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.1 kohm, injects 90 uV on 10 pF against a 25 mV signal
+xr1 in reset s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.1 kohm (7 mV at 3.5 uA), injects at most 0.1 mV on 10 pF against a 25 mV signal
 
 * STAGE 2
-xcc s1 s2in sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the stage 2 input capacitance
+xcc s1 s2in sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, large against the stage 2 gate capacitance (about 30 fF)
 xn2 s2 s2in vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15.6 at 2.5 uA (tt), gain only
 xp2 s2 s2in vdd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.4, same ratio as stage 1
 xr2 s2in reset s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for least injection on the small s2in node

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Build gm/ID sizing tables for the sky130 devices used by iref."""
-
 import csv
 import math
 import os
@@ -54,7 +52,7 @@ def build_deck(library, data_path):
         f".lib {library} tt",
         "",
         "* SWEEP SOURCES",
-        f"vsweep g 0 0",
+        "vsweep g 0 0",
         f"vdd vdd 0 {VDD}",
         f"vdn dn 0 {VDS}",
         f"vdp dp 0 {VDD - VDS}",
@@ -229,17 +227,18 @@ def summary(folder):
     lines = [f"gm/ID tables in {folder} (W = {WIDTH:g} um, |VDS| = {VDS} V, 27 C)", ""]
 
     # MOSFETS
-    lines.append(f"{'device':<8} {'L um':>5}  " + "  ".join(f"gm/ID={target:<2} id/W A/um    vgs V" for target in (5, 10, 15)))
+    lines.append(f"{'':<9} {'':>5}  " + "  ".join(f"{'gm/ID = ' + str(target):^26}" for target in (5, 10, 15)))
+    lines.append(f"{'device':<9} {'L um':>5}  " + "  ".join(f"{'id/W (A/um)':>18}  {'vgs':>6}" for _ in range(3)))
     for device in (NFET, PFET):
         for length in LENGTHS:
             cells = []
             for target in (5, 10, 15):
                 try:
                     point = lookup(folder, device, length, target)
-                    cells.append(f"{'':9}{point['id_per_w']:10.3e}  {point['vgs']:6.3f}")
+                    cells.append(f"{point['id_per_w']:18.3e}  {point['vgs']:6.3f}")
                 except ValueError:
-                    cells.append(f"{'':9}{'out of range':>18}")
-            lines.append(f"{device[14:]:<8} {length:5g}  " + "  ".join(cells))
+                    cells.append(f"{'out of range':>26}")
+            lines.append(f"{device[14:]:<9} {length:5g}  " + "  ".join(cells))
     lines.append("")
 
     # PNP

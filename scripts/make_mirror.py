@@ -7,7 +7,7 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 UNIT_W = 0.42        # one finger device; two in series make one unit
 UNIT_L = 9
-BASE_W = 34.9        # 170 units at L = 9 um, set so that code 100000 gives 20.0 uA at 27 C
+BASE_W = 33.6        # 164 units at L = 9 um, set so that code 100000 gives about 20.0 uA at tt and 27 C
 
 
 def device(name, drain, gate, source, body, model, width, length):
@@ -34,7 +34,7 @@ def mirror():
         "* code0 to code5 and half are switch gates, low for on",
         "",
         "* BASE",
-        "* 170 units, behind an always-on switch like the fingers, so every source sits at the same VSD",
+        "* 164 units, behind an always-on switch like the fingers, so every source sits at the same VSD",
         device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, UNIT_L),
         device("SBASE", "ns", "vss", "sbase", "vdd", PFET, 4.0, 0.35),
     ]

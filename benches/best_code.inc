@@ -1,0 +1,35 @@
+* BEST CODE ON OPERATING POINTS
+* Control lines, included inside a bench's .control block. A successive approximation on operating
+* points, at the conditions that the bench has set, leaves in $best the code whose output A lies
+* nearest 20 uA, with the half finger on as in normal mode. Results are kept in shell variables
+* because a vector made by let lives only in the plot that was current.
+set low = 0
+set step = 32
+repeat 6
+  let trial = $low + $step
+  set trial = "$&trial"
+  alter vselect dc = $trial
+  op
+  if i(va) le 20e-6
+    set low = $trial
+  end
+  let next = $step / 2
+  set step = "$&next"
+end
+
+* nearest of the two codes around 20 uA
+set best = $low
+alter vselect dc = $low
+op
+let gap = abs(i(va) - 20e-6)
+set below = "$&gap"
+if $low lt 63
+  let upper = $low + 1
+  set upper = "$&upper"
+  alter vselect dc = $upper
+  op
+  if abs(i(va) - 20e-6) lt $below
+    set best = $upper
+  end
+end
+alter vselect dc = $best

@@ -1,0 +1,77 @@
+iref line: trim at 27 C and 1.8 V, then both outputs over the supply range at the corner's temperature
+.include ../ip/iref_top.spice
+.include held_code.spice
+.include code_select.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param code=32 vout=0.6
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Cdecouple vdd 0 100p
+
+* REFERENCE, NORMAL MODE, OUTPUTS HELD
+xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
++ c0 c1 c2 c3 c4 c5 done iref_top
+Rtest test 0 10meg
+Va out_a 0 {vout}
+Vb out_b 0 {vout}
+
+.control
+set corner_temp = $temp
+op
+let row_output = v(out_a)
+set row_output = "$&row_output"
+
+* trim at 27 C, 1.8 V, outputs at the comparator's threshold
+alter vsupply dc = 1.8
+alter va dc = 0.6
+alter vb dc = 0.6
+option temp = 27
+.include best_code.inc
+
+* supply sweep at the corner's temperature
+alter va dc = $row_output
+alter vb dc = $row_output
+option temp = $corner_temp
+dc vsupply 1.71 1.89 0.09
+let span = abs(vector(2))
+let span[0] = abs(i(va)[2] - i(va)[0])
+let span[1] = abs(i(vb)[2] - i(vb)[0])
+let regulation_pct_per_v = 100 * vecmax(span) / 20e-6 / 0.18
+echo best_code = $best
+echo regulation_pct_per_v = $&regulation_pct_per_v
+
+* source drain voltages at both ends of the supply range
+let vsd = v(vdd) - v(xiref.xsources.sa)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_core_a_low = $&low
+echo vsd_core_a_high = $&high
+let vsd = v(vdd) - v(xiref.xsources.sb)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_core_b_low = $&low
+echo vsd_core_b_high = $&high
+let vsd = v(vdd) - v(xiref.xsources.sq)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_q3_low = $&low
+echo vsd_q3_high = $&high
+let vsd = v(vdd) - v(xiref.xmirror_a.sbase)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_mirror_a_low = $&low
+echo vsd_mirror_a_high = $&high
+let vsd = v(vdd) - v(xiref.xmirror_b.sbase)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_mirror_b_low = $&low
+echo vsd_mirror_b_high = $&high
+let vsd = v(vdd) - v(xiref.xamp.st)
+let low = vsd[0]
+let high = vsd[2]
+echo vsd_tail_low = $&low
+echo vsd_tail_high = $&high
+.endc
+.end

@@ -1,0 +1,96 @@
+iref loop: margins of the error amplifier loop, broken at vg by Tian's method with the whole circuit as load
+.include iref_top_loop.spice
+.include held_code.spice
+.include code_select.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param code=32
+.param probe_v=1 probe_i=0
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Cdecouple vdd 0 100p
+
+* REFERENCE, NORMAL MODE
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
++ c0 c1 c2 c3 c4 c5 done vg_amp vg iref_top_loop
+Rtest test 0 10meg
+
+* LOOP PROBE
+* Amplifier output on the vg_amp side, every other gate on vg
+Vprobe vg_amp vg dc 0 ac {probe_v}
+Iprobe 0 vg_amp dc 0 ac {probe_i}
+
+* ADC BIAS MIRRORS
+XDA load_a load_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDB load_b load_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+set num_threads=1
+
+* VOLTAGE INJECTION
+ac dec 50 10 1g
+let v_voltage = v(vg_amp)
+let i_voltage = i(vprobe)
+set voltage_plot = $curplot
+
+* CURRENT INJECTION
+alterparam probe_v = 0
+alterparam probe_i = 1
+reset
+ac dec 50 10 1g
+let v_voltage = {$voltage_plot}.v_voltage
+let i_voltage = {$voltage_plot}.i_voltage
+let v_current = v(vg_amp)
+let i_current = i(vprobe)
+
+* RETURN RATIO
+* Tian's combination gives T with a phase near 0 deg at DC for negative feedback,
+* so the margin is 180 deg plus the phase of T at unity gain.
+let tian = 2 * (i_voltage * v_current - v_voltage * i_current) + v_voltage + i_current
+let loop_gain = tian / (1 - tian)
+let gain_db = db(loop_gain)
+let phase_deg = 180 / pi * cph(loop_gain)
+let top = length(gain_db) - 1
+let dc_loop_gain_db = gain_db[0]
+let dc_phase_deg = phase_deg[0]
+
+* SANITY
+* Stop before any figure is printed, so a missing margin fails its row instead of reading as a number.
+if abs(dc_phase_deg) gt 90
+  echo loop phase at the lowest frequency is $&dc_phase_deg deg and not that of negative feedback
+  quit 1
+end
+if dc_loop_gain_db le 0
+  echo loop gain at the lowest frequency is only $&dc_loop_gain_db dB
+  quit 1
+end
+let top_gain_db = gain_db[top]
+if top_gain_db ge 0
+  echo loop gain is still $&top_gain_db dB at the top of the sweep
+  quit 1
+end
+
+* PHASE MARGIN
+meas ac crossover_hz when gain_db=0 fall=1
+meas ac crossover_phase_deg find phase_deg at=crossover_hz
+let phase_margin_deg = 180 + crossover_phase_deg
+
+* GAIN MARGIN
+* Where the phase stays above -180 deg over the whole sweep, the margin is read at the top frequency.
+if vecmin(phase_deg) le -180
+  meas ac phase_crossover_hz when phase_deg=-180 fall=1
+  meas ac phase_crossover_gain_db find gain_db at=phase_crossover_hz
+  let gain_margin_db = -phase_crossover_gain_db
+else
+  let top_phase_deg = phase_deg[top]
+  let gain_margin_db = -gain_db[top]
+  echo phase stays above -180 deg over the sweep and ends at $&top_phase_deg deg
+end
+
+echo phase_margin_deg = $&phase_margin_deg
+echo gain_margin_db = $&gain_margin_db
+echo unity_gain_hz = $&crossover_hz
+echo dc_loop_gain_db = $&dc_loop_gain_db
+.endc
+.end

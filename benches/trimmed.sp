@@ -1,0 +1,46 @@
+iref trimmed: trim at 27 C and 1.8 V, then both outputs from -40 to 85 C at the row's supply and output voltage
+.include ../ip/iref_top.spice
+.include held_code.spice
+.include code_select.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param code=32 vout=0.6
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Cdecouple vdd 0 100p
+
+* REFERENCE, NORMAL MODE, OUTPUTS HELD
+xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
++ c0 c1 c2 c3 c4 c5 done iref_top
+Rtest test 0 10meg
+Va out_a 0 {vout}
+Vb out_b 0 {vout}
+
+.control
+* the row's conditions, kept for after the trim
+op
+let row_supply = v(supply)
+let row_output = v(out_a)
+set row_supply = "$&row_supply"
+set row_output = "$&row_output"
+
+* trim at 27 C, 1.8 V, outputs at the comparator's threshold
+alter vsupply dc = 1.8
+alter va dc = 0.6
+alter vb dc = 0.6
+option temp = 27
+.include best_code.inc
+
+* trimmed and untrimmed over temperature
+alter vsupply dc = $row_supply
+alter va dc = $row_output
+alter vb dc = $row_output
+dc temp -40 85 12.5
+write trimmed.raw i(va) i(vb)
+alter vselect dc = 32
+dc temp -40 85 12.5
+write untrimmed.raw i(va) i(vb)
+echo best_code = $best
+.endc
+.end
