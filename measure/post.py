@@ -43,7 +43,64 @@ def trimmed(folder):
     print_figure("untrimmed_pct", max(error_pct(output, TARGET)[0] for output in untrimmed))
 
 
-BENCHES = {"trimmed": trimmed}
+BLOCKS = {
+    "xamp": "amp",
+    "xcore": "core",
+    "xsources": "sources",
+    "xmirror_a": "mirror_a",
+    "xmirror_b": "mirror_b",
+    "xbias": "cascode_bias",
+    "xstartup": "startup",
+    "xcomparator": "comparator",
+}
+
+
+def block_of(name):
+    for instance, block in BLOCKS.items():
+        if f".{instance}." in name:
+            return block
+    return "other"
+
+
+def noise_at_10k(path):
+    """The total density and each device's own, from a .noise run with a summary of one point.
+
+    ngspice names a device's total onoise_NAME or onoise.NAME and its parts (flicker, thermal,
+    gate currents) by longer names with the total's name as their prefix, so only names that
+    extend no other name are devices.
+    """
+    plot = last_plot(path)
+    total = float(np.real(vector(plot, "onoise_spectrum"))[0])
+    names = {name[len("onoise") + 1:]: values for name, values in plot.variables.items()
+             if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
+    devices = {}
+    for name, values in names.items():
+        cuts = [index for index, character in enumerate(name) if character in "._"]
+        if not any(name[:index] in names for index in cuts):
+            devices[name] = float(np.real(values)[0])
+    if not devices:
+        raise MeasureError(f"{path}: no device contributions; the bench must ask .noise for a summary")
+    return total, devices
+
+
+def noise(folder):
+    worst_total = 0.0
+    for side in ("a", "b"):
+        total, devices = noise_at_10k(folder / f"noise_{side}.raw")
+        worst_total = max(worst_total, total)
+        blocks = {}
+        for name, density in devices.items():
+            blocks[block_of(name)] = blocks.get(block_of(name), 0.0) + density ** 2
+        for block, power in sorted(blocks.items()):
+            print_figure(f"noise_{side}_{block}_pa", 1e12 * power ** 0.5)
+        ranked = sorted(devices.items(), key=lambda item: -item[1])
+        with open(folder / f"noise_{side}_devices.txt", "w") as listing:
+            for name, density in ranked:
+                listing.write(f"{1e12 * density:10.4f} pA/rtHz  {name}\n")
+    print_figure("density_pa", 1e12 * worst_total)
+
+
+BENCHES = {"trimmed": trimmed, "noise": noise}
 
 
 def main(argv):

@@ -5,9 +5,10 @@ from pathlib import Path
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
-UNIT_W = 0.42        # one finger device; two in series make one unit
-UNIT_L = 9
-BASE_W = 33.6        # 164 units at L = 9 um, set so that code 100000 gives about 20.0 uA at tt and 27 C
+UNIT_W = 0.84        # one finger device; two in series make one unit, wide enough that the corners move it like the wide base
+UNIT_L = 19.8         # two in series give 0.495% of the range centre at tt
+SOURCE_L = 9         # the length of every other source on vg
+BASE_W = 34.25       # set so that the codes that ss and high resistance and ff and low resistance need at 27 C centre on 100000
 
 
 def device(name, drain, gate, source, body, model, width, length):
@@ -34,8 +35,8 @@ def mirror():
         "* code0 to code5 and half are switch gates, low for on",
         "",
         "* BASE",
-        "* 164 units, behind an always-on switch like the fingers, so every source sits at the same VSD",
-        device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, UNIT_L),
+        "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
+        device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, SOURCE_L),
         device("SBASE", "ns", "vss", "sbase", "vdd", PFET, 4.0, 0.35),
     ]
     for bit in range(6):
