@@ -1,9 +1,9 @@
 .subckt iref_cascode_bias vdd vss vg vcas
 
 * REFERENCE CURRENT
-* 2.5 uA copy of vg, cascoded by its own output like every other device on vg
-XMR sr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=9 ad=1.51 as=1.51 pd=10.98 ps=10.98
-XCR nr vcas sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.5 uA copy of vg. It is the one device on vg without a cascode: cascoded by its own output, it
+* held vcas near vdd with no current at ss and -40 C, so nothing started.
+XMR nr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=9 ad=1.51 as=1.51 pd=10.98 ps=10.98
 
 * NMOS MIRROR
 XN1 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

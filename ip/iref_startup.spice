@@ -1,13 +1,16 @@
 .subckt iref_startup vdd vss vg sense
 
 * REPLICA OF THE BRANCH CURRENT
-* 0.5 uA copy of vg into a resistor that stands for R2 at 26 times its value, so vref is the voltage
-* that node a would reach if the whole branch current ran in its R2 leg
+* 0.5 uA copy of vg into a string that stands for an R2 leg at 1.6 times 26 times its value, tapped at
+* the same ratio, so the injector runs while ta is above 1.6 times the tap voltage that the whole branch
+* current would make in R2 alone. A running core sits at 0.5 to 0.8 of it, the dead zone at 1 to 2.6.
+* sense is ta, not node a, because at 1.71 V and -40 C node a plus a PMOS VSG leaves the tail no room.
 XMC vref vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=9 ad=0.3 as=0.3 pd=2.68 ps=2.68
-XRM1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=500
-XRM2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=500
-XRM3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=500
-XRM4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRT2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRT3 r2 vtap vss sky130_fd_pr__res_high_po w=0.35 l=415
+XRB1 vtap r3 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRB2 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=505
 * Hysteresis: while the injector runs, this segment is shorted, so the release waits for the
 * PNPs to carry more of the branch than it takes to fall back
 XRH r4 rh vss sky130_fd_pr__res_high_po w=0.35 l=250
@@ -20,13 +23,15 @@ XT1 t1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.
 XT2 t2 vss t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT3 t3 vss t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT4 tail vss t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The vref side is wider, so with both inputs at 0 V (supply ramp, core off) the injector runs
+* The vtap side is wider, so with both inputs at 0 V (supply ramp, core off) the injector runs
 XPS ds sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR inject vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPR inject vtap tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNS ds ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INJECTOR
-* Sinks from vg, which turns on the core sources, the amplifier tail, the cascode bias and the Q3 bias at once
-XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sinks a few uA from vg, which turns on the core sources, the amplifier tail, the cascode bias and the
+* Q3 bias at once. It is weak on purpose: a strong kick made the loop dip below the release point at
+* ss and -40 C, and the injector and loop then relaxed against each other at about 1 MHz.
+XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends iref_startup

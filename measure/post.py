@@ -100,7 +100,39 @@ def noise(folder):
     print_figure("density_pa", 1e12 * worst_total)
 
 
-BENCHES = {"trimmed": trimmed, "noise": noise}
+def startup(folder):
+    """Settling of both outputs from the instant that the supply's source crosses 1.71 V.
+
+    The source, not the pin, is the reference, because at 1.71 V the pin never reaches 1.71 V.
+    """
+    plot = last_plot(folder / "startup.raw")
+    time = np.real(plot.scale)
+    ramp = float(np.real(vector(plot, "v(ramp_seconds)"))[-1])
+    supply = float(np.real(vector(plot, "v(final_supply)"))[-1])
+    reference = ramp * 1.71 / supply
+    print_figure("reference_us", 1e6 * reference)
+    settles, finals = [], []
+    for name in ("i(va)", "i(vb)"):
+        output = np.abs(np.real(vector(plot, name)))
+        finals.append(output[-1])
+        settles.append(settle_time(time, output, reference, band=0.01))
+    print_figure("settle_us", 1e6 * max(settles))
+    print_figure("final_ua", 1e6 * min(finals))
+
+
+def trim(folder):
+    plots = read_raw(folder / "trim.raw")
+    codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
+    currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
+    figures = trim_figures(codes, currents)
+    print_figure("span_pct", figures.span_pct)
+    print_figure("step_max_pct", figures.step_max_pct)
+    print_figure("step_max_code", figures.step_code)
+    print_figure("code0_ua", 1e6 * currents[codes.index(0)])
+    print_figure("code63_ua", 1e6 * currents[codes.index(63)])
+
+
+BENCHES = {"trimmed": trimmed, "noise": noise, "startup": startup, "trim": trim}
 
 
 def main(argv):

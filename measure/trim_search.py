@@ -31,6 +31,7 @@ START_FALL = 30e-6
 TEST_END = 170e-6
 STOP = 215e-6
 AVERAGE = 5e-6
+SETTLED = 5e-4 * TARGET
 PRINT_STEP = 10e-9
 MAX_STEP = 50e-9
 
@@ -40,6 +41,7 @@ TRAN_TIMEOUT_S = 1200
 
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b"
+    r"|\berror:"
     r"|mismatched xspice/co-simulator"
     r"|timestep too small"
     r"|simulation interrupted"
@@ -140,7 +142,7 @@ def pin_bit(name, voltage, vdd):
 
 
 def code_from_pins(pins, vdd):
-    # The weight of each pin comes from the number in its name, never from its position.
+    # The weight of each pin comes from the number in its name, not from its position.
     if sorted(pins) != sorted(CODE_PINS):
         raise MeasureError(f"code pins must be exactly {', '.join(CODE_PINS)}, got {', '.join(pins)}")
     code = 0
@@ -153,7 +155,9 @@ def code_from_pins(pins, vdd):
 
 def sample(time, signal, instant):
     if not time[0] <= instant <= time[-1]:
-        raise MeasureError(f"{instant * 1e6:g} us is outside the transient ({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)")
+        raise MeasureError(
+            f"{instant * 1e6:g} us is outside the transient ({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)"
+        )
     return float(np.interp(instant, time, signal))
 
 
@@ -178,21 +182,36 @@ def code_at(waves, instant, vdd):
 def search_result(waves, vdd):
     time = waves["time"]
     middle = vdd / 2
-    start = crossing_time(time, waves["start"], middle, rising=True)
+    try:
+        start = crossing_time(time, waves["start"], middle, rising=True)
+    except MeasureError:
+        raise MeasureError("start never rose") from None
     if sample(time, waves["done"], start) >= LOW_FRACTION * vdd:
         raise MeasureError("done is already high when start rises")
     try:
         done = crossing_time(time, waves["done"], middle, rising=True, after=start)
     except MeasureError:
         raise MeasureError(f"done never rose after start ({start * 1e6:.3f} us)") from None
-    test_end = crossing_time(time, waves["test_mode"], middle, rising=False, after=start)
+    try:
+        test_end = crossing_time(time, waves["test_mode"], middle, rising=False, after=start)
+    except MeasureError:
+        raise MeasureError("test_mode never fell after start") from None
     if done >= test_end:
         raise MeasureError(f"done rose at {done * 1e6:.3f} us, after test mode ended")
     if pin_bit("done", sample(time, waves["done"], time[-1]), vdd) != 1:
         raise MeasureError("done is low at the end of the transient")
 
     end = float(time[-1])
-    outputs = [average(time, waves[name], end - AVERAGE, end) for name in ("out_a", "out_b")]
+    outputs = []
+    for name in ("out_a", "out_b"):
+        last = average(time, waves[name], end - AVERAGE, end)
+        before = average(time, waves[name], end - 2 * AVERAGE, end - AVERAGE)
+        if abs(last - before) > SETTLED:
+            raise MeasureError(
+                f"{name} is still moving at the end ({1e6 * before:.4f} then {1e6 * last:.4f} uA "
+                f"over the last two {AVERAGE * 1e6:g} us)"
+            )
+        outputs.append(last)
     return {
         "code_found": code_at(waves, end, vdd),
         "search_us": (done - start) * 1e6,
@@ -209,9 +228,12 @@ def search_trials(waves, vdd):
     rows = []
     after = start
     for bit in reversed(range(BITS)):
-        release = crossing_time(time, waves["reset"], middle, rising=False, after=after)
-        latch_rise = crossing_time(time, waves["latch"], middle, rising=True, after=release)
-        latch_fall = crossing_time(time, waves["latch"], middle, rising=False, after=latch_rise)
+        try:
+            release = crossing_time(time, waves["reset"], middle, rising=False, after=after)
+            latch_rise = crossing_time(time, waves["latch"], middle, rising=True, after=release)
+            latch_fall = crossing_time(time, waves["latch"], middle, rising=False, after=latch_rise)
+        except MeasureError as error:
+            raise MeasureError(f"no reset and latch pulse for bit {bit}: {error}") from None
         decision = sample(time, waves["decision"], latch_fall + CLOCK_PERIOD / 5)
         rows.append({
             "bit": bit,
@@ -323,9 +345,10 @@ def search_deck(settings, logic):
         + [f"v(xiref.{node})" for node in ("reset", "latch", "steer", "half", "decision")]
         + ["i(va)", "i(vb)", "i(vtest)"]
     )
+    current = f"{TARGET * 1e6:g}u"
     sink = (
-        f"0 0 {microseconds(SINK_ON)} 0 {microseconds(SINK_ON + 1e-6)} 20u "
-        f"{microseconds(TEST_END)} 20u {microseconds(TEST_END + 1e-6)} 0"
+        f"0 0 {microseconds(SINK_ON)} 0 {microseconds(SINK_ON + 1e-6)} {current} "
+        f"{microseconds(TEST_END)} {current} {microseconds(TEST_END + 1e-6)} 0"
     )
     return "\n".join([
         f"iref trim_search: on-chip search with the trim logic, {conditions(settings)}",
@@ -441,12 +464,12 @@ def main():
     run_ngspice(folder, "search.sp", search_deck(settings, logic), TRAN_TIMEOUT_S)
     waves = read_waves(folder / "trim_search.raw")
 
+    result = search_result(waves, vdd)
     trials = trial_lines(search_trials(waves, vdd), vdd)
     (folder / "search_trials.txt").write_text("\n".join(trials) + "\n")
     for line in trials:
         print(line, file=sys.stderr)
 
-    result = search_result(waves, vdd)
     worst_pct, _ = error_pct([result["out_a"], result["out_b"]], TARGET)
 
     print_figure("code_distance", code_distance(result["code_found"], best))

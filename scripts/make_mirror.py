@@ -8,6 +8,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 UNIT_W = 0.84        # one finger device; two in series make one unit, wide enough that the corners move it like the wide base
 UNIT_L = 19.8         # two in series give 0.495% of the range centre at tt
 SOURCE_L = 9         # the length of every other source on vg
+SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
+BASE_UNITS = 170     # the base's current in finger units, for its switch
 BASE_W = 34.25       # set so that the codes that ss and high resistance and ff and low resistance need at 27 C centre on 100000
 
 
@@ -18,14 +20,18 @@ def device(name, drain, gate, source, body, model, width, length):
             f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}")
 
 
-def unit(name, gate, drain, series):
-    """One finger unit: `series` devices in series, so two give one unit and four give half of one."""
-    nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, series)] + [drain]
-    return [device(f"{name}_{k + 1}", nodes[k + 1], gate, nodes[k], "vdd", PFET, UNIT_W, UNIT_L) for k in range(series)]
+def unit(name, switch_gate, series):
+    """One finger unit with its own switch onto ns: `series` devices in series, so two give one unit
+    and four give half of one. A switch for every unit keeps the units exactly alike, because narrow
+    switches shared by a finger drop more for their width than wide ones."""
+    nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, series + 1)]
+    lines = [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, UNIT_W, UNIT_L) for k in range(series)]
+    return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", PFET, SWITCH_W, 0.35)]
 
 
 def switch_width(units):
-    return max(0.42, round(0.06 * units, 2))
+    """Switches carry the same current for their width, so every source sees the same VSD."""
+    return round(SWITCH_W * units, 2)
 
 
 def mirror():
@@ -37,20 +43,18 @@ def mirror():
         "* BASE",
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
         device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, SOURCE_L),
-        device("SBASE", "ns", "vss", "sbase", "vdd", PFET, 4.0, 0.35),
+        device("SBASE", "ns", "vss", "sbase", "vdd", PFET, switch_width(BASE_UNITS), 0.35),
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]
         for index in range(2 ** bit):
-            lines += unit(f"MF{bit}_{index}", "vg", f"f{bit}", 2)
-        lines.append(device(f"SF{bit}", "ns", f"code{bit}", f"f{bit}", "vdd", PFET, switch_width(2 ** bit), 0.35))
+            lines += unit(f"MF{bit}_{index}", f"code{bit}", 2)
     lines += [
         "",
         "* HALF FINGER",
         "* Four in series give half a unit; the search turns it off in output A so that it ends on the nearest code",
     ]
-    lines += unit("MH", "vg", "fh", 4)
-    lines.append(device("SH", "ns", "half", "fh", "vdd", PFET, 0.42, 0.35))
+    lines += unit("MH", "half", 4)
     lines += [
         "",
         "* CASCODE",

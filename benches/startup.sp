@@ -1,0 +1,36 @@
+iref startup: both outputs after a supply ramp from 0 V, into their diode loads
+.include ../ip/iref_top.spice
+.include held_code.spice
+.include code_select.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param code=32 ramp=30u
+
+* SUPPLY RAMP
+Vsupply supply 0 pwl(0 0 {ramp} {vdd})
+Rsupply supply vdd 1
+Cdecouple vdd 0 100p
+
+* REFERENCE, NORMAL MODE
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
++ c0 c1 c2 c3 c4 c5 done iref_top
+Rtest test 0 10meg
+
+* ADC BIAS MIRRORS
+Va load_a diode_a 0
+Vb load_b diode_b 0
+XDA diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* RUN PARAMETERS
+* The post script takes the ramp and the final supply from these two nodes
+Vramp_seconds ramp_seconds 0 {ramp}
+Vfinal_supply final_supply 0 {vdd}
+
+.save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
+.save v(xiref.a) v(xiref.ta) v(xiref.tb) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
+.tran 20n {ramp + 150u} 0 {min(ramp / 200, 200n)} uic
+.control
+run
+write startup.raw
+.endc
+.end
