@@ -10,11 +10,13 @@ import numpy as np
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+LVT = "sky130_fd_pr__pfet_01v8_lvt"  # every PMOS on vg: the standard pfet leaves no room for a cascode at 1.71 V
+KINDS = {"n": NFET, "p": PFET, "l": LVT}
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 WIDTH = 10.0  # um
-LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]  # um
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]  # um
 VDS = 0.6
 VDD = 1.8
 VGS_STEP = 0.01
@@ -42,8 +44,7 @@ def junction(width):
 
 
 def mos_vector(kind, index, param):
-    device = NFET if kind == "n" else PFET
-    return f"@m.x{kind}{index}.m{device}[{param}]"
+    return f"@m.x{kind}{index}.m{KINDS[kind]}[{param}]"
 
 
 def build_deck(library, data_path):
@@ -63,6 +64,7 @@ def build_deck(library, data_path):
     for index, length in enumerate(LENGTHS):
         lines.append(f"xn{index} dn g 0 0 {NFET} w={WIDTH:g} l={length:g} nf=1 {junction(WIDTH)}")
         lines.append(f"xp{index} dp gp vdd vdd {PFET} w={WIDTH:g} l={length:g} nf=1 {junction(WIDTH)}")
+        lines.append(f"xl{index} dp gp vdd vdd {LVT} w={WIDTH:g} l={length:g} nf=1 {junction(WIDTH)}")
 
     # The sweep voltage doubles as the PNP's log current, so one dc run covers every device.
     low, high = PNP_DECADES
@@ -78,7 +80,7 @@ def build_deck(library, data_path):
     ]
 
     vectors = ["v(e)", "i(vres)"]
-    for kind in ("n", "p"):
+    for kind in KINDS:
         for index in range(len(LENGTHS)):
             vectors += [mos_vector(kind, index, param) for param in MOS_PARAMS]
 
@@ -133,7 +135,7 @@ def write_tables(folder, data):
     os.makedirs(folder, exist_ok=True)
 
     # MOSFET TABLES
-    for kind, device in (("n", NFET), ("p", PFET)):
+    for kind, device in KINDS.items():
         for temperature, table in data.items():
             rows = []
             for index, length in enumerate(LENGTHS):
@@ -227,9 +229,9 @@ def summary(folder):
     lines = [f"gm/ID tables in {folder} (W = {WIDTH:g} um, |VDS| = {VDS} V, 27 C)", ""]
 
     # MOSFETS
-    lines.append(f"{'':<9} {'':>5}  " + "  ".join(f"{'gm/ID = ' + str(target):^26}" for target in (5, 10, 15)))
-    lines.append(f"{'device':<9} {'L um':>5}  " + "  ".join(f"{'id/W (A/um)':>18}  {'vgs':>6}" for _ in range(3)))
-    for device in (NFET, PFET):
+    lines.append(f"{'':<13} {'':>5}  " + "  ".join(f"{'gm/ID = ' + str(target):^26}" for target in (5, 10, 15)))
+    lines.append(f"{'device':<13} {'L um':>5}  " + "  ".join(f"{'id/W (A/um)':>18}  {'vgs':>6}" for _ in range(3)))
+    for device in KINDS.values():
         for length in LENGTHS:
             cells = []
             for target in (5, 10, 15):
@@ -238,7 +240,7 @@ def summary(folder):
                     cells.append(f"{point['id_per_w']:18.3e}  {point['vgs']:6.3f}")
                 except ValueError:
                     cells.append(f"{'out of range':>26}")
-            lines.append(f"{device[14:]:<9} {length:5g}  " + "  ".join(cells))
+            lines.append(f"{device[14:]:<13} {length:5g}  " + "  ".join(cells))
     lines.append("")
 
     # PNP

@@ -1,0 +1,46 @@
+PYTHON ?= python3
+IVERILOG ?= iverilog
+JOBS ?= 8
+
+GENERATED = ip/iref_core.spice ip/iref_mirror.spice benches/iref_top_loop.spice
+
+.PHONY: all tables netlists check-netlists rtl test main signoff clean
+
+all: tables check-netlists rtl
+
+# gm/ID, PNP and resistor tables from the kit
+tables:
+	$(PYTHON) scripts/gmid_tables.py build/gmid
+
+# regular netlists typed out by scripts
+netlists:
+	$(PYTHON) scripts/make_core.py ip/iref_core.spice
+	$(PYTHON) scripts/make_mirror.py ip/iref_mirror.spice
+	$(PYTHON) scripts/make_loop_top.py
+
+check-netlists:
+	mkdir -p build/generated/ip build/generated/benches
+	$(PYTHON) scripts/make_core.py build/generated/ip/iref_core.spice
+	$(PYTHON) scripts/make_mirror.py build/generated/ip/iref_mirror.spice
+	$(PYTHON) scripts/make_loop_top.py build/generated/benches/iref_top_loop.spice
+	for file in $(GENERATED); do cmp $$file build/generated/$$file || { echo "$$file is not what its script makes"; exit 1; }; done
+
+# trim logic for ngspice's d_cosim
+rtl: build/rtl/iref_trim_cosim.vvp
+
+build/rtl/iref_trim_cosim.vvp: rtl/iref_trim_cosim.sv rtl/iref_trim.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s iref_trim_cosim -o $@ rtl/iref_trim_cosim.sv rtl/iref_trim.sv
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# the whole circuit at the typical corner
+main: rtl
+	signoff sim signoff/iref.toml main --corner tt
+
+signoff: all
+	signoff run signoff/iref.toml -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+iref current: supply current after the trim, test mode off, outputs into their diode loads
+.include ../ip/iref_top.spice
+.include held_code.spice
+.include code_select.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param code=32
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Cdecouple vdd 0 100p
+
+* REFERENCE, NORMAL MODE
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
++ c0 c1 c2 c3 c4 c5 done iref_top
+Rtest test 0 10meg
+
+* ADC BIAS MIRRORS
+Va load_a diode_a 0
+Vb load_b diode_b 0
+XDA diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+.include best_code.inc
+
+* A transient from the operating point, because a latch left metastable by the operating point
+* would show a current that the part never draws.
+tran 50n 40u
+meas tran supply_average avg i(vsupply) from=20u to=40u
+let idd_ua = -1e6 * supply_average
+echo best_code = $best
+echo idd_ua = $&idd_ua
+.endc
+.end
