@@ -9,6 +9,7 @@ from .figures import box_ppm, error_pct, settle_time, trim_figures, worst
 from .raw import MeasureError, read_raw, vector
 
 TARGET = 20e-6
+HOLD = 20e-6  # s, how long an output must stay in its band before the end of a start-up run
 
 
 def run_folder():
@@ -116,6 +117,9 @@ def startup(folder):
         output = np.abs(np.real(vector(plot, name)))
         finals.append(output[-1])
         settles.append(settle_time(time, output, reference, band=0.01))
+        # The final value is only a final value if the output held it for a while.
+        if time[-1] - (reference + settles[-1]) < HOLD:
+            raise MeasureError(f"{name} is still moving {1e6 * HOLD:g} us before the end of the run")
     print_figure("settle_us", 1e6 * max(settles))
     print_figure("final_ua", 1e6 * min(finals))
 

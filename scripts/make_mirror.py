@@ -4,11 +4,13 @@ import argparse
 from pathlib import Path
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
+SWITCH = "sky130_fd_pr__pfet_01v8"  # standard threshold: an off lvt switch leaked 34 nA a unit at ff and 85 C
 NFET = "sky130_fd_pr__nfet_01v8"
 UNIT_W = 0.84        # one finger device; two in series make one unit, wide enough that the corners move it like the wide base
 UNIT_L = 19.8         # two in series give 0.495% of the range centre at tt
 SOURCE_L = 9         # the length of every other source on vg
 SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
+SWITCH_L = 0.5
 BASE_UNITS = 170     # the base's current in finger units, for its switch
 BASE_W = 34.25       # set so that the codes that ss and high resistance and ff and low resistance need at 27 C centre on 100000
 
@@ -26,7 +28,7 @@ def unit(name, switch_gate, series):
     switches shared by a finger drop more for their width than wide ones."""
     nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, series + 1)]
     lines = [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, UNIT_W, UNIT_L) for k in range(series)]
-    return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", PFET, SWITCH_W, 0.35)]
+    return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", SWITCH, SWITCH_W, SWITCH_L)]
 
 
 def switch_width(units):
@@ -43,7 +45,7 @@ def mirror():
         "* BASE",
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
         device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, SOURCE_L),
-        device("SBASE", "ns", "vss", "sbase", "vdd", PFET, switch_width(BASE_UNITS), 0.35),
+        device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH, switch_width(BASE_UNITS), SWITCH_L),
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]

@@ -1,0 +1,107 @@
+Design review cases
+===================
+
+The plan was reviewed before the first circuit, and a second review of the plan and the
+specification followed. Both worked by reading and arithmetic, so every case below was then run on
+the circuit. The table keeps each case with its severity, the fix, the run that covers it and where
+it stands. "Open" cases are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Amplifier offset, R2a to R2b ratio and source ratio act on the output through the tap gain,
+       and 1 mV (1 sigma) at the taps overruns the trim range.
+     - high
+     - Input pair of 1000 um2 each, low-gm load, R2 legs 2 um wide, unit of 0.495 %, reset code
+       centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
+     - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
+       :doc:`notes/tap_gain`
+     - open
+   * - R2
+     - Core sources without cascodes move with the supply, 2 to 5 %/V.
+     - high
+     - Every source on vg behind a cascode from vcas, except the cascode bias's own reference.
+     - ``line`` bench prints each source's VSD at 1.71 and 1.89 V
+     - met at ss_cold
+   * - R3
+     - Curvature budgeted from the wrong PNP (XTI of 5.0, not 1.1).
+     - high
+     - Q3 at 3.3 times a branch, R3 of 8 segments to each node, chosen by a sweep.
+     - ``trimmed`` bench at tt (box_ppm), :doc:`notes/curvature`
+     - met, 27 ppm/C
+   * - R4
+     - Noise budget left out the R2 and R3 legs.
+     - high
+     - Per-device listing in the ``noise`` bench. The amplifier's load and the tap resistors
+       dominate, see :doc:`notes/noise`.
+     - ``noise`` bench, device files ``noise_a_devices.txt``
+     - open
+   * - R5
+     - A truncating search ends up to one step low.
+     - high
+     - Half-unit finger, off in output A during the search, on in normal mode.
+     - ``trim_search`` at every corner (code_distance, error_pct), logic testbench case 0.1 step
+       above 20 uA
+     - met at tt and ss_cold
+   * - R6
+     - An injector into node a can't start an amplifier biased from vg.
+     - high
+     - The injector sinks from vg.
+     - ``startup`` bench at every corner and ramp, :doc:`notes/startup`
+     - met
+   * - R7
+     - A release on a vg threshold can fall inside the dead zone.
+     - high
+     - Release on a current ratio with hysteresis (tap ta against a replica of the branch current
+       in a tapped resistor string), weak injector.
+     - ``startup_*_mismatch`` rows, ``preset`` bench (1 uA and 2.5 uA presets)
+     - met without mismatch
+   * - R8
+     - VDD never crosses 1.71 V at ss_cold, and a failed measure keeps its old value.
+     - high
+     - The reference instant is the source's crossing, ramp x 1.71 / vdd. The post script fails
+       on any figure it can't measure.
+     - ``startup`` prints reference_us; ``tests/test_measure.py`` and ``tests/test_post.py``
+       cases that never cross or never settle
+     - met
+   * - R9
+     - Matching output B to A loads vg heavily.
+     - medium
+     - Output sources at gm/ID of about 5; loop measured with both mirrors.
+     - ``loop`` rows at every corner, b_minus_a_pct in ``trimmed``
+     - met (loop)
+   * - S1
+     - R3 on node a alone adds to the curvature, so no R3 meets 40 ppm/C.
+     - high
+     - R3 goes to both nodes. A sweep of the core closed by ideal sources gave 47 to 49 ppm/C
+       after the best tilt with R3 on node a alone and 13 to 20 ppm/C with R3 on both.
+     - :doc:`notes/curvature`, ``trimmed`` bench
+     - fixed
+   * - S2
+     - The tap resistors' own noise exceeds the noise limit through the tap gain.
+     - high
+     - None yet. The core contributes 34 pA/rtHz and the amplifier 69 pA/rtHz at tt.
+     - ``noise`` bench
+     - open
+   * - S3
+     - The accuracy rows use the ideal code, so a search error can ship parts outside 1.5 %.
+     - medium
+     - None yet in the ``trimmed`` bench. ``trim_search`` reports the outputs at the searched code.
+     - ``trim_search`` (error_pct)
+     - open
+   * - S4
+     - The test-pin capacitance is unspecified but sets the comparator's resolution.
+     - medium
+     - The test pin's total capacitance, pad, cable and tester included, is limited to 100 pF.
+       ``trim_search`` runs at 100 pF, and the comparator resolved 25 nA at 10 and 100 pF at the
+       three corners in its block runs.
+     - ``trim_search`` at every corner
+     - fixed

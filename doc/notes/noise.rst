@@ -1,0 +1,32 @@
+Noise
+=====
+
+The noise bench runs .noise on each output's current into its diode load at 10 kHz, and lists every
+device's contribution by block. At tt the output noise is 76 pA/rtHz against 15 pA/rtHz
+(``signoff sim signoff/iref.toml noise --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - pA/rtHz at 10 kHz
+   * - error amplifier
+     - 68.6
+   * - core (R1, R2, R3, PNPs)
+     - 33.6
+   * - core sources and Q3 bias
+     - 2.7
+   * - output mirror
+     - 1.2
+   * - cascode bias, start-up, comparator
+     - below 0.1
+
+The largest single devices are the amplifier's NMOS loads (46 pA/rtHz each, mostly flicker noise of
+72 um2 devices), its input pair (15 pA/rtHz each), Q1's shot noise (7.5 pA/rtHz) and each of the
+46 segments of the R2b legs (2.3 pA/rtHz). Every one of them reaches the output through the tap gain
+of 6.3 %/mV (see :doc:`tap_gain`), three times the plan's figure.
+
+Attempt 1. We made the loads 40/20 um and the input pair 400/10 um. The noise fell to 53 pA/rtHz,
+but the larger gates put a pole at the first-stage mirror, and the loop's margins fell to 45 degrees
+and 5.9 dB. We went back to the first sizes. The row stays open. A lower tap gain is the way out,
+since it divides every contribution at once.

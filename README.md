@@ -1,0 +1,99 @@
+# iref
+
+iref is a trimmed, curvature-compensated bandgap current reference for the column ADCs of a SKY130
+image sensor. It sources two 20.0 uA outputs, out_a and out_b, from one 1.71 to 1.89 V supply over
+-40 to 85 C, after one production trim at 27 C. The core is a Banba current-mode bandgap on
+pnp_05v5 devices. A third PNP at a constant current feeds (VEB1 - VEB3)/R3 into both core nodes to
+cancel the VT ln(T) curvature of VEB. A 6-bit code trims both outputs, and in test mode an on-chip
+successive-approximation search finds the code against a tester's precision 20 uA sink.
+
+```
+                 vdd
+   ┌──────────┬───┴────────┬─────────────┬───────────────┐
+   │ startup  │ cascoded   │ cascode bias│ mirror A, B   │
+   │ injector ├─► vg ◄─────┤ (vcas)      │ base + 6 trim ├──► out_a / test pin
+   └──────────┘ sources    └─────────────┤ fingers       ├──► out_b
+                  │ error amplifier      └───────▲───────┘
+        ta, tb ──►│ (two-stage Miller)           │ code[5:0]
+   ┌──────────────┴──────┐                ┌──────┴───────┐   cmp   ┌────────────┐
+   │ core: Q1, Q2 (8x),  │                │ trim logic   │◄────────┤ latched    │◄── test pin
+   │ Q3, R1, R2 legs, R3 │                │ (SAR, SV)    │────────►│ comparator │
+   └─────────────────────┘                └──────────────┘ phases  └────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine with the kit under `PDK_ROOT` and the tools listed below, the whole circuit at
+the typical corner, printing its figures:
+
+    make main
+
+The tests:
+
+    make test
+
+`make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
+
+The project needs `signoff`, the sign-off tool installed on these machines. It runs the benches
+under `benches/` at the corners of `signoff/iref.limits.toml` and holds each figure to the
+specification's limits. Only its last line, SIGNOFF PASS, is a sign-off. Rows that are not met yet,
+and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI
+prints.
+
+Tools: ngspice 45 with XSPICE d_cosim and Icarus support, Icarus Verilog 13, Python 3 with numpy,
+scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GNU make.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| core: Q1, Q2 (8 units), Q3, R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py) | a b ta tb c vss |
+| core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice | vdd vss vg vcas a b c |
+| error amplifier | ip/iref_amp.spice | vdd vss inp inn out vg vcas |
+| start-up injector | ip/iref_startup.spice | vdd vss vg sense |
+| cascode bias | ip/iref_cascode_bias.spice | vdd vss vg vcas |
+| output mirror with trim fingers | ip/iref_mirror.spice (typed out by scripts/make_mirror.py) | vdd vss vg vcas code0..code5 half steer out test |
+| latched comparator | ip/iref_comparator.spice | vdd vss in reset latch enable decision |
+| trim logic, SAR | rtl/iref_trim.sv, in ngspice through ip/iref_trim_logic.spice | clk rst_n test_mode start decision code_in[5:0] load, code[5:0] half reset latch steer done |
+| top level | ip/iref_top.spice | vdd vss out_a out_b test clk rst_n test_mode start code_in0..5 load code_out0..5 done |
+
+The core sources sit in a block of their own, iref_sources, next to the blocks of the plan, so that
+the core stays the PNP and resistor array that will be drawn. The mirror's code, half and steer
+inputs are the switch gates: code and half are low for a finger that is on, and steer high routes
+the output to the test pin. Kit inverters (sky130_fd_sc_hd__inv_2) in the top level turn the logic's
+code into those gates.
+
+## Benches
+
+Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search.
+
+| Bench | Prints | What it does |
+|---|---|---|
+| main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
+| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, then -40 to 85 C at the row's supply and output voltage |
+| line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
+| noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
+| startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
+| trim | span_pct, step_max_pct | output A at all 64 codes |
+| trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found |
+| current | idd_ua | supply current averaged late in a transient |
+| loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
+| sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
+
+Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
+outputs follow code_in through 500 ohm as after a load, because d_cosim runs in transient analysis
+only. The trim logic itself runs in `trim_search`. Figures that .meas can't make come from
+`measure/post.py`, on the raw files that the decks write.
+
+The test pin's total capacitance, pad, cable and tester included, must not exceed 100 pF, and the
+tester's sink must have 1 Gohm or more of output resistance. trim_search runs at that limit.
+
+## Documents
+
+`doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
+the design notes (tap gain, curvature, noise, start-up), and `doc/failures/` one note for each
+design failure met, with its cause and fix.
