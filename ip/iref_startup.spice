@@ -30,8 +30,9 @@ XNS ds ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INJECTOR
-* Sinks a few uA from vg, which turns on the core sources, the amplifier tail, the cascode bias and the
-* Q3 bias at once. It is weak on purpose: a strong kick made the loop dip below the release point at
-* ss and -40 C, and the injector and loop then relaxed against each other at about 1 MHz.
-XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Sinks from vg, which turns on the core sources, the amplifier tail, the cascode bias and the Q3 bias
+* at once. Its size is a compromise: at 2/1 um the kick made the loop dip below the release point at
+* ss and -40 C and the two relaxed against each other at about 1 MHz, and at 0.42/2 um it lost to an
+* amplifier offset of the wrong sign and left the core in the dead zone.
+XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends iref_startup

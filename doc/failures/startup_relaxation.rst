@@ -9,5 +9,6 @@ below the release point. The release point was 0.77 of the final current at ss a
 running core's tap sits near 0.75 of the replica voltage there. Each dip below it started the
 injector again.
 
-Fix: the injector is 0.42/2 um and sinks a few uA, so the loop approaches from below, and the
-replica string is 1.6 times the branch's R2, so the release point is near half the final current.
+Fix: the injector is 1/1 um, so the loop approaches from below, and the replica string is 1.6 times
+the branch's R2, so the release point is near half the final current. A 0.42/2 um injector was too
+weak (see :doc:`injector_too_weak`).

@@ -1,7 +1,7 @@
 Start-up
 ========
 
-The injector sinks a few uA from vg, which turns on the core sources, the amplifier's tail, the
+The injector (1/1 um) sinks from vg, which turns on the core sources, the amplifier's tail, the
 cascode bias and the Q3 bias at once. It releases when tap ta falls below a replica voltage. A copy
 of vg drives 0.5 uA into a tapped resistor string that stands for an R2 leg at 1.6 times 26 times
 its value, so the injector runs while the R2 leg would carry more than 1.6 times the whole branch,
