@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 JOBS ?= 8
 
-GENERATED = ip/iref_core.spice ip/iref_mirror.spice benches/iref_top_loop.spice
+GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice benches/iref_top_loop.spice
 
 .PHONY: all tables netlists check-netlists rtl test main signoff clean
 
@@ -16,12 +16,14 @@ tables:
 netlists:
 	$(PYTHON) scripts/make_core.py ip/iref_core.spice
 	$(PYTHON) scripts/make_mirror.py ip/iref_mirror.spice
+	$(PYTHON) scripts/make_sources.py ip/iref_sources.spice
 	$(PYTHON) scripts/make_loop_top.py
 
 check-netlists:
 	mkdir -p build/generated/ip build/generated/benches
 	$(PYTHON) scripts/make_core.py build/generated/ip/iref_core.spice
 	$(PYTHON) scripts/make_mirror.py build/generated/ip/iref_mirror.spice
+	$(PYTHON) scripts/make_sources.py build/generated/ip/iref_sources.spice
 	$(PYTHON) scripts/make_loop_top.py build/generated/benches/iref_top_loop.spice
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || { echo "$$file is not what its script makes"; exit 1; }; done
 

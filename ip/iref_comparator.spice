@@ -1,4 +1,3 @@
-* iref_comparator: auto-zeroed inverter comparator for the trim current test pin
 .subckt iref_comparator vdd vss in reset latch enable decision
 
 * ENABLE AND HEADERS

@@ -3,23 +3,12 @@
 import argparse
 from pathlib import Path
 
-PFET = "sky130_fd_pr__pfet_01v8_lvt"
-SWITCH = "sky130_fd_pr__pfet_01v8"  # standard threshold: an off lvt switch leaked 34 nA a unit at ff and 85 C
-NFET = "sky130_fd_pr__nfet_01v8"
-UNIT_W = 0.84        # one finger device; two in series make one unit, wide enough that the corners move it like the wide base
-UNIT_L = 19.8         # two in series give 0.495% of the range centre at tt
-SOURCE_L = 9         # the length of every other source on vg
-SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
-SWITCH_L = 0.5
-BASE_UNITS = 170     # the base's current in finger units, for its switch
-BASE_W = 34.25       # set so that the codes that ss and high resistance and ff and low resistance need at 27 C centre on 100000
+from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips
 
-
-def device(name, drain, gate, source, body, model, width, length):
-    diffusion = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"X{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
-            f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}")
+UNIT_W = 0.84        # one finger device; two in series make one unit
+UNIT_L = 18.5        # two in series give 0.49% of the range centre
+BASE_STRIPS = 40     # with the part strip below, set so that the codes that ss and high resistance
+BASE_PART = 0.26     # and ff and low resistance need at 27 C centre on 100000
 
 
 def unit(name, switch_gate, series):
@@ -44,8 +33,11 @@ def mirror():
         "",
         "* BASE",
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
-        device("MBASE", "sbase", "vg", "vdd", "vdd", PFET, BASE_W, SOURCE_L),
-        device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH, switch_width(BASE_UNITS), SWITCH_L),
+        *strips("MBASE", "sbase", BASE_STRIPS),
+        "* A part strip, two long devices in series, sets the base between whole strips",
+        device("MBASE_PART_1", "mbase_part", "vg", "vdd", "vdd", PFET, UNIT_W, round(9 / BASE_PART / 2, 2)),
+        device("MBASE_PART_2", "sbase", "vg", "mbase_part", "vdd", PFET, UNIT_W, round(9 / BASE_PART / 2, 2)),
+        device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * (BASE_STRIPS + BASE_PART)), SWITCH_L),
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]

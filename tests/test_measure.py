@@ -167,22 +167,32 @@ def test_empty_file_raises(tmp_path):
         read_raw(path)
 
 
-def test_garbled_header_raises():
+def test_garbled_header_raises(divider_run, tmp_path):
     # divider_bin.raw from divider.cir with its "No. Variables: 4" line XORed byte by byte with 0x5a
+    data = (divider_run / "divider_bin.raw").read_bytes()
+    line = b"No. Variables: 4"
+    assert data.count(line) == 1
+    path = tmp_path / "divider_garbled.raw"
+    path.write_bytes(data.replace(line, bytes(byte ^ 0x5A for byte in line)))
     with pytest.raises(MeasureError, match="divider_garbled.raw: line 6: unknown header line"):
-        read_raw(CASES / "divider_garbled.raw")
+        read_raw(path)
 
 
-def test_truncated_binary_raises():
+def test_truncated_binary_raises(divider_run, tmp_path):
     # divider_bin.raw from divider.cir with its last 40 bytes cut
+    path = tmp_path / "divider_truncated.raw"
+    path.write_bytes((divider_run / "divider_bin.raw").read_bytes()[:-40])
     with pytest.raises(MeasureError, match="divider_truncated.raw: truncated.*9 points"):
-        read_raw(CASES / "divider_truncated.raw")
+        read_raw(path)
 
 
-def test_truncated_ascii_raises():
+def test_truncated_ascii_raises(divider_run, tmp_path):
     # divider_ascii.raw from divider.cir with its last 12 lines cut, inside point 6
+    lines = (divider_run / "divider_ascii.raw").read_text().splitlines(keepends=True)
+    path = tmp_path / "divider_ascii_truncated.raw"
+    path.write_text("".join(lines[:-12]))
     with pytest.raises(MeasureError, match="divider_ascii_truncated.raw: truncated.*holds 6"):
-        read_raw(CASES / "divider_ascii_truncated.raw")
+        read_raw(path)
 
 
 def test_bad_number_raises(divider_run, tmp_path):

@@ -1,0 +1,22 @@
+"""Devices shared by the scripts that type out regular netlists."""
+
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+SWITCH = "sky130_fd_pr__pfet_01v8"  # standard threshold: an off lvt switch leaked 34 nA a unit at ff and 85 C
+STRIP_W = 0.84       # every source on vg is built of strips this wide, so the corners move them alike
+SOURCE_L = 9         # the length of every source strip
+SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
+SWITCH_L = 0.5
+UNIT_STRIP_RATIO = 4.52  # finger units in one strip's current at tt, for switch widths
+
+
+def device(name, drain, gate, source, body, model, width, length):
+    diffusion = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    return (f"X{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
+            f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}")
+
+
+def strips(name, drain, count):
+    """A source of `count` strips in parallel, gates on vg."""
+    return [device(f"{name}_{index}", drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L) for index in range(count)]

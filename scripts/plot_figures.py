@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Draws the design notes' PNG figures from the raw files of a sign-off run."""
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import sys  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import read_raw, vector  # noqa: E402
+
+SIZE = (6.0, 3.6)
+DPI = 80
+
+
+def trimmed(spec, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = spec / "trimmed" / f"{corner}_vdd_1.71_vout_0.2" / "trimmed.raw"
+        plot = read_raw(path)[-1]
+        axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "i(va)"))), label=corner)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("output A (uA)")
+    axes.set_title("Output A after a trim at 27 C and 1.8 V, at 1.71 V and 0.2 V")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output / "trimmed.png", dpi=DPI)
+
+
+def startup(spec, output):
+    figure, axes = plt.subplots(3, 1, figsize=(6.0, 6.0), sharex=True)
+    for corner in ("ss_cold", "ff_hot"):
+        plot = read_raw(spec / "startup" / f"{corner}_ramp_3e-05" / "startup.raw")[-1]
+        time = 1e6 * np.real(plot.scale)
+        axes[0].plot(time, 1e6 * np.abs(np.real(vector(plot, "i(va)"))), label=corner)
+        axes[1].plot(time, np.real(vector(plot, "v(xiref.vg)")), label=f"vg, {corner}")
+        axes[1].plot(time, np.real(vector(plot, "v(vdd)")), linestyle=":", label=f"vdd, {corner}")
+        axes[2].plot(time, np.real(vector(plot, "v(xiref.xstartup.inject)")), label=corner)
+    axes[0].set_ylabel("output A (uA)")
+    axes[1].set_ylabel("V")
+    axes[2].set_ylabel("injector gate (V)")
+    axes[2].set_xlabel("time (us), supply ramp of 30 us")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output / "startup.png", dpi=DPI)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", nargs="?", default="build/signoff/iref/spec", help="the spec folder of a signoff run")
+    parser.add_argument("output", nargs="?", default="doc/figures")
+    args = parser.parse_args()
+    spec, output = Path(args.spec), Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    trimmed(spec, output)
+    startup(spec, output)
+
+
+if __name__ == "__main__":
+    main()
