@@ -1,8 +1,8 @@
 * BEST CODE ON OPERATING POINTS
 * Control lines, included inside a bench's .control block. A successive approximation on operating
 * points, at the conditions that the bench has set, leaves in $best the code whose output A lies
-* nearest 20 uA, with the half finger on as in normal mode. Results are kept in shell variables
-* because a vector made by let lives only in the plot that was current.
+* nearest $target (in amperes), with the half finger on as in normal mode. Results are kept in
+* shell variables because a vector made by let lives only in the plot that was current.
 set low = 0
 set step = 32
 repeat 6
@@ -10,7 +10,7 @@ repeat 6
   set trial = "$&trial"
   alter vselect dc = $trial
   op
-  if i(va) le 20e-6
+  if i(va) le $target
     set low = $trial
   end
   let next = $step / 2
@@ -21,14 +21,14 @@ end
 set best = $low
 alter vselect dc = $low
 op
-let gap = abs(i(va) - 20e-6)
+let gap = abs(i(va) - $target)
 set below = "$&gap"
 if $low lt 63
   let upper = $low + 1
   set upper = "$&upper"
   alter vselect dc = $upper
   op
-  if abs(i(va) - 20e-6) lt $below
+  if abs(i(va) - $target) lt $below
     set best = $upper
   end
 end

@@ -18,6 +18,8 @@ Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
 .control
+set num_threads=1
+
 set corner_temp = $temp
 op
 let row_output = v(out_a)
@@ -28,6 +30,7 @@ alter vsupply dc = 1.8
 alter va dc = 0.6
 alter vb dc = 0.6
 option temp = 27
+set target = 20e-6
 .include best_code.inc
 
 * supply sweep at the corner's temperature

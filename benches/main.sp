@@ -23,6 +23,8 @@ XDA diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
+set num_threads=1
+
 * untrimmed, at the reset code
 op
 let both = abs(vector(2))
@@ -30,6 +32,7 @@ let both[0] = abs(i(va) - 20e-6)
 let both[1] = abs(i(vb) - 20e-6)
 let untrimmed_pct = 100 * vecmax(both) / 20e-6
 
+set target = 20e-6
 .include best_code.inc
 
 * both outputs at the best code

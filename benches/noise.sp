@@ -28,6 +28,9 @@ Hsense_a sense_a 0 Va 1
 Hsense_b sense_b 0 Vb 1
 
 .control
+set num_threads=1
+
+set target = 20e-6
 .include best_code.inc
 noise v(sense_a) vsupply lin 1 10k 10k 1
 write noise_a.raw all

@@ -28,6 +28,8 @@ XDA diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
+set num_threads=1
+
 * vg for branch currents of 1 and 2.5 uA, read as output A at 1.51 times the branch
 dc vforce 0.2 1.6 0.002
 meas dc vg_one when i(va)=1.51e-6 cross=last

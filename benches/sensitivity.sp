@@ -20,6 +20,8 @@ Va out_a 0 0.6
 Vb out_b 0 0.6
 
 .control
+set num_threads=1
+
 * Where the taps are equal the loop would sit, and the slope there is the output's change for a
 * voltage between the taps, the same as for an offset in series with the amplifier input.
 dc vforce 0.2 1.6 0.002

@@ -18,6 +18,8 @@ Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
 .control
+set num_threads=1
+
 * the row's conditions, kept for after the trim
 op
 let row_supply = v(supply)
@@ -26,21 +28,37 @@ set row_supply = "$&row_supply"
 set row_output = "$&row_output"
 
 * trim at 27 C, 1.8 V, outputs at the comparator's threshold
+* The tester's 20 nA and the comparator's 25 nA can each move the trip point, so the part is trimmed
+* to 20 uA less and more 45 nA, and the worse of the two is the result.
 alter vsupply dc = 1.8
 alter va dc = 0.6
 alter vb dc = 0.6
 option temp = 27
+set target = 19.955e-6
 .include best_code.inc
+set code_low = $best
+alter vsupply dc = 1.8
+alter va dc = 0.6
+alter vb dc = 0.6
+option temp = 27
+set target = 20.045e-6
+.include best_code.inc
+set code_high = $best
 
 * trimmed and untrimmed over temperature
 alter vsupply dc = $row_supply
 alter va dc = $row_output
 alter vb dc = $row_output
+alter vselect dc = $code_low
 dc temp -40 85 12.5
-write trimmed.raw i(va) i(vb)
+write trimmed_low.raw i(va) i(vb)
+alter vselect dc = $code_high
+dc temp -40 85 12.5
+write trimmed_high.raw i(va) i(vb)
 alter vselect dc = 32
 dc temp -40 85 12.5
 write untrimmed.raw i(va) i(vb)
-echo best_code = $best
+echo code_low = $code_low
+echo code_high = $code_high
 .endc
 .end

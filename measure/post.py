@@ -35,11 +35,13 @@ def temperature_sweep(path):
 
 
 def trimmed(folder):
-    temperature, outputs = temperature_sweep(folder / "trimmed.raw")
+    """The worse of the two trims, to 20 uA less and more the tester's and comparator's error."""
+    sweeps = [temperature_sweep(folder / f"trimmed_{side}.raw") for side in ("low", "high")]
+    outputs = [output for _, pair in sweeps for output in pair]
     print_figure("error_pct", max(error_pct(output, TARGET)[0] for output in outputs))
-    print_figure("box_ppm", max(box_ppm(temperature, output) for output in outputs))
-    difference = 100 * (outputs[1] - outputs[0]) / outputs[0]
-    print_figure("b_minus_a_pct", worst(difference)[1])
+    print_figure("box_ppm", max(box_ppm(temperature, output) for temperature, pair in sweeps for output in pair))
+    differences = [100 * (pair[1] - pair[0]) / pair[0] for _, pair in sweeps]
+    print_figure("b_minus_a_pct", worst(np.concatenate(differences))[1])
     _, untrimmed = temperature_sweep(folder / "untrimmed.raw")
     print_figure("untrimmed_pct", max(error_pct(output, TARGET)[0] for output in untrimmed))
 

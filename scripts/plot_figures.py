@@ -21,14 +21,16 @@ DPI = 80
 def trimmed(spec, output):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        path = spec / "trimmed" / f"{corner}_vdd_1.71_vout_0.2" / "trimmed.raw"
-        plot = read_raw(path)[-1]
-        axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "i(va)"))), label=corner)
+        for side, style in (("low", "-"), ("high", "--")):
+            path = spec / "trimmed" / f"{corner}_vdd_1.71_vout_0.2" / f"trimmed_{side}.raw"
+            plot = read_raw(path)[-1]
+            axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "i(va)"))), style,
+                      label=f"{corner}, trimmed {side}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output A (uA)")
-    axes.set_title("Output A after a trim at 27 C and 1.8 V, at 1.71 V and 0.2 V")
+    axes.set_title("Output A after a trim at 27 C and 1.8 V, at 1.71 V and 0.2 V", fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output / "trimmed.png", dpi=DPI)
 

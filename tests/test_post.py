@@ -126,7 +126,8 @@ def test_trimmed_takes_the_worse_output(tmp_path, monkeypatch, capsys, swap):
     flat = lambda temperature: np.full_like(temperature, 20.1e-6)
     ptat = lambda temperature: 20e-6 * (1 + 40e-6 * (temperature - 27))
     first, second = (ptat, flat) if swap else (flat, ptat)
-    write_raw(tmp_path / "trimmed.raw", sweep_plot(first, second))
+    write_raw(tmp_path / "trimmed_low.raw", sweep_plot(first, second))
+    write_raw(tmp_path / "trimmed_high.raw", sweep_plot(flat, flat))
     write_raw(tmp_path / "untrimmed.raw", sweep_plot(lambda t: 1.1 * flat(t), flat))
     figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
     assert figures["box_ppm"] == pytest.approx(40.0, rel=1e-6)
@@ -137,13 +138,34 @@ def test_trimmed_takes_the_worse_output(tmp_path, monkeypatch, capsys, swap):
     assert math.copysign(1, figures["b_minus_a_pct"]) == sign
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_trimmed_takes_the_worse_trim(tmp_path, monkeypatch, capsys, swap):
+    low = lambda temperature: np.full_like(temperature, 19.9e-6)
+    high = lambda temperature: np.full_like(temperature, 20.3e-6)
+    first, second = (high, low) if swap else (low, high)
+    write_raw(tmp_path / "trimmed_low.raw", sweep_plot(first, first))
+    write_raw(tmp_path / "trimmed_high.raw", sweep_plot(second, second))
+    write_raw(tmp_path / "untrimmed.raw", sweep_plot(low, low))
+    figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
+    assert figures["error_pct"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["box_ppm"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trimmed_without_the_second_trim_fails(tmp_path, monkeypatch, capsys):
+    flat = lambda temperature: np.full_like(temperature, 20.1e-6)
+    write_raw(tmp_path / "trimmed_low.raw", sweep_plot(flat, flat))
+    write_raw(tmp_path / "untrimmed.raw", sweep_plot(flat, flat))
+    with pytest.raises(SystemExit):
+        run_post("trimmed", tmp_path, monkeypatch, capsys)
+
+
 def test_trimmed_without_its_raw_file_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         run_post("trimmed", tmp_path, monkeypatch, capsys)
 
 
 def test_trimmed_with_a_garbled_raw_file_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "trimmed.raw").write_text("Title: post test\nPlotname: DC\nFlags: real\nNo. Variables: x\n")
+    (tmp_path / "trimmed_low.raw").write_text("Title: post test\nPlotname: DC\nFlags: real\nNo. Variables: x\n")
     with pytest.raises(SystemExit):
         run_post("trimmed", tmp_path, monkeypatch, capsys)
 

@@ -74,7 +74,7 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | Bench | Prints | What it does |
 |---|---|---|
 | main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
-| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, then -40 to 85 C at the row's supply and output voltage |
+| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then -40 to 85 C at the row's supply and output voltage |
 | line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
@@ -90,7 +90,10 @@ only. The trim logic itself runs in `trim_search`. Figures that .meas can't make
 `measure/post.py`, on the raw files that the decks write.
 
 The test pin's total capacitance, pad, cable and tester included, must not exceed 100 pF, and the
-tester's sink must have 1 Gohm or more of output resistance. trim_search runs at that limit.
+tester's sink must have 1 Gohm or more of output resistance and be within 20 nA of 20.0 uA.
+trim_search runs at that capacitance. The comparator resolves 25 nA, so the trim's own error is
+budgeted at 45 nA, and the trimmed bench trims each part to 20 uA less and more 45 nA and reports
+the worse of the two.
 
 ## Documents
 
