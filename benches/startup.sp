@@ -31,6 +31,7 @@ Bcorner_temp corner_temp 0 V = temper
 .save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(corner_temp) v(xiref.vg) v(xiref.xstartup.inject)
 .save v(xiref.a) v(xiref.ta) v(xiref.tb) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
 .tran 20n {ramp + 150u} 0 {min(ramp / 200, 200n)} uic
+.option klu
 .control
 set num_threads=1
 

@@ -17,6 +17,7 @@ Rtest test 0 10meg
 Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
+.option klu
 .control
 set num_threads=1
 

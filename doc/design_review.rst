@@ -94,9 +94,11 @@ it stands. "Open" cases are listed in ``signoff/pending``.
    * - S3
      - The accuracy rows use the ideal code, so a search error can ship parts outside 1.5 %.
      - medium
-     - None yet in the ``trimmed`` bench. ``trim_search`` reports the outputs at the searched code.
-     - ``trim_search`` (error_pct)
-     - open
+     - The trim's error is budgeted at 45 nA, the tester's 20 nA and the comparator's 25 nA. The
+       ``trimmed`` bench trims each part to 20 uA less and more 45 nA and reports the worse result,
+       and ``trim_search`` reports the outputs at the code that the logic found.
+     - ``trimmed`` (accuracy rows), ``trim_search`` (error_pct)
+     - fixed
    * - S4
      - The test-pin capacitance is unspecified but sets the comparator's resolution.
      - medium

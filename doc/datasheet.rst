@@ -1,0 +1,108 @@
+iref datasheet
+==============
+
+iref is a trimmed, curvature-compensated bandgap current reference for SKY130. It sources two
+20.0 uA currents, out_a and out_b, into the bias mirrors of the column ADCs. One trim at 27 C sets
+both outputs through a shared 6-bit code. In test mode an on-chip successive-approximation search
+finds the code against a tester's precision sink on the test pin.
+
+The figures below are schematic simulations. The core is not drawn yet, and no figure comes from
+an extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - out_a, out_b
+     - output
+     - 20.0 uA sourced into an NMOS diode load, 0.2 to 1.0 V
+   * - test
+     - output
+     - output A in test mode, into the tester's sink
+   * - clk
+     - input
+     - trim logic clock, 200 kHz during a search
+   * - rst_n
+     - input
+     - asynchronous reset, low active, sets the code to 100000
+   * - test_mode
+     - input
+     - high routes output A to the test pin and allows a search
+   * - start
+     - input
+     - a rising edge in test mode starts a search
+   * - code_in[5:0], load
+     - input
+     - code written to the register at a clock edge while load is high and no search runs
+   * - code_out[5:0]
+     - output
+     - the register's code
+   * - done
+     - output
+     - high when a search has ended, cleared by a new start or a load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Output voltage, each output
+     - 0.2 to 1.0 V
+   * - Test pin capacitance, pad, cable and tester included
+     - 100 pF at most
+   * - Tester sink
+     - 20.0 uA within 20 nA, 1 Gohm or more
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS_TABLE
+
+Trim procedure
+--------------
+
+The register resets to 100000, the middle of the range, at every power-up. The system must write
+the part's code through code_in and load after each reset.
+
+At production test, at 27 C and 1.8 V:
+
+#. Pulse rst_n low, then hold it high.
+#. Set test_mode high. Output A now flows into the test pin, and output B stays on out_b.
+#. Sink 20.0 uA from the test pin. The pin settles near 0.6 V, the comparator's threshold.
+#. Run clk at 200 kHz and raise start. The search takes 4 clock periods a bit, 24 periods or
+   120 us in all, and then raises done.
+#. Read code_out[5:0] and store it with the part.
+#. Set test_mode low.
+
+A start during a search begins the search again from the top bit. A load during a search is
+ignored. If test_mode falls during a search, the search is abandoned and the code held before it
+returns.
+
+The comparator resolves 25 nA on 100 pF, so with the tester's 20 nA the trim can miss 20.0 uA by
+45 nA. The accuracy rows include that error.
+
+Curves
+------
+
+.. image:: figures/trimmed.png
+
+Output A after the trim, from -40 to 85 C at 1.71 V and 0.2 V, at three corners.
+
+.. image:: figures/startup.png
+
+Start-up from a 30 us supply ramp at the slow, cold and fast, hot corners.
