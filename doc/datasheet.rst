@@ -71,7 +71,65 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS_TABLE
+Schematic figures from ``signoff run signoff/iref.toml -j 8`` on 2026-12-25, worst over the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
+85 C, low resistance) unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Result
+     - Status
+   * - Output after trim at 27 C, -40 to 85 C, supply, output voltage
+     - within 1.5 %
+     - 0.81 % (ff_hot, 1.71 V, 1.0 V)
+     - met
+   * - Output after trim, with mismatch, 20 samples a corner
+     - within 1.5 %
+     - 5.54 % (ss_cold), 1.81 % (tt)
+     - missed
+   * - Output before trim, -40 to 85 C, supply, output voltage
+     - none
+     - 15.4 %
+     -
+   * - Box temperature coefficient, tt
+     - 40 ppm/C
+     - 16.7 ppm/C
+     - met
+   * - Line regulation, ss_cold
+     - 0.5 %/V
+     - 0.24 %/V
+     - met
+   * - Output noise at 10 kHz, tt
+     - 15 pA/rtHz
+     - 78.8 pA/rtHz
+     - missed
+   * - Start-up, both outputs within 1 % after the supply crosses 1.71 V
+     - 50 us
+     - 6.1 us (6.9 us with mismatch)
+     - met
+   * - Trim range, half, relative to its centre
+     - 15 % or more
+     - 15.2 %
+     - met
+   * - Trim step, largest
+     - 0.5 %
+     - 0.497 %
+     - met
+   * - On-chip search against the best code
+     - 1 code
+     - 0 codes
+     - met
+   * - Supply current, tt, outputs included
+     - 200 uA
+     - 144.6 uA
+     - met
+   * - Loop phase margin and gain margin
+     - 45 deg, 10 dB
+     - 63.8 deg, 14.4 dB (ss_cold)
+     - met
 
 Trim procedure
 --------------

@@ -36,7 +36,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - high
      - Q3 at 3.3 times a branch, R3 of 8 segments to each node, chosen by a sweep.
      - ``trimmed`` bench at tt (box_ppm), :doc:`notes/curvature`
-     - met, 27 ppm/C
+     - met, 16.7 ppm/C
    * - R4
      - Noise budget left out the R2 and R3 legs.
      - high
@@ -50,7 +50,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - Half-unit finger, off in output A during the search, on in normal mode.
      - ``trim_search`` at every corner (code_distance, error_pct), logic testbench case 0.1 step
        above 20 uA
-     - met at tt and ss_cold
+     - met, code distance 0 at every corner
    * - R6
      - An injector into node a can't start an amplifier biased from vg.
      - high
@@ -63,7 +63,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - Release on a current ratio with hysteresis (tap ta against a replica of the branch current
        in a tapped resistor string), weak injector.
      - ``startup_*_mismatch`` rows, ``preset`` bench (1 uA and 2.5 uA presets)
-     - met without mismatch
+     - met at every corner with mismatch
    * - R8
      - VDD never crosses 1.71 V at ss_cold, and a failed measure keeps its old value.
      - high
@@ -88,7 +88,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
    * - S2
      - The tap resistors' own noise exceeds the noise limit through the tap gain.
      - high
-     - None yet. The core contributes 34 pA/rtHz and the amplifier 69 pA/rtHz at tt.
+     - None yet. The core contributes 34 pA/rtHz and the amplifier 71 pA/rtHz at tt.
      - ``noise`` bench
      - open
    * - S3

@@ -31,8 +31,8 @@ The curvature left after tilt falls as the Q3 ratio rises, because Q3's own curr
 nearer constant while R3 takes its share. The tilt itself is set by the Q3 ratio, which is
 continuous, while R1, R2 and R3 come in whole segments.
 
-We chose R1 = 7, R2 = 48 + 46 and R3 = 8 segments to each node, with Q3 at 3.3 times a branch
-(89 um against 27 um of source width). On the whole circuit the trimmed bench gives 27.3 ppm/C at tt
-(``signoff sim signoff/iref.toml trimmed --corner tt``), against 40 ppm/C for the row and 15 ppm/C
-for the stretch. The whole circuit adds about 10 ppm/C to the core alone. Closing that gap is left
-for the corners issue.
+We chose R1 = 7, R2 = 48 + 46 and R3 = 8 segments to each node, with Q3 at 3.3 times a branch.
+On the whole circuit the trimmed bench gives 16.7 ppm/C at tt, worst of the two trims
+(``signoff sim signoff/iref.toml trimmed --corner tt``, run on 2026-12-25 after every source on vg
+became 0.84/9 um strips), against 40 ppm/C for the row and 15 ppm/C for the stretch. Before the
+strips it gave 27.3 ppm/C. The stretch row is still missed by 1.7 ppm/C.

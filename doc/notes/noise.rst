@@ -2,8 +2,8 @@ Noise
 =====
 
 The noise bench runs .noise on each output's current into its diode load at 10 kHz, and lists every
-device's contribution by block. At tt the output noise is 76 pA/rtHz against 15 pA/rtHz
-(``signoff sim signoff/iref.toml noise --corner tt``):
+device's contribution by block. At tt the output noise is 78.8 pA/rtHz against 15 pA/rtHz
+(``signoff sim signoff/iref.toml noise --corner tt``, run on 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -11,17 +11,17 @@ device's contribution by block. At tt the output noise is 76 pA/rtHz against 15 
    * - Block
      - pA/rtHz at 10 kHz
    * - error amplifier
-     - 68.6
+     - 71.0
    * - core (R1, R2, R3, PNPs)
-     - 33.6
+     - 34.1
    * - core sources and Q3 bias
-     - 2.7
+     - 2.6
    * - output mirror
      - 1.2
    * - cascode bias, start-up, comparator
      - below 0.1
 
-The largest single devices are the amplifier's NMOS loads (46 pA/rtHz each, mostly flicker noise of
+The largest single devices are the amplifier's NMOS loads (48 pA/rtHz each, mostly flicker noise of
 72 um2 devices), its input pair (15 pA/rtHz each), Q1's shot noise (7.5 pA/rtHz) and each of the
 46 segments of the R2b legs (2.3 pA/rtHz). Every one of them reaches the output through the tap gain
 of 6.3 %/mV (see :doc:`tap_gain`), three times the plan's figure.

@@ -8,9 +8,10 @@ its value, so the injector runs while the R2 leg would carry more than 1.6 times
 which only the dead zone does (1 to 2.6 times). A running core sits at 0.5 to 0.8 times. One
 segment of the string is shorted while the injector runs, for hysteresis.
 
-The startup bench ramps the source in 1 us, 30 us and 1 ms and measures both outputs from the
-instant that the source crosses 1.71 V. Without mismatch every corner settles within 26 us and ends
-above 16 uA (``signoff sim signoff/iref.toml startup --corner tt``, and ``ss_cold``, ``ff_hot``):
+The startup bench first finds the part's own code on operating points at 27 C and 1.8 V, then
+ramps the source in 1 us, 30 us and 1 ms with that code held, and measures both outputs from the
+instant that the source crosses 1.71 V. Every corner settles within 7 us and ends within 0.3 % of
+20 uA (``signoff run signoff/iref.toml -j 8``, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -19,14 +20,21 @@ above 16 uA (``signoff sim signoff/iref.toml startup --corner tt``, and ``ss_col
      - Settle, 1 us / 30 us / 1 ms ramp (us)
      - Final output (uA)
    * - tt
-     - 3.5 / 20.4 / 0
-     - 20.1
+     - 2.5 / 3.5 / 0
+     - 19.99
    * - ss_cold
-     - 3.0 / 2.7 / 0
-     - 17.6
+     - 2.7 / 0.8 / 0
+     - 19.97
    * - ff_hot
-     - 25.6 / 25.0 / 0
-     - 24.5
+     - 6.1 / 5.8 / 0
+     - 20.04
+
+With mismatch, 10 samples a corner, the slowest settles in 6.9 us at ff_hot. The smallest final
+output is 18.9 uA at ss_cold, from a sample whose code ran out at 63 (see the tap gain note).
+
+At ss_cold the injector's gate chatters for about 3 us as the supply reaches its final value
+(``doc/figures/startup.png``). Its cause has not been run down yet. The output settles, but the
+crossings runs must look at it, and it stays listed with them.
 
 A settle time of 0 means that both outputs were already within 1 % when the source crossed 1.71 V.
 

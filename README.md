@@ -23,7 +23,41 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations in ngspice, from `signoff run signoff/iref.toml -j 8` on
+2026-12-25 at the commit that added the KLU solver to the benches. That run ended SIGNOFF FAIL,
+because `signoff/pending` was not written yet. Its failed rows are the ones listed there now. The
+core is not drawn yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Each output after trim, typical corner alone | at most 1.5 | 0.044988 | % | tt | 0.044988 | 0.044988 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.21939 | % | ff_hot | 0.044988 | 0.21939 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.53039 | % | tt | 0.53039 | 15.233 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.81183 | % | ff_hot vdd=1.71 vout=1.0 | 0.41168 | 0.81183 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 5.539 | % | ss_cold vdd=1.71 sample 6 | 0.27713 | 5.539 | missed on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.69754 | % | tt vdd=1.71 vout=0.2 | 0.69754 | 15.375 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 3.0803 | % | tt vdd=1.71 sample 1 | 0.93882 | 20.186 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 16.708 | ppm/C | tt | 16.708 | 16.708 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 16.708 | ppm/C | tt | 16.708 | 16.708 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.24215 | %/V | ss_cold vout=1.0 | 0.10858 | 0.24215 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 78.822 | pA/rtHz | tt | 78.822 | 78.822 | missed on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 6.1279 | us | ff_hot ramp=1e-06 | 0 | 6.1279 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.974 | uA | ss_cold ramp=3e-05 | 19.974 | 20.044 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 6.8957 | us | ff_hot ramp=1e-06 sample 8 | 0 | 6.8957 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 18.891 | uA | ss_cold ramp=1e-06 sample 6 | 18.891 | 20.3 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 15.2 | % | ff_hot | 15.2 | 15.621 | met on the schematic |
+| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49697 | % | ss_cold | 0.48566 | 0.49697 | met on the schematic |
+| Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.21939 | % | ff_hot | 0.044988 | 0.21939 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 144.62 | uA | tt | 144.62 | 144.62 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 63.751 | deg | ss_cold | 63.751 | 70.705 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 14.432 | dB | ss_cold | 14.432 | 15.341 | met on the schematic |
+| Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
+| Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Running it
 
@@ -95,7 +129,17 @@ trim_search runs at that capacitance. The comparator resolves 25 nA, so the trim
 budgeted at 45 nA, and the trimmed bench trims each part to 20 uA less and more 45 nA and reports
 the worse of the two.
 
+## CI
+
+`.ci/run` installs the packages, builds the tables, netlists and logic, runs `make test` and the
+whole `signoff run`, and prints `signoff/pending`. The sign-off run above took 32 min on 8 cores,
+against an aim of 30 min. Its slowest bench is trimmed (133 runs, 17.7 min), then startup (69 runs,
+13.6 min).
+
 ## Documents
+
+`doc/datasheet.rst` gives the pins, the operating conditions, the characteristics and the tester's
+trim procedure.
 
 `doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
 the design notes (tap gain, curvature, noise, start-up), and `doc/failures/` one note for each
