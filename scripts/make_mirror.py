@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-import argparse
-from pathlib import Path
-
-from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips
+from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, write_netlist
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.5        # two in series give 0.49% of the range centre
@@ -66,6 +63,4 @@ def mirror():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default="ip/iref_mirror.spice")
-    Path(parser.parse_args().output).write_text(mirror())
+    write_netlist(mirror, "ip/iref_mirror.spice")

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of strips."""
-import argparse
-from pathlib import Path
-
-from netlist import PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips
+from netlist import PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, write_netlist
 
 CORE_STRIPS = 32     # 13 uA a branch at gm/ID of about 5
 Q3_STRIPS = 106      # 3.3 times a branch, set with R3 by the temperature sweep
@@ -43,6 +40,4 @@ def sources():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default="ip/iref_sources.spice")
-    Path(parser.parse_args().output).write_text(sources())
+    write_netlist(sources, "ip/iref_sources.spice")

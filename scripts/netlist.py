@@ -1,4 +1,6 @@
 """Devices shared by the scripts that type out regular netlists."""
+import argparse
+from pathlib import Path
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -20,3 +22,10 @@ def device(name, drain, gate, source, body, model, width, length):
 def strips(name, drain, count):
     """A source of `count` strips in parallel, gates on vg."""
     return [device(f"{name}_{index}", drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L) for index in range(count)]
+
+
+def write_netlist(build, default):
+    """Writes what build() returns to the path on the command line, or else to default."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default=default)
+    Path(parser.parse_args().output).write_text(build())
