@@ -26,9 +26,8 @@ XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 * The post script takes the ramp and the final supply from these two nodes
 Vramp_seconds ramp_seconds 0 {ramp}
 Vfinal_supply final_supply 0 {vdd}
-Bcorner_temp corner_temp 0 V = temper
 
-.save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(corner_temp) v(xiref.vg) v(xiref.xstartup.inject)
+.save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
 .save v(xiref.a) v(xiref.ta) v(xiref.tb) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
 .tran 20n {ramp + 150u} 0 {min(ramp / 200, 200n)} uic
 .option klu
@@ -36,9 +35,7 @@ Bcorner_temp corner_temp 0 V = temper
 set num_threads=1
 
 * trim at 27 C and 1.8 V, then ramp at the corner with the code held, as after a load
-op
-let corner_temp = v(corner_temp)
-set corner_temp = "$&corner_temp"
+set corner_temp = $temp
 option temp = 27
 set target = 20e-6
 .include best_code.inc

@@ -38,10 +38,6 @@ option temp = 27
 set target = 19.955e-6
 .include best_code.inc
 set code_low = $best
-alter vsupply dc = 1.8
-alter va dc = 0.6
-alter vb dc = 0.6
-option temp = 27
 set target = 20.045e-6
 .include best_code.inc
 set code_high = $best

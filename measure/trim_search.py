@@ -316,7 +316,7 @@ def best_code_deck(settings):
         ".option klu",
         ".control",
         "set num_threads=1",
-        "set target = 20e-6",
+        f"set target = {TARGET:g}",
         f".include {benches / 'best_code.inc'}",
         "op",
         "let best_out_a_ua = 1e6 * i(va)",

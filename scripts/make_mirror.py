@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, write_netlist
+from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.5        # two in series give 0.49% of the range centre
@@ -15,11 +15,6 @@ def unit(name, switch_gate, series):
     nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, series + 1)]
     lines = [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, UNIT_W, UNIT_L) for k in range(series)]
     return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", SWITCH, SWITCH_W, SWITCH_L)]
-
-
-def switch_width(units):
-    """Switches carry the same current for their width, so every source sees the same VSD."""
-    return round(SWITCH_W * units, 2)
 
 
 def mirror():

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of strips."""
-from netlist import PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, write_netlist
+from netlist import PFET, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
 
 CORE_STRIPS = 32     # 13 uA a branch at gm/ID of about 5
 Q3_STRIPS = 106      # 3.3 times a branch, set with R3 by the temperature sweep
@@ -8,8 +8,7 @@ Q3_STRIPS = 106      # 3.3 times a branch, set with R3 by the temperature sweep
 
 def switch(name, drain, source, count):
     """Always-on switch of the same type and current density as a mirror unit's switch."""
-    width = round(SWITCH_W * UNIT_STRIP_RATIO * count, 2)
-    return device(name, drain, "vss", source, "vdd", SWITCH, width, SWITCH_L)
+    return device(name, drain, "vss", source, "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * count), SWITCH_L)
 
 
 def sources():

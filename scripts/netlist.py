@@ -19,6 +19,11 @@ def device(name, drain, gate, source, body, model, width, length):
             f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}")
 
 
+def switch_width(units):
+    """Switches carry the same current for their width, so every source sees the same VSD."""
+    return round(SWITCH_W * units, 2)
+
+
 def strips(name, drain, count):
     """A source of `count` strips in parallel, gates on vg."""
     return [device(f"{name}_{index}", drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L) for index in range(count)]

@@ -26,7 +26,7 @@ successive-approximation search finds the code against a tester's precision 20 u
 All figures are schematic simulations in ngspice, from `signoff run signoff/iref.toml -j 8` on
 2026-12-25 at the commit that added the KLU solver to the benches. That run ended SIGNOFF FAIL,
 because `signoff/pending` was not written yet. Its failed rows are the ones listed there now. `.ci/run`
-on a clean clone of the next commit, with the list, gave the same table and ended SIGNOFF OPEN. The
+on clean clones of the later commits, with the list, gave the same table and ended SIGNOFF OPEN. The
 core is not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -133,8 +133,8 @@ the worse of the two.
 ## CI
 
 `.ci/run` installs the packages, builds the tables, netlists and logic, runs `make test` and the
-whole `signoff run`, and prints `signoff/pending`. On a clean clone it took 34.6 min on 8 cores,
-against an aim of 30 min, of which the sign-off run took 34.3 min. In the sign-off run above, the
+whole `signoff run`, and prints `signoff/pending`. On clean clones it took 32.8 to 34.6 min on 8
+cores, against an aim of 30 min, nearly all of it in the sign-off run. In the sign-off run above, the
 slowest bench is trimmed (133 runs, 17.7 min), then startup (69 runs, 13.6 min).
 
 ## Documents
