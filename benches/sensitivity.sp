@@ -26,7 +26,7 @@ set num_threads=1
 * Where the taps are equal the loop would sit, and the slope there is the output's change for a
 * voltage between the taps, the same as for an offset in series with the amplifier input.
 dc vforce 0.2 1.6 0.002
-let taps = v(xiref.ta) - v(xiref.tb)
+let taps = v(xiref.a) - v(xiref.b)
 meas dc vg_operating when taps=0 cross=last
 let up = vg_operating + 0.002
 let down = vg_operating - 0.002

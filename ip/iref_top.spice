@@ -3,8 +3,8 @@
 
 * REFERENCE
 xsources vdd vss vg vcas a b c iref_sources
-xcore a b ta tb c vss iref_core
-xamp vdd vss tb ta vg vg vcas iref_amp
+xcore a b ta c vss iref_core
+xamp vdd vss b a vg vg vcas iref_amp
 xstartup vdd vss vg ta iref_startup
 xbias vdd vss vg vcas iref_cascode_bias
 
@@ -34,7 +34,6 @@ Cwire_vcas vcas vss 40f
 Cwire_a a vss 10f
 Cwire_b b vss 10f
 Cwire_ta ta vss 10f
-Cwire_tb tb vss 10f
 Cwire_c c vss 10f
 Cwire_test test vss 30f
 Cwire_out_a out_a vss 30f
