@@ -39,21 +39,23 @@ set target = 19.955e-6
 .include best_code.inc
 set code_low = $best
 set target = 20.045e-6
-.include best_code.inc
+.include walk_code.inc
 set code_high = $best
 
 * trimmed and untrimmed over temperature
+* 25 C steps: no point is more than 12.5 C from the vertex, where the leftover parabola (0.3 % down
+* at the ends) lies within 0.01 % of its peak, which is under 1 ppm/C of box.
 alter vsupply dc = $row_supply
 alter va dc = $row_output
 alter vb dc = $row_output
 alter vselect dc = $code_low
-dc temp -40 85 12.5
+dc temp -40 85 25
 write trimmed_low.raw i(va) i(vb)
 alter vselect dc = $code_high
-dc temp -40 85 12.5
+dc temp -40 85 25
 write trimmed_high.raw i(va) i(vb)
 alter vselect dc = 32
-dc temp -40 85 12.5
+dc temp -40 85 25
 write untrimmed.raw i(va) i(vb)
 echo code_low = $code_low
 echo code_high = $code_high

@@ -22,7 +22,7 @@ TEMPERATURES = [-40, -25, -10, 5, 20, 27, 40, 55, 70, 85]
 def deck(core, ratio):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     steps = "\n".join(
-        f"option temp={temperature}\ndc iset 5u 40u 0.02u\nlet d = v(ta)-v(tb)\n"
+        f"option temp={temperature}\ndc iset 5u 40u 0.02u\nlet d = v(a)-v(b)\n"
         f"meas dc zero when d=0 cross=last\necho RESULT {temperature} $&zero"
         for temperature in TEMPERATURES
     )
@@ -30,7 +30,7 @@ def deck(core, ratio):
 .lib {library} tt
 .include {core}
 vdd vdd 0 1.8
-xcore a b ta tb c 0 iref_core
+xcore a b ta c 0 iref_core
 iset 0 n1 dc 20u
 vsense n1 0 0
 fa vdd a vsense 1
@@ -43,13 +43,13 @@ fq vdd c vsense {ratio}
 """
 
 
-def point(r1, r2_top, r2_bottom, r3, ratio, mode):
+def point(r1_series, r2, r3, ratio, mode):
     with tempfile.TemporaryDirectory(prefix="curvature_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         core = folder / "core.spice"
-        subprocess.run(["python3", str(ROOT / "scripts/make_core.py"), str(core), "--r1", str(r1),
-                        "--r2-top", str(r2_top), "--r2-bottom", str(r2_bottom), "--r3", str(r3)], check=True)
+        subprocess.run(["python3", str(ROOT / "scripts/make_core.py"), str(core), "--r1-series", str(r1_series),
+                        "--r2", str(r2), "--r3", str(r3)], check=True)
         text = core.read_text()
         if mode == "a":
             text = re.sub(r"(?m)^XR3B.*\n", "", text)
@@ -58,7 +58,7 @@ def point(r1, r2_top, r2_bottom, r3, ratio, mode):
         output = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True).stdout
     currents = np.array([float(line.split()[2]) for line in output.splitlines() if line.startswith("RESULT")])
     if len(currents) != len(TEMPERATURES):
-        raise SystemExit(f"ngspice gave {len(currents)} of {len(TEMPERATURES)} points for {r1} {r3} {ratio} {mode}")
+        raise SystemExit(f"ngspice gave {len(currents)} of {len(TEMPERATURES)} points for {r1_series} {r2} {r3} {ratio} {mode}")
     temperature = np.array(TEMPERATURES, dtype=float)
     shape = currents / currents[TEMPERATURES.index(27)]
     residual = shape - np.polyval(np.polyfit(temperature, shape, 1), temperature)
@@ -68,17 +68,18 @@ def point(r1, r2_top, r2_bottom, r3, ratio, mode):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--r1", type=int, nargs="+", default=[7])
-    parser.add_argument("--r3", type=int, nargs="+", default=[8, 10, 12])
+    parser.add_argument("--r1-series", type=int, nargs="+", default=[5])
+    parser.add_argument("--r2", type=int, nargs="+", default=[33])
+    parser.add_argument("--r3", type=int, nargs="+", default=[2, 3, 4])
     parser.add_argument("--ratio", type=float, nargs="+", default=[2.5, 3.0, 3.5, 4.0])
     parser.add_argument("--mode", choices=["both", "a"], default="both", help="R3 to both nodes or to node a alone")
     args = parser.parse_args()
-    grid = [(r1, r3, ratio) for r1 in args.r1 for r3 in args.r3 for ratio in args.ratio]
+    grid = [(r1, r2, r3, ratio) for r1 in args.r1_series for r2 in args.r2 for r3 in args.r3 for ratio in args.ratio]
     with ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(lambda item: point(item[0], 48, 46, item[1], item[2], args.mode), grid))
-    print(f"{'R1':>3} {'R3':>3} {'Q3 ratio':>8} {'I27 uA':>7} {'box ppm/C':>9} {'after tilt':>10}")
-    for (r1, r3, ratio), (current, box, detrended) in zip(grid, results):
-        print(f"{r1:3d} {r3:3d} {ratio:8.2f} {1e6 * current:7.2f} {box:9.1f} {detrended:10.1f}")
+        results = list(pool.map(lambda item: point(*item, args.mode), grid))
+    print(f"{'R1':>3} {'R2':>3} {'R3':>3} {'Q3 ratio':>8} {'I27 uA':>7} {'box ppm/C':>9} {'after tilt':>10}")
+    for (r1, r2, r3, ratio), (current, box, detrended) in zip(grid, results):
+        print(f"{r1:3d} {r2:3d} {r3:3d} {ratio:8.2f} {1e6 * current:7.2f} {box:9.1f} {detrended:10.1f}")
 
 
 if __name__ == "__main__":

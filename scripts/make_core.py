@@ -12,8 +12,8 @@ UNIT_PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 # segments in each string
 R1_SERIES = 5        # R1 is R1_PARALLEL strings of R1_SERIES segments, 570 um2 in all
 R1_PARALLEL = 2
-R2 = 33              # each CTAT leg
-R2_TAP = 16          # segments from ground to the start-up's sense tap
+R2 = 39              # each CTAT leg
+R2_TAP = 19          # segments from ground to the start-up's sense tap
 R3 = 3               # each curvature leg
 
 

@@ -2,8 +2,8 @@
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of strips."""
 from netlist import PFET, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
 
-CORE_STRIPS = 32     # 13 uA a branch at gm/ID of about 5
-Q3_STRIPS = 106      # 3.3 times a branch, set with R3 by the temperature sweep
+CORE_STRIPS = 27     # 11 uA a branch at gm/ID of about 5
+Q3_STRIPS = 130      # 4.8 times a branch, set with R3 by the temperature sweep
 
 
 def switch(name, drain, source, count):
