@@ -4,9 +4,9 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout test main signoff clean
 
-all: tables check-netlists rtl
+all: tables check-netlists rtl layout
 
 # gm/ID, PNP and resistor tables from the kit
 tables:
@@ -33,6 +33,12 @@ rtl: build/rtl/iref_trim_cosim.vvp
 build/rtl/iref_trim_cosim.vvp: rtl/iref_trim_cosim.sv rtl/iref_trim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s iref_trim_cosim -o $@ rtl/iref_trim_cosim.sv rtl/iref_trim.sv
+
+# drawn core, from the same constants as its netlist
+layout: build/layout/iref_core.gds
+
+build/layout/iref_core.gds: layout/draw_core.py scripts/make_core.py
+	$(PYTHON) layout/draw_core.py $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
