@@ -4,7 +4,7 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl layout test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout core test main signoff clean
 
 all: tables check-netlists rtl layout
 
@@ -49,6 +49,10 @@ main: rtl
 
 signoff: all
 	signoff run signoff/iref.toml -j $(JOBS)
+
+# the drawn core alone: DRC, LVS, extraction, its bench and its fault
+core: layout
+	signoff run signoff/iref_core.toml -j $(JOBS)
 
 clean:
 	rm -rf build
