@@ -1,9 +1,10 @@
 Wide-metal spacing at the PNP frames
 ====================================
 
-Seen: with the implant fixed, Magic's full DRC still gave 4 markers of met1.3a (spacing of metal
-within 0.28 um of wide metal), at the upper corners of the frame opening of the Q2 unit below Q3,
-for example at (15.165, 8.905) and (19.535, 8.905). KLayout found nothing there.
+Seen: the first drawing of the core also gave 4 markers of met1.3a (spacing of metal within
+0.28 um of wide metal) in Magic's full DRC, and they stayed after the implant fix. They sat at the
+upper corners of the frame opening of the Q2 unit below Q3, for example at (15.165, 8.905) and
+(19.535, 8.905). KLayout found nothing there.
 
 Cause: the dummy units had a solid met1 square over emitter, base and collector. Magic counts metal
 of 3 um or more as wide and applies met1.3a to everything within 0.28 um of it, which took in the

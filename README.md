@@ -27,7 +27,7 @@ All figures are schematic simulations in ngspice, from `signoff run signoff/iref
 2026-12-25 at the commit that added the KLU solver to the benches. That run ended SIGNOFF FAIL,
 because `signoff/pending` was not written yet. Its failed rows are the ones listed there now. `.ci/run`
 on clean clones of the later commits, with the list, gave the same table and ended SIGNOFF OPEN. The
-core is not drawn yet.
+core is drawn (`doc/notes/layout.rst`), but these figures still simulate its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +71,11 @@ The tests:
 
     make test
 
+The drawn core alone, with its DRC, LVS, extraction, bench and planted fault
+(`signoff/iref_core.toml`):
+
+    make core
+
 `make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
 
 The project needs `signoff`, the sign-off tool installed on these machines. It runs the benches
@@ -86,7 +91,7 @@ scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GN
 
 | Block | File | Ports |
 |---|---|---|
-| core: Q1, Q2 (8 units), Q3, R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py) | a b ta tb c vss |
+| core: Q1, Q2 (8 units), Q3, R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py), drawn by layout/draw_core.py | a b ta c vss |
 | core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice | vdd vss vg vcas a b c |
 | error amplifier | ip/iref_amp.spice | vdd vss inp inn out vg vcas |
 | start-up injector | ip/iref_startup.spice | vdd vss vg sense |
