@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws iref_core: the PNP array in common centroid and the interleaved res_high_po row."""
 import argparse
 import os
 import sys
@@ -34,7 +33,7 @@ LABEL = {MET2: (69, 5), MET3: (70, 5)}
 PNP_SIZE = 6.7
 PNP_PITCH = 7.0
 PNP_CENTRE = 3.35
-BASE_RING = (0.945, 1.305)  # li ring of the kit cell, inner and outer offsets
+BASE_RING = (0.945, 1.305)  # li rings of the kit cell, edges from the cell boundary
 COLLECTOR_RING = (0.13, 0.625)
 FRAME_HOLE = (1.305, 5.395)  # met1 kept off the emitter
 ARRAY = 5  # 5 by 5, Q1 in the middle, Q2 around it, Q3 and dummies outside
@@ -134,8 +133,8 @@ def pnp_cells(library):
             box(cell, MET1, low - 0.1, PNP_CENTRE - 0.35, 1.9, PNP_CENTRE + 0.35)
 
         # ring contacts
-        for low, high in (BASE_RING, COLLECTOR_RING):
-            middle = (low + high) / 2
+        for outside, inside in (BASE_RING, COLLECTOR_RING):
+            middle = (outside + inside) / 2
             far = PNP_SIZE - middle
             for k in range(6):
                 along = 1.6 + k * 0.7

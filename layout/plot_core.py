@@ -1,4 +1,3 @@
-# Run with: klayout -zz -r layout/plot_core.py -rd gds=build/layout/iref_core.gds -rd png=doc/figures/iref_core_layout.png
 import os
 
 import pya

@@ -11,6 +11,10 @@ res_high_po segments on the right. Its bounding box is 323.6 by 37.1 um (11,994 
 
 .. image:: ../figures/iref_core_layout.png
 
+The figure is made from the GDS by KLayout::
+
+    klayout -zz -r layout/plot_core.py -rd gds=build/layout/iref_core.gds -rd png=doc/figures/iref_core_layout.png
+
 Ports
 -----
 
