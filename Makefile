@@ -4,9 +4,9 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout core test main signoff clean
 
-all: tables check-netlists rtl
+all: tables check-netlists rtl layout
 
 # gm/ID, PNP and resistor tables from the kit
 tables:
@@ -34,6 +34,12 @@ build/rtl/iref_trim_cosim.vvp: rtl/iref_trim_cosim.sv rtl/iref_trim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s iref_trim_cosim -o $@ rtl/iref_trim_cosim.sv rtl/iref_trim.sv
 
+# drawn core, from the same constants as its netlist
+layout: build/layout/iref_core.gds
+
+build/layout/iref_core.gds: layout/draw_core.py scripts/make_core.py
+	$(PYTHON) layout/draw_core.py $@
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
@@ -43,6 +49,10 @@ main: rtl
 
 signoff: all
 	signoff run signoff/iref.toml -j $(JOBS)
+
+# the drawn core alone: DRC, LVS, extraction, its bench and its fault
+core: layout
+	signoff run signoff/iref_core.toml -j $(JOBS)
 
 clean:
 	rm -rf build
