@@ -66,6 +66,6 @@ heads dominate. The bodies of the 2 by 4 um segments carry as much as the heads,
 nfet loads, not its input pair, are its largest share. Output B against A comes from the lvt
 sources of the two mirrors alone.
 
-The sum of the group variances (28 %2) is larger than the total's (9.9 %2). The 20 samples happen
-to draw the bodies and the heads, and the nfets and the lvt devices, with opposite signs more often
-than not, so the sampled totals understate the spread that the groups imply.
+The sum of the group variances (28 %2) is larger than the total's (9.9 %2). In these 20 samples
+the resistor groups' deviations correlate with the MOS groups' at -0.2 to -0.4, so the sampled
+totals understate the spread that the groups imply. The shares above use the group variances.
