@@ -5,7 +5,7 @@ from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, de
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.5        # two in series give 0.49% of the range centre
 BASE_STRIPS = 40     # with the part strip below, set so that the codes that ss and high resistance
-BASE_PART = 0.26     # and ff and low resistance need at 27 C centre on 100000
+BASE_PART = 0.92     # and ff and low resistance need at 27 C centre on 100000
 
 
 def unit(name, switch_gate, series):
