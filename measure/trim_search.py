@@ -220,30 +220,86 @@ def search_result(waves, vdd):
     }
 
 
-def search_trials(waves, vdd):
-    # Bit by bit, from the latch pulses of the search, for the record
-    time = waves["time"]
+def trace(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveforms hold no {name}")
+    try:
+        values = np.asarray(waves[name], dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a series of real numbers") from None
+    if values.ndim != 1 or values.size != np.size(waves["time"]):
+        raise MeasureError(f"{name} has {values.size} samples, the time axis {np.size(waves['time'])}")
+    if not np.isfinite(values).all():
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def rising_edges(time, signal, level, after, before):
+    left, right = signal[:-1], signal[1:]
+    crossed = np.flatnonzero((left < level) & (right >= level))
+    fraction = (level - left[crossed]) / (right[crossed] - left[crossed])
+    instants = time[crossed] + fraction * (time[crossed + 1] - time[crossed])
+    return instants[(instants > after) & (instants <= before)]
+
+
+def search_phases(waves, vdd):
+    # The logic samples decision on the clock edge that raises reset again after a latch pulse.
+    time = trace(waves, "time")
+    clock, reset, latch = (trace(waves, name) for name in ("clk", "reset", "latch"))
     middle = vdd / 2
-    start = crossing_time(time, waves["start"], middle, rising=True)
-    rows = []
+    try:
+        start = crossing_time(time, trace(waves, "start"), middle, rising=True)
+    except MeasureError:
+        raise MeasureError("start never rose") from None
+    phases = []
     after = start
     for bit in reversed(range(BITS)):
         try:
-            release = crossing_time(time, waves["reset"], middle, rising=False, after=after)
-            latch_rise = crossing_time(time, waves["latch"], middle, rising=True, after=release)
-            latch_fall = crossing_time(time, waves["latch"], middle, rising=False, after=latch_rise)
+            release = crossing_time(time, reset, middle, rising=False, after=after)
+            latch_rise = crossing_time(time, latch, middle, rising=True, after=release)
+            latch_fall = crossing_time(time, latch, middle, rising=False, after=latch_rise)
+            reset_rise = crossing_time(time, reset, middle, rising=True, after=latch_rise)
         except MeasureError as error:
             raise MeasureError(f"no reset and latch pulse for bit {bit}: {error}") from None
-        decision = sample(time, waves["decision"], latch_fall + CLOCK_PERIOD / 5)
-        rows.append({
+        edges = rising_edges(time, clock, middle, latch_rise, reset_rise)
+        if edges.size == 0:
+            raise MeasureError(f"no clock edge between the latch and the reset of bit {bit}")
+        phases.append({
             "bit": bit,
-            "code": code_at(waves, latch_rise, vdd),
-            "out_a_ua": 1e6 * average(time, waves["test_current"], release, latch_fall),
-            "pin_release_v": sample(time, waves["test"], release),
-            "pin_latch_v": sample(time, waves["test"], latch_fall),
-            "decision_v": decision,
+            "release": release,
+            "latch_rise": latch_rise,
+            "latch_fall": latch_fall,
+            "sampled": float(edges[-1]),
         })
-        after = latch_fall
+        after = reset_rise
+    return phases
+
+
+def check_decisions(waves, vdd):
+    time = trace(waves, "time")
+    decision = trace(waves, "decision")
+    levels = []
+    for phase in search_phases(waves, vdd):
+        level = sample(time, decision, phase["sampled"])
+        name = f"decision at the sampling edge of bit {phase['bit']} ({phase['sampled'] * 1e6:.3f} us)"
+        pin_bit(name, level, vdd)
+        levels.append(level)
+    return levels
+
+
+def search_trials(waves, vdd):
+    # Bit by bit, from the latch pulses of the search, for the record
+    time = waves["time"]
+    rows = []
+    for phase in search_phases(waves, vdd):
+        rows.append({
+            "bit": phase["bit"],
+            "code": code_at(waves, phase["latch_rise"], vdd),
+            "out_a_ua": 1e6 * average(time, waves["test_current"], phase["release"], phase["latch_fall"]),
+            "pin_release_v": sample(time, waves["test"], phase["release"]),
+            "pin_latch_v": sample(time, waves["test"], phase["latch_fall"]),
+            "decision_v": sample(time, waves["decision"], phase["sampled"]),
+        })
     return rows
 
 
@@ -441,7 +497,7 @@ def read_waves(path):
         raise MeasureError(f"{path}: expected one transient plot, found {len(plots)}")
     plot = plots[0]
     waves = {"time": np.real(plot.scale)}
-    names = {node: f"v({node})" for node in ("start", "test_mode", "test", *CODE_PINS, "done")}
+    names = {node: f"v({node})" for node in ("clk", "start", "test_mode", "test", *CODE_PINS, "done")}
     names.update({node: f"v(xiref.{node})" for node in ("reset", "latch", "decision")})
     names.update({"out_a": "i(va)", "out_b": "i(vb)", "test_current": "i(vtest)"})
     for key, name in names.items():
@@ -467,11 +523,12 @@ def main():
     run_ngspice(folder, "search.sp", search_deck(settings, logic), TRAN_TIMEOUT_S)
     waves = read_waves(folder / "trim_search.raw")
 
-    result = search_result(waves, vdd)
     trials = trial_lines(search_trials(waves, vdd), vdd)
     (folder / "search_trials.txt").write_text("\n".join(trials) + "\n")
     for line in trials:
         print(line, file=sys.stderr)
+    check_decisions(waves, vdd)
+    result = search_result(waves, vdd)
 
     worst_pct, _ = error_pct([result["out_a"], result["out_b"]], TARGET)
 

@@ -10,7 +10,7 @@ module iref_trim (
   output logic [5:0] code,
   output logic       half,
   output logic       reset,
-  output logic       latch,
+  output logic       latch,      // comparator latch, transparent while high
   output logic       steer,
   output logic       done
 );
@@ -30,49 +30,64 @@ module iref_trim (
   logic [5:0] saved_code;    // code held before the search began
   logic       start_rise;
   logic [5:0] kept_code;
+  logic       latch_request; // high through the compare phase
+  logic       latch_closed;  // high from the falling edge inside the compare phase
 
   assign start_rise = start & ~start_q;
   assign kept_code  = decision ? (code & ~trial) : code;
 
+  // The latch opens on the rising edge that enters the compare phase and closes on the falling
+  // edge half a clock later, so decision is held for half a clock before the rising edge that
+  // samples it. The two flip-flops switch on opposite edges, so the gate never glitches.
+  assign latch = latch_request & ~latch_closed;
+
+  // LATCH CLOSE
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      latch_closed <= 1'b0;
+    else
+      latch_closed <= latch_request;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= RESET_CODE;
-      half       <= 1'b1;
-      reset      <= 1'b1;
-      latch      <= 1'b0;
-      steer      <= 1'b0;
-      done       <= 1'b0;
-      start_q    <= 1'b1;  // a start held high through reset is not an edge
-      searching  <= 1'b0;
-      phase      <= PHASE_TRIAL;
-      trial      <= 6'b0;
-      saved_code <= RESET_CODE;
+      code          <= RESET_CODE;
+      half          <= 1'b1;
+      reset         <= 1'b1;
+      latch_request <= 1'b0;
+      steer         <= 1'b0;
+      done          <= 1'b0;
+      start_q       <= 1'b1;  // a start held high through reset is not an edge
+      searching     <= 1'b0;
+      phase         <= PHASE_TRIAL;
+      trial         <= 6'b0;
+      saved_code    <= RESET_CODE;
     end else begin
       start_q <= start;
       steer   <= test_mode;
 
       if (searching && !test_mode) begin
         // Test mode dropped during a search: abandon it and restore the code held before it
-        code      <= saved_code;
-        half      <= 1'b1;
-        reset     <= 1'b1;
-        latch     <= 1'b0;
-        done      <= 1'b0;
-        searching <= 1'b0;
-        phase     <= PHASE_TRIAL;
-        trial     <= 6'b0;
+        code          <= saved_code;
+        half          <= 1'b1;
+        reset         <= 1'b1;
+        latch_request <= 1'b0;
+        done          <= 1'b0;
+        searching     <= 1'b0;
+        phase         <= PHASE_TRIAL;
+        trial         <= 6'b0;
       end else if (test_mode && start_rise) begin
         // A new start during a search restarts from the MSB and keeps the code saved by the first start
         if (!searching)
           saved_code <= code;
-        code      <= 6'b100000;
-        trial     <= 6'b100000;
-        phase     <= PHASE_TRIAL;
-        searching <= 1'b1;
-        half      <= 1'b0;
-        reset     <= 1'b1;
-        latch     <= 1'b0;
-        done      <= 1'b0;
+        code          <= 6'b100000;
+        trial         <= 6'b100000;
+        phase         <= PHASE_TRIAL;
+        searching     <= 1'b1;
+        half          <= 1'b0;
+        reset         <= 1'b1;
+        latch_request <= 1'b0;
+        done          <= 1'b0;
       end else if (searching) begin
         // Load during a search is ignored
         case (phase)
@@ -84,13 +99,13 @@ module iref_trim (
             reset <= 1'b0;
           end
           PHASE_INTEGRATE: begin
-            phase <= PHASE_COMPARE;
-            latch <= 1'b1;
+            phase         <= PHASE_COMPARE;
+            latch_request <= 1'b1;
           end
           PHASE_COMPARE: begin
-            phase <= PHASE_TRIAL;
-            reset <= 1'b1;
-            latch <= 1'b0;
+            phase         <= PHASE_TRIAL;
+            reset         <= 1'b1;
+            latch_request <= 1'b0;
             if (trial[0]) begin
               code      <= kept_code;
               half      <= 1'b1;

@@ -224,3 +224,109 @@ def test_logic_netlist_without_image_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_search, "ROOT", tmp_path)
     with pytest.raises(MeasureError, match="trim logic image .* not found"):
         trim_search.logic_netlist(tmp_path)
+
+
+# SAMPLING EDGES
+
+LOGIC_DELAY = 3e-9
+FIRST_TRIAL = 22.5e-6
+BIT_PERIOD = 4 * trim_search.CLOCK_PERIOD
+ANSWERS = [0, 1, 1, 1, 1, 0]
+
+
+def digital(time, changes, initial=0.0):
+    points = [(0.0, initial)]
+    level = initial
+    for instant, new in changes:
+        points += [(instant, level), (instant + trim_search.EDGE, new)]
+        level = new
+    points.append((time[-1], level))
+    instants, levels = zip(*points)
+    return np.interp(time, instants, levels)
+
+
+def search_waves(live_bit=None):
+    # Clock and phase outputs as the logic drives them, the latch closing half a clock before
+    # each sampling edge. The live bit's decision is still swinging through mid-rail at its edge.
+    time = np.arange(0.0, 160e-6, 2.5e-9)
+    period = trim_search.CLOCK_PERIOD
+    clock = []
+    for cycle in range(32):
+        rise = trim_search.CLOCK_DELAY + cycle * period
+        clock += [(rise, VDD), (rise + period / 2, 0.0)]
+    reset, latch, decision = [], [], []
+    level = 0.0
+    for index, answer in enumerate(ANSWERS):
+        trial = FIRST_TRIAL + index * BIT_PERIOD + LOGIC_DELAY
+        reset += [(trial + 2 * period, 0.0), (trial + 4 * period, VDD)]
+        latch += [(trial + 3 * period, VDD), (trial + 3.5 * period, 0.0)]
+        if index == live_bit:
+            decision += [(trial + 4 * period - 1e-6, level)]
+        else:
+            decision += [(trial + 3 * period + 0.5e-6, level)]
+        level = VDD * answer
+        decision[-1] = (decision[-1][0], level)
+    waves = {
+        "time": time,
+        "clk": digital(time, clock),
+        "start": digital(time, [(trim_search.START_RISE, VDD), (trim_search.START_FALL, 0.0)]),
+        "reset": digital(time, reset, initial=VDD),
+        "latch": digital(time, latch),
+        "decision": digital(time, decision),
+    }
+    if live_bit is not None:
+        edge = FIRST_TRIAL + (live_bit + 1) * BIT_PERIOD
+        ramp = (time > edge - 1e-6) & (time < edge + 1e-6)
+        low = VDD * ANSWERS[live_bit - 1] if live_bit else 0.0
+        waves["decision"][ramp] = low + (VDD * ANSWERS[live_bit] - low) * (time[ramp] - edge + 1e-6) / 2e-6
+    return waves
+
+
+def test_sampling_edges_are_the_edges_that_raise_reset():
+    phases = trim_search.search_phases(search_waves(), VDD)
+    assert [phase["bit"] for phase in phases] == [5, 4, 3, 2, 1, 0]
+    for index, phase in enumerate(phases):
+        edge = FIRST_TRIAL + (index + 1) * BIT_PERIOD + trim_search.EDGE / 2
+        assert phase["sampled"] == pytest.approx(edge, abs=1e-9)
+        assert phase["sampled"] - phase["latch_fall"] == pytest.approx(trim_search.CLOCK_PERIOD / 2, abs=10e-9)
+
+
+def test_clean_decisions_pass():
+    levels = trim_search.check_decisions(search_waves(), VDD)
+    assert levels == pytest.approx([VDD * answer for answer in ANSWERS], abs=1e-6)
+
+
+@pytest.mark.parametrize("bit_index", [1, 5])
+def test_decision_crossing_mid_rail_at_a_sampling_edge_fails(bit_index):
+    waves = search_waves(live_bit=bit_index)
+    bit = 5 - bit_index
+    with pytest.raises(MeasureError, match=f"decision at the sampling edge of bit {bit} .* unknown"):
+        trim_search.check_decisions(waves, VDD)
+
+
+@pytest.mark.parametrize("name", ["decision", "clk", "latch"])
+def test_missing_trace_fails(name):
+    waves = search_waves()
+    del waves[name]
+    with pytest.raises(MeasureError, match=f"hold no {name}"):
+        trim_search.check_decisions(waves, VDD)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "text"])
+def test_garbled_decision_fails(garble):
+    waves = search_waves()
+    if garble == "short":
+        waves["decision"] = waves["decision"][:-10]
+    elif garble == "nan":
+        waves["decision"][100] = np.nan
+    else:
+        waves["decision"] = ["low"] * waves["time"].size
+    with pytest.raises(MeasureError, match="decision"):
+        trim_search.check_decisions(waves, VDD)
+
+
+def test_search_without_latch_pulses_fails():
+    waves = search_waves()
+    waves["latch"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="no reset and latch pulse for bit 5"):
+        trim_search.check_decisions(waves, VDD)

@@ -25,11 +25,15 @@ module iref_trim_tb;
   logic       done;
   wire [10:0] all_outputs = {code, half, reset, latch, steer, done};
 
-  real    base_ua = 16.0;                       // I_base of the current case
-  int     passed = 0;
-  int     failed = 0;
-  int     unknown_samples = 0;
-  logic   reset_seen = 1'b0;
+  real     base_ua = 16.0;                      // I_base of the current case
+  int      passed = 0;
+  int      failed = 0;
+  int      unknown_samples = 0;
+  logic    reset_seen = 1'b0;
+  realtime latch_rise_time = 0.0;
+  realtime latch_fall_time = 0.0;
+  int      sampling_edges = 0;
+  int      open_latch_edges = 0;
 
   iref_trim dut (
     .clk       (clk),
@@ -85,6 +89,23 @@ module iref_trim_tb;
     if (reset_seen && $isunknown(all_outputs))
       unknown_samples++;
   end
+
+  // LATCH MONITOR
+  // A sampling edge is a rising clock edge that ends a compare phase. The values read here are
+  // the ones from before the edge, because the design's own updates land later in the time step.
+  always @(posedge latch) latch_rise_time = $realtime;
+  always @(negedge latch) latch_fall_time = $realtime;
+
+  always @(posedge clk)
+    if (dut.searching === 1'b1 && dut.phase === dut.PHASE_COMPARE) begin
+      sampling_edges++;
+      if (latch !== 1'b0 || latch_fall_time < latch_rise_time
+          || $realtime - latch_fall_time < CLOCK_PERIOD_NS / 2.0) begin
+        open_latch_edges++;
+        $display("  sampling edge at %0.0f ns: latch=%b, last fall at %0.0f ns",
+                 $realtime, latch, latch_fall_time);
+      end
+    end
 
   // CHECKS
   task automatic check(input logic condition, input string name);
@@ -347,6 +368,9 @@ module iref_trim_tb;
     clocks(30);
     check(idle_outputs(6'b100000) && done === 1'b0 && steer === 1'b1, "idle after reset during a search");
 
+    check(sampling_edges > 0 && open_latch_edges == 0,
+          $sformatf("latch low half a clock before every sampling edge (%0d of %0d open)",
+                    open_latch_edges, sampling_edges));
     check(unknown_samples == 0, "no unknown output after the first reset");
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
