@@ -1,13 +1,15 @@
 * Stands in for the trim logic in benches that hold a code in normal mode, as after a load: the
 * register's outputs follow code_in through the resistance of a logic output, with half on.
+* A set bit sits at the vdd pin, not at the deck's supply, so the code ramps with the supply as
+* the register's outputs would.
 .subckt iref_trim_logic vdd vss clk rst_n test_mode start decision code_in0 code_in1 code_in2 code_in3
 + code_in4 code_in5 load code0 code1 code2 code3 code4 code5 half reset latch steer done
-E0 h0 vss code_in0 vss 1
-E1 h1 vss code_in1 vss 1
-E2 h2 vss code_in2 vss 1
-E3 h3 vss code_in3 vss 1
-E4 h4 vss code_in4 vss 1
-E5 h5 vss code_in5 vss 1
+B0 h0 vss V = v(code_in0, vss) > {vdd / 2} ? v(vdd, vss) : 0
+B1 h1 vss V = v(code_in1, vss) > {vdd / 2} ? v(vdd, vss) : 0
+B2 h2 vss V = v(code_in2, vss) > {vdd / 2} ? v(vdd, vss) : 0
+B3 h3 vss V = v(code_in3, vss) > {vdd / 2} ? v(vdd, vss) : 0
+B4 h4 vss V = v(code_in4, vss) > {vdd / 2} ? v(vdd, vss) : 0
+B5 h5 vss V = v(code_in5, vss) > {vdd / 2} ? v(vdd, vss) : 0
 Rc0 h0 code0 500
 Rc1 h1 code1 500
 Rc2 h2 code2 500
