@@ -3,7 +3,8 @@ Design review cases
 
 The plan was reviewed before the first circuit, and a second review of the plan and the
 specification followed. Both worked by reading and arithmetic, so every case below was then run on
-the circuit. The table keeps each case with its severity, the fix, the run that covers it and where
+the circuit. Cases T6 and T7 come from the third review, which read the first whole circuit and
+its benches. The table keeps each case with its severity, the fix, the run that covers it and where
 it stands. "Open" cases are listed in ``signoff/pending``.
 
 .. list-table::
@@ -107,3 +108,30 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        three corners in its block runs.
      - ``trim_search`` at every corner
      - fixed
+   * - T6
+     - Latch rose on entry to the compare phase, and decision was sampled at the rising edge that
+       ended it, the same edge that dropped latch, so the flip-flop sampled a transparent latch.
+       The co-simulation wrapper holds the last known level of a mid-rail input, so no run could
+       show it.
+     - medium
+     - Latch rises on the rising edge that enters the compare phase and falls on the falling edge
+       half a clock later. Decision is sampled on the next rising edge, so the latch has been
+       closed for half a clock (2.5 us). The pin now integrates for 7.5 us, from reset release to
+       latch close, instead of 10 us. Four clock cycles a bit, the reset code and the rounding by
+       the half finger are unchanged.
+     - ``trim_search`` fails when decision is between 0.3 and 0.7 of VDD at a sampling edge
+       (``tests/test_trim_search.py``); the logic testbench checks that latch has been low for
+       half a clock at every sampling edge (``tests/rtl/iref_trim_tb.sv``)
+     - fixed, code distance 0 at tt, ss_cold and ff_hot; the comparator's 25 nA block runs are
+       not repeated at 7.5 us
+   * - T7
+     - The helper that stands for the register drove the code at full level from 0 s, and so did
+       the bridges of the logic's d_cosim netlist. No run powered the logic up through a ramp.
+     - medium
+     - ``benches/held_code.spice`` drives a set bit at the vdd pin, and
+       ``ip/iref_trim_logic.spice`` scales every output to the vdd pin. The ``startup_logic`` run
+       ramps the supply with the logic in d_cosim and rst_n low, releases rst_n and loads the
+       part's code.
+     - ``startup_logic`` at tt, ss_cold and ff_hot, see :doc:`notes/startup_register`;
+       ``main``, ``trim`` and ``startup`` at tt with the new helper
+     - fixed, both outputs within 1 % of final 1.2 us after the load at worst (ff_hot)

@@ -114,14 +114,16 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
 | trim | span_pct, step_max_pct | output A at all 64 codes |
-| trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found |
+| trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
 | current | idd_ua | supply current averaged late in a transient |
 | loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
+| startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
 
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
 outputs follow code_in through 500 ohm as after a load, because d_cosim runs in transient analysis
-only. The trim logic itself runs in `trim_search`. Figures that .meas can't make come from
+only. A set bit is driven at the vdd pin, so the code ramps with the supply, and the d_cosim netlist
+scales the logic's outputs to the vdd pin in the same way. The trim logic itself runs in `trim_search`. Figures that .meas can't make come from
 `measure/post.py`, on the raw files that the decks write.
 
 The test pin's total capacitance, pad, cable and tester included, must not exceed 100 pF, and the
