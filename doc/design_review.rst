@@ -129,9 +129,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        the bridges of the logic's d_cosim netlist. No run powered the logic up through a ramp.
      - medium
      - ``benches/held_code.spice`` drives a set bit at the vdd pin, and
-       ``ip/iref_trim_logic.spice`` scales every output to the vdd pin. The ``startup_logic`` run
-       ramps the supply with the logic in d_cosim and rst_n low, releases rst_n and loads the
-       part's code.
+       ``ip/iref_trim_logic.spice`` buffers every output with two kit inverters on the vdd pin.
+       The ``startup_logic`` run ramps the supply with the logic in d_cosim and rst_n low,
+       releases rst_n and loads the part's code.
      - ``startup_logic`` at tt, ss_cold and ff_hot, see :doc:`notes/startup_register`;
        ``main``, ``trim`` and ``startup`` at tt with the new helper
      - fixed, both outputs within 1 % of final 1.2 us after the load at worst (ff_hot)

@@ -24,19 +24,31 @@ abridge_out [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_half d_reset d_la
 + bridged_reset bridged_latch bridged_steer bridged_done] trim_out
 .model trim_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 
-* OUTPUT LEVELS
-* The bridges swing to the deck's supply, so each output is scaled to the vdd pin. The register's
-* outputs then ramp with the supply, as on silicon, and an unknown output sits at half of it.
-Bcode0 code0 vss V = v(vdd, vss) * v(bridged_code0, vss) / {vdd}
-Bcode1 code1 vss V = v(vdd, vss) * v(bridged_code1, vss) / {vdd}
-Bcode2 code2 vss V = v(vdd, vss) * v(bridged_code2, vss) / {vdd}
-Bcode3 code3 vss V = v(vdd, vss) * v(bridged_code3, vss) / {vdd}
-Bcode4 code4 vss V = v(vdd, vss) * v(bridged_code4, vss) / {vdd}
-Bcode5 code5 vss V = v(vdd, vss) * v(bridged_code5, vss) / {vdd}
-Bhalf half vss V = v(vdd, vss) * v(bridged_half, vss) / {vdd}
-Breset reset vss V = v(vdd, vss) * v(bridged_reset, vss) / {vdd}
-Blatch latch vss V = v(vdd, vss) * v(bridged_latch, vss) / {vdd}
-Bsteer steer vss V = v(vdd, vss) * v(bridged_steer, vss) / {vdd}
-Bdone done vss V = v(vdd, vss) * v(bridged_done, vss) / {vdd}
+* OUTPUT DRIVERS
+* Each output is buffered by two kit inverters on the vdd pin, so the register's outputs ramp with
+* the supply as on silicon. Behavioural sources scaled by v(vdd) did the same but slowed the
+* transient to nanosecond steps from the first bit whose decision was 1.
+xinvert_code0 bridged_code0 vss vss vdd vdd inverted_code0 sky130_fd_sc_hd__inv_2
+xdrive_code0 inverted_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__inv_2
+xinvert_code1 bridged_code1 vss vss vdd vdd inverted_code1 sky130_fd_sc_hd__inv_2
+xdrive_code1 inverted_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__inv_2
+xinvert_code2 bridged_code2 vss vss vdd vdd inverted_code2 sky130_fd_sc_hd__inv_2
+xdrive_code2 inverted_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__inv_2
+xinvert_code3 bridged_code3 vss vss vdd vdd inverted_code3 sky130_fd_sc_hd__inv_2
+xdrive_code3 inverted_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__inv_2
+xinvert_code4 bridged_code4 vss vss vdd vdd inverted_code4 sky130_fd_sc_hd__inv_2
+xdrive_code4 inverted_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__inv_2
+xinvert_code5 bridged_code5 vss vss vdd vdd inverted_code5 sky130_fd_sc_hd__inv_2
+xdrive_code5 inverted_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__inv_2
+xinvert_half bridged_half vss vss vdd vdd inverted_half sky130_fd_sc_hd__inv_2
+xdrive_half inverted_half vss vss vdd vdd half sky130_fd_sc_hd__inv_2
+xinvert_reset bridged_reset vss vss vdd vdd inverted_reset sky130_fd_sc_hd__inv_2
+xdrive_reset inverted_reset vss vss vdd vdd reset sky130_fd_sc_hd__inv_2
+xinvert_latch bridged_latch vss vss vdd vdd inverted_latch sky130_fd_sc_hd__inv_2
+xdrive_latch inverted_latch vss vss vdd vdd latch sky130_fd_sc_hd__inv_2
+xinvert_steer bridged_steer vss vss vdd vdd inverted_steer sky130_fd_sc_hd__inv_2
+xdrive_steer inverted_steer vss vss vdd vdd steer sky130_fd_sc_hd__inv_2
+xinvert_done bridged_done vss vss vdd vdd inverted_done sky130_fd_sc_hd__inv_2
+xdrive_done inverted_done vss vss vdd vdd done sky130_fd_sc_hd__inv_2
 
 .ends iref_trim_logic

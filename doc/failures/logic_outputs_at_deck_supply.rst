@@ -9,8 +9,13 @@ helper did.
 Cause: the dac_bridge of ``ip/iref_trim_logic.spice`` takes its output levels from ``.param vdd``,
 which is a constant, and XSPICE bridges have no supply pin.
 
-Fix: the bridges now drive internal nodes, and one behavioural source per output scales each of them
-to the vdd pin. The register's outputs ramp with the supply, and an unknown output sits at half of
-it. At a steady supply the outputs differ from the bridge levels only by the drop across the 1 ohm
-supply resistor of the benches, and ``trim_search`` still finds the best code at tt, ss_cold and
-ff_hot.
+First fix, dropped: one behavioural source per output, scaling the bridge's level by v(vdd). The
+levels were right, but the ``trim_search`` transient at tt fell to steps of about 1 ns from the
+latch pulse of bit 4 (57.5 us) on, and had not finished after 18 min against under a minute before.
+A copy of vdd through a 10 ns low-pass and a 500 ohm output resistance did not help, while the same
+sources without v(vdd) ran at the old speed.
+
+Fix: every bridge output drives two kit inverters (sky130_fd_sc_hd__inv_2) on the vdd pin, as the
+register's own output drivers would. The outputs ramp with the supply, and an unknown output, at
+half the deck's supply on the first inverter's input, is what those inverters make of it. The
+transient runs at its old speed.

@@ -11,7 +11,7 @@ Two models stand for the register in the benches:
 - ``benches/held_code.spice`` in the benches that hold one code. A set bit is driven at the vdd pin
   through 500 ohm, so the code ramps with the supply.
 - ``ip/iref_trim_logic.spice``, the RTL in d_cosim. The bridges swing to the deck's supply, and
-  every output is scaled to the vdd pin after them, so an unknown output sits at half the supply.
+  every output is buffered after them by two kit inverters on the vdd pin.
 
 The ``startup_logic`` bench runs the second model through a supply ramp, with the tester's pins as
 below. The part's code is found first on operating points at 27 C and 1.8 V, as in the ``startup``
@@ -42,8 +42,8 @@ band for the last 20 us.
 Results
 -------
 
-Run with ``signoff sim signoff/iref.toml startup_logic --corner tt`` and
-``signoff sim signoff/iref.toml startup_logic --corner ss_cold,ff_hot`` on 2026-12-25, schematics:
+Run with ``signoff sim signoff/iref.toml startup_logic --corner tt,ss_cold,ff_hot -j 1`` on
+2026-12-25, on the schematics:
 
 .. list-table::
    :header-rows: 1
@@ -67,10 +67,12 @@ Run with ``signoff sim signoff/iref.toml startup_logic --corner tt`` and
      - 3
      - 23.04
      - 19.82
-     - 1.15 / 1.15
+     - 1.18 / 1.14
 
-Every run read 100000 on the code pins at reset release and the part's code at the end. The code
-pins followed the supply through the ramp while rst_n was low.
+Every run read 100000 on the code pins at reset release and the part's code at the end. While
+rst_n was low the code pins held the reset code at the supply's level once the supply passed about
+0.75 V (ss_cold). Below that the output inverters are too weak, and every code pin sat between the
+rails, as a real register's would.
 
 At tt the reset code is one step below the part's code, so both outputs are already within 1 % of
 final before the load. The 0.04 us is the switching spike at the load. At ss_cold and ff_hot the

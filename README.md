@@ -123,8 +123,9 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
 outputs follow code_in through 500 ohm as after a load, because d_cosim runs in transient analysis
 only. A set bit is driven at the vdd pin, so the code ramps with the supply, and the d_cosim netlist
-scales the logic's outputs to the vdd pin in the same way. The trim logic itself runs in `trim_search`. Figures that .meas can't make come from
-`measure/post.py`, on the raw files that the decks write.
+buffers the logic's outputs with kit inverters on the vdd pin. The trim logic itself runs in
+`trim_search`. Figures that .meas can't make come from `measure/post.py`, on the raw files that the
+decks write.
 
 The test pin's total capacitance, pad, cable and tester included, must not exceed 100 pF, and the
 tester's sink must have 1 Gohm or more of output resistance and be within 20 nA of 20.0 uA.
