@@ -72,7 +72,7 @@ Run with ``signoff sim signoff/iref.toml startup_logic --corner tt,ss_cold,ff_ho
 Every run read 100000 on the code pins at reset release and the part's code at the end. While
 rst_n was low the code pins held the reset code at the supply's level once the supply passed about
 0.75 V (ss_cold). Below that the output inverters are too weak, and every code pin sat between the
-rails, as a real register's would.
+rails.
 
 At tt the reset code is one step below the part's code, so both outputs are already within 1 % of
 final before the load. The 0.04 us is the switching spike at the load. At ss_cold and ff_hot the
