@@ -122,8 +122,10 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - ``trim_search`` fails when decision is between 0.3 and 0.7 of VDD at a sampling edge
        (``tests/test_trim_search.py``); the logic testbench checks that latch has been low for
        half a clock at every sampling edge (``tests/rtl/iref_trim_tb.sv``)
-     - fixed, code distance 0 at tt, ss_cold and ff_hot; the comparator's 25 nA block runs are
-       not repeated at 7.5 us
+     - fixed in the logic. The search ends on the best code at tt and ff_hot, and at 20.016 uA at
+       ss_cold, where the best-code deck lands on a false operating point (see
+       :doc:`failures/held_code_threshold_op`). The comparator's 25 nA block runs are not
+       repeated at 7.5 us.
    * - T7
      - The helper that stands for the register drove the code at full level from 0 s, and so did
        the bridges of the logic's d_cosim netlist. No run powered the logic up through a ramp.
