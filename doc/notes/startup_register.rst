@@ -43,7 +43,9 @@ Results
 -------
 
 Run with ``signoff sim signoff/iref.toml startup_logic --corner tt,ss_cold,ff_hot -j 1`` on
-2026-12-25, on the schematics:
+2026-12-25, on the schematics. The part's codes below were found with the held-code helper's first,
+threshold form (see :doc:`../failures/held_code_threshold_op`), and the runs were not repeated with
+the continuous form.
 
 .. list-table::
    :header-rows: 1
