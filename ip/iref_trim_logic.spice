@@ -3,7 +3,7 @@
 + code0 code1 code2 code3 code4 code5 half reset latch steer done
 
 * INPUT BRIDGES
-* The thresholds and output levels follow the deck's .param vdd, not the vdd pin.
+* The thresholds follow the deck's .param vdd, not the vdd pin.
 abridge_in [%vd(clk vss) %vd(rst_n vss) %vd(test_mode vss) %vd(start vss) %vd(decision vss)
 + %vd(code_in0 vss) %vd(code_in1 vss) %vd(code_in2 vss) %vd(code_in3 vss) %vd(code_in4 vss)
 + %vd(code_in5 vss) %vd(load vss)]
@@ -20,7 +20,35 @@ atrim [d_clk d_rst_n d_test_mode d_start d_decision
 
 * OUTPUT BRIDGES
 abridge_out [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_half d_reset d_latch d_steer d_done]
-+ [code0 code1 code2 code3 code4 code5 half reset latch steer done] trim_out
++ [bridged_code0 bridged_code1 bridged_code2 bridged_code3 bridged_code4 bridged_code5 bridged_half
++ bridged_reset bridged_latch bridged_steer bridged_done] trim_out
 .model trim_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+
+* OUTPUT DRIVERS
+* Each output is buffered by two kit inverters on the vdd pin, so the register's outputs ramp with
+* the supply as on silicon. Behavioural sources scaled by v(vdd) did the same but slowed the
+* transient to nanosecond steps from the first bit whose decision was 1.
+xinvert_code0 bridged_code0 vss vss vdd vdd inverted_code0 sky130_fd_sc_hd__inv_2
+xdrive_code0 inverted_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__inv_2
+xinvert_code1 bridged_code1 vss vss vdd vdd inverted_code1 sky130_fd_sc_hd__inv_2
+xdrive_code1 inverted_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__inv_2
+xinvert_code2 bridged_code2 vss vss vdd vdd inverted_code2 sky130_fd_sc_hd__inv_2
+xdrive_code2 inverted_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__inv_2
+xinvert_code3 bridged_code3 vss vss vdd vdd inverted_code3 sky130_fd_sc_hd__inv_2
+xdrive_code3 inverted_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__inv_2
+xinvert_code4 bridged_code4 vss vss vdd vdd inverted_code4 sky130_fd_sc_hd__inv_2
+xdrive_code4 inverted_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__inv_2
+xinvert_code5 bridged_code5 vss vss vdd vdd inverted_code5 sky130_fd_sc_hd__inv_2
+xdrive_code5 inverted_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__inv_2
+xinvert_half bridged_half vss vss vdd vdd inverted_half sky130_fd_sc_hd__inv_2
+xdrive_half inverted_half vss vss vdd vdd half sky130_fd_sc_hd__inv_2
+xinvert_reset bridged_reset vss vss vdd vdd inverted_reset sky130_fd_sc_hd__inv_2
+xdrive_reset inverted_reset vss vss vdd vdd reset sky130_fd_sc_hd__inv_2
+xinvert_latch bridged_latch vss vss vdd vdd inverted_latch sky130_fd_sc_hd__inv_2
+xdrive_latch inverted_latch vss vss vdd vdd latch sky130_fd_sc_hd__inv_2
+xinvert_steer bridged_steer vss vss vdd vdd inverted_steer sky130_fd_sc_hd__inv_2
+xdrive_steer inverted_steer vss vss vdd vdd steer sky130_fd_sc_hd__inv_2
+xinvert_done bridged_done vss vss vdd vdd inverted_done sky130_fd_sc_hd__inv_2
+xdrive_done inverted_done vss vss vdd vdd done sky130_fd_sc_hd__inv_2
 
 .ends iref_trim_logic
