@@ -29,7 +29,6 @@ Rtest test 0 10meg
 Va out_a 0 0.6
 Vb out_b 0 0.6
 
-.option klu
 .control
 set num_threads=1
 op

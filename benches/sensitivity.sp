@@ -19,7 +19,6 @@ Vforce vg 0 1
 Va out_a 0 0.6
 Vb out_b 0 0.6
 
-.option klu
 .control
 set num_threads=1
 

@@ -17,7 +17,6 @@ Rtest test 0 10meg
 Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
-.option klu
 .control
 set num_threads=1
 

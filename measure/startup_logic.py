@@ -65,7 +65,6 @@ def part_code_deck(settings):
         "",
         *diode_loads(),
         "",
-        ".option klu",
         ".control",
         "set num_threads=1",
         f"option temp = {TRIM_TEMP:g}",

@@ -369,7 +369,6 @@ def best_code_deck(settings):
         "",
         *diode_loads(),
         "",
-        ".option klu",
         ".control",
         "set num_threads=1",
         f"set target = {TARGET:g}",
