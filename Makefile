@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 JOBS ?= 8
 
-GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice benches/iref_top_loop.spice
+GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
 .PHONY: all tables netlists check-netlists rtl test main signoff clean
 
@@ -17,6 +17,7 @@ netlists:
 	$(PYTHON) scripts/make_core.py ip/iref_core.spice
 	$(PYTHON) scripts/make_mirror.py ip/iref_mirror.spice
 	$(PYTHON) scripts/make_sources.py ip/iref_sources.spice
+	$(PYTHON) scripts/make_amp.py ip/iref_amp.spice
 	$(PYTHON) scripts/make_loop_top.py
 
 check-netlists:
@@ -24,6 +25,7 @@ check-netlists:
 	$(PYTHON) scripts/make_core.py build/generated/ip/iref_core.spice
 	$(PYTHON) scripts/make_mirror.py build/generated/ip/iref_mirror.spice
 	$(PYTHON) scripts/make_sources.py build/generated/ip/iref_sources.spice
+	$(PYTHON) scripts/make_amp.py build/generated/ip/iref_amp.spice
 	$(PYTHON) scripts/make_loop_top.py build/generated/benches/iref_top_loop.spice
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || { echo "$$file is not what its script makes"; exit 1; }; done
 
