@@ -3,7 +3,7 @@
 from netlist import NFET, PFET, SOURCE_L, STRIP_W, device, strips, write_netlist
 
 REFERENCE_STRIPS = 9     # 3.7 uA at tt into the NMOS mirror
-TAIL_UNITS = 18          # 34 uA, 17 uA a side, against 2 reference units
+TAIL_UNITS = 18          # 32 uA at tt, 16 uA a side, against 2 reference units
 PAIR_FINGERS = 10        # 100/8 um each, 8000 um2 a side
 CASCODE_FINGERS = 1
 LOAD_STRINGS = 4         # 30.5/32 um each as two 16 um devices in series, 3900 um2 a side
@@ -37,15 +37,15 @@ def amplifier():
         "* BIAS",
         "* Strips like the sources', so the tail and the diode keep their ratios at every corner",
         *strips("MR", "st", REFERENCE_STRIPS),
-        device("CR", "nr", "vcas", "st", "vdd", PFET, 3, 1),
+        device("CR", "nr", "vcas", "st", "vdd", PFET, 3, 1) + " $ gm/ID of about 10, as the sources' cascodes",
         *fingers("NR", "nr", "nr", "vss", "vss", NFET, 20, 4, 2),
         "",
         "* TAIL",
-        "* The tail's bias follows vg through a low-pass near 30 kHz. Unfiltered, a step on vg moved both",
+        "* The tail's bias follows vg through a low-pass near 60 kHz. Unfiltered, a step on vg moved both",
         "* sides at once, and the load mirror's pole turned that into a signal at x of the wrong sign.",
         "XRF_0 nr nf vss sky130_fd_pr__res_high_po w=0.35 l=130",
         "XRF_1 nf ntail vss sky130_fd_pr__res_high_po w=0.35 l=130",
-        device("NF", "vss", "ntail", "vss", "vss", NFET, 20, 20),
+        device("NF", "vss", "ntail", "vss", "vss", NFET, 20, 20) + " $ 3.4 pF, with the tail's own gates",
         "* Moderate inversion, so it keeps saturated with 0.15 V between the pair's sources and ground",
         *fingers("NT", "tail", "ntail", "vss", "vss", NFET, 20, 4, TAIL_UNITS),
         "",
@@ -57,7 +57,7 @@ def amplifier():
         "* CASCODES",
         "* A narrow diode on the tail sets their gates, so the pair keeps its VDS as the nodes move",
         *strips("MK", "vcn", 1),
-        device("NK", "vcn", "vcn", "tail", "vss", NFET, 1, 8),
+        device("NK", "vcn", "vcn", "tail", "vss", NFET, 1, 8) + " $ 0.1 V more VGS than the cascodes at tt",
         *fingers("M1C", "dm", "vcn", "s1", "vss", NFET, 100, 1, CASCODE_FINGERS),
         *fingers("M2C", "x", "vcn", "s2", "vss", NFET, 100, 1, CASCODE_FINGERS),
         "",
@@ -67,9 +67,13 @@ def amplifier():
         *strings("M4", "x", "dm", LOAD_STRINGS),
         "",
         "* SECOND STAGE",
+        "* One load string, so x rests at the diode node when the stage carries a quarter of a side",
         *strings("M5", "y", "x", STAGE_STRINGS),
+        "* The output mirror takes 4.5 times the stage's current, all of it the diode's, so nothing copied",
+        "* from vg acts on the output",
         *fingers("N7", "y", "y", "vss", "vss", NFET, 10, 2, STAGE_UNITS),
         *fingers("N8", "out", "y", "vss", "vss", NFET, 10, 2, SINK_UNITS),
+        "* Output diode of source strips, the master of vg. Its 18 uA puts the output pole near 300 kHz.",
         *fingers("M6", "out", "out", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, DIODE_STRIPS),
         "",
         "* LOW INPUT CLAMP",
@@ -81,6 +85,8 @@ def amplifier():
         device("NS", "out", "z", "vss", "vss", NFET, 0.5, 8),
         "",
         "* COMPENSATION",
+        "* About 60 pF of lvt gate from x to vdd sets the crossover near 120 kHz, and the resistor puts a",
+        "* zero near the output pole. A Miller capacitor would see a gain of only 0.8 from x to vg.",
         f"XRZ x xc vss sky130_fd_pr__res_high_po w=1.41 l={ZERO_L}",
         *fingers("MC", "vdd", "xc", "vdd", "vdd", PFET, 100, 10, COMPENSATION_FINGERS),
         ".ends iref_amp",

@@ -30,3 +30,6 @@ Attempt 1. We made the loads 40/20 um and the input pair 400/10 um. The noise fe
 but the larger gates put a pole at the first-stage mirror, and the loop's margins fell to 45 degrees
 and 5.9 dB. We went back to the first sizes. The row stays open. A lower tap gain is the way out,
 since it divides every contribution at once.
+
+With the NMOS-input amplifier at the core nodes the row is at 13.2 pA/rtHz at tt, of which the
+amplifier gives 8.2 (see :doc:`amplifier`).

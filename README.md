@@ -88,7 +88,7 @@ scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GN
 |---|---|---|
 | core: Q1, Q2 (8 units), Q3, R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py) | a b ta tb c vss |
 | core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice | vdd vss vg vcas a b c |
-| error amplifier | ip/iref_amp.spice | vdd vss inp inn out vg vcas |
+| error amplifier, NMOS pair at the core nodes | ip/iref_amp.spice (typed out by scripts/make_amp.py) | vdd vss inp inn out vg vcas |
 | start-up injector | ip/iref_startup.spice | vdd vss vg sense |
 | cascode bias | ip/iref_cascode_bias.spice | vdd vss vg vcas |
 | output mirror with trim fingers | ip/iref_mirror.spice (typed out by scripts/make_mirror.py) | vdd vss vg vcas code0..code5 half steer out test |
@@ -118,6 +118,7 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | current | idd_ua | supply current averaged late in a transient |
 | loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
+| amp_offset, amp_noise | offset_mv, density_nv | the amplifier alone, closed around a bench source and resistor: input offset (with `--samples`) and input noise at 10 kHz; design-review runs |
 
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
 outputs follow code_in through 500 ohm as after a load, because d_cosim runs in transient analysis
@@ -143,5 +144,5 @@ slowest bench is trimmed (133 runs, 17.7 min), then startup (69 runs, 13.6 min).
 trim procedure.
 
 `doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
-the design notes (tap gain, curvature, noise, start-up), and `doc/failures/` one note for each
+the design notes (tap gain, curvature, noise, start-up, amplifier), and `doc/failures/` one note for each
 design failure met, with its cause and fix.
