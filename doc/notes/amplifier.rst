@@ -221,6 +221,6 @@ Not met
   buys phase at ss_cold and costs gain margin there.
 - The amplifier draws about 60 uA against 45. The output branch (22.5 uA) sets the output pole.
 - Start-up settles in 25 to 30 us, against 6 us with the first amplifier. The tail follows vg
-  through its filter, and x starts at vdd, so the amplifier joins late. A mismatch run at ff_hot
-  with a slower tail filter gave 39 to 43 us over 4 samples. With the present filter only the nominal
-  ramps were run.
+  through its filter, and x starts at vdd, so the amplifier joins late. Over 4 mismatch samples at
+  ff_hot and a 1 us ramp it settles in 28.4 to 34.6 us (``startup --corner ff_hot --samples 4 --at
+  ramp=1e-6``). The 10 samples of the rows were not run.
