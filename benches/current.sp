@@ -21,6 +21,8 @@ Vb load_b diode_b 0
 XDA diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 

@@ -17,6 +17,8 @@ Rtest test 0 10meg
 Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 

@@ -27,6 +27,8 @@ XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 Hsense_a sense_a 0 Va 1
 Hsense_b sense_b 0 Vb 1
 
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 

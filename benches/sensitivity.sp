@@ -19,6 +19,8 @@ Vforce vg 0 1
 Va out_a 0 0.6
 Vb out_b 0 0.6
 
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 

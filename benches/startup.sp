@@ -30,6 +30,8 @@ Vfinal_supply final_supply 0 {vdd}
 .save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
 .save v(xiref.a) v(xiref.ta) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
 .tran 20n {ramp + 150u} 0 {min(ramp / 200, 500n)} uic
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 

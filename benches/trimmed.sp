@@ -17,6 +17,8 @@ Rtest test 0 10meg
 Va out_a 0 {vout}
 Vb out_b 0 {vout}
 
+* 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
+.option rshunt=1e12
 .control
 set num_threads=1
 
@@ -42,20 +44,18 @@ set target = 20.045e-6
 set code_high = $best
 
 * trimmed and untrimmed over temperature
-* 25 C steps: no point is more than 12.5 C from the vertex, where the leftover parabola (0.3 % down
-* at the ends) lies within 0.01 % of its peak, which is under 1 ppm/C of box.
 alter vsupply dc = $row_supply
 alter va dc = $row_output
 alter vb dc = $row_output
 alter vselect dc = $code_low
-dc temp -40 85 25
-write trimmed_low.raw i(va) i(vb)
+set sweep_file = trimmed_low.raw
+.include temperature_points.inc
 alter vselect dc = $code_high
-dc temp -40 85 25
-write trimmed_high.raw i(va) i(vb)
+set sweep_file = trimmed_high.raw
+.include temperature_points.inc
 alter vselect dc = 32
-dc temp -40 85 25
-write untrimmed.raw i(va) i(vb)
+set sweep_file = untrimmed.raw
+.include temperature_points.inc
 echo code_low = $code_low
 echo code_high = $code_high
 .endc

@@ -2,7 +2,8 @@ Design review cases
 ===================
 
 The plan was reviewed before the first circuit, and a second review of the plan and the
-specification followed. Both worked by reading and arithmetic, so every case below was then run on
+specification followed. A third review read the first circuit, and a fourth the plan with the
+amplifier at the core's nodes (cases T1 to T11). Both worked by reading and arithmetic, so every case below was then run on
 the circuit. Cases T6 and T7 come from the third review, which read the first whole circuit and
 its benches. The table keeps each case with its severity, the fix, the run that covers it and where
 it stands. "Open" cases are listed in ``signoff/pending``.
@@ -108,6 +109,67 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        three corners in its block runs.
      - ``trim_search`` at every corner
      - fixed
+   * - T1
+     - The contact heads of 2 by 4 um res_high_po segments put 0.70 mV (1 sigma) between the taps, at a
+       tap gain of 6.35 %/mV.
+     - high
+     - The amplifier reads nodes a and b with an NMOS pair. Every core resistor is res_high_po
+       2.85/20 um (head 4.7 % of a segment), R1 is 2 strings of 5 segments (570 um2).
+     - ``breakdown`` bench (:doc:`notes/mismatch`), ``sensitivity`` bench, ``accuracy_mismatch``
+     - fixed in the core. The breakdown of the first circuit puts the resistors at 37 % of the
+       untrimmed variance, bodies and heads alike, and the amplifier's devices at 61 %. Node gain
+       3.0 %/mV at tt. The breakdown of the new circuit was not run.
+   * - T2
+     - The contact head has no temperature coefficient in the kit's model.
+     - medium
+     - Long segments, head 4.7 % of a segment.
+     - ``trimmed`` at tt (box_ppm), :doc:`notes/curvature`
+     - fixed, see the note for the box
+   * - T3
+     - The box error after a trim at 27 C is one-sided.
+     - high
+     - The whole span is budgeted. The trimmed bench prints the deviation at every temperature
+       point.
+     - ``trimmed`` at every corner
+     - covered by the rows
+   * - T4
+     - The re-centred core's branch current and supply did not close.
+     - high
+     - Branch current 11.1 uA at R2 = 39 segments, Q3 at 4.8 times a branch.
+     - ``current`` at tt, ``core`` bench of the drawn core
+     - met, 179 uA at tt
+   * - T5
+     - Noise budget above 15 pA/rtHz at its own tap gain.
+     - high
+     - Inputs at the nodes, NMOS pair of 8000 um2 a side at 16 uA.
+     - ``noise`` at tt
+     - met with little margin, see :doc:`notes/amplifier`
+   * - T8
+     - A 2000 um2 nfet_01v8 pair misses the noise budget.
+     - high
+     - Pair of 8000 um2 a side. Its input noise is 13.2 nV/rtHz against 10.
+     - ``amp_noise`` and ``noise`` at tt
+     - the whole-circuit row is met, the amplifier's own target is not
+   * - T9
+     - The stated amplifier sizes miss its offset line, and lvt output sources match to 0.27 %.
+     - high
+     - Pair of 8000 um2, lvt loads of 3900 um2 (the kit's pfet_01v8 needs 1.42 V of VSG for gm/ID 5,
+       which leaves no room at 1.71 V). The sources on vg stay lvt for the same reason, so output
+       B against A is unchanged.
+     - ``amp_offset`` with 20 samples (0.065 mV at tt), ``trimmed`` b_minus_a_pct
+     - amplifier fixed; B against A open (0.26 % at tt, 1 sigma)
+   * - T10
+     - vg carries about twice the capacitance that the compensation was designed for.
+     - high
+     - Compensation at x for the measured 33 to 41 pF on vg.
+     - ``loop`` at every corner, codes 0 and 63 run by hand
+     - met, 57 to 62 degrees and 12 to 18 dB
+   * - T11
+     - The start-up's sense had no safe home once the taps were gone.
+     - medium
+     - Leg a keeps its tap ta for the sense alone, leg b the same tap unconnected.
+     - ``startup`` rows at every corner
+     - met on the nominal ramps; the mismatch rows in the sign-off run
    * - T6
      - Latch rose on entry to the compare phase, and decision was sampled at the rising edge that
        ended it, the same edge that dropped latch, so the flip-flop sampled a transparent latch.

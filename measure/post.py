@@ -28,10 +28,20 @@ def print_figure(name, value):
 
 
 def temperature_sweep(path):
-    plot = last_plot(path)
-    temperature = plot.scale
-    outputs = [np.abs(vector(plot, "i(va)")), np.abs(vector(plot, "i(vb)"))]
-    return np.real(temperature), [np.real(output) for output in outputs]
+    """Every plot of out_a and out_b against temperature in the file, in order of temperature.
+
+    A temperature that appears twice is kept once.
+    """
+    temperatures, outputs = [], [[], []]
+    for plot in read_raw(path):
+        temperatures.append(np.real(plot.scale))
+        for side, name in enumerate(("out_a", "out_b")):
+            outputs[side].append(np.abs(np.real(vector(plot, name))))
+    temperature = np.concatenate(temperatures)
+    order = np.argsort(temperature, kind="stable")
+    temperature = temperature[order]
+    keep = np.concatenate(([True], np.diff(temperature) > 1e-6))
+    return temperature[keep], [np.concatenate(output)[order][keep] for output in outputs]
 
 
 def trimmed(folder):

@@ -65,6 +65,7 @@ def part_code_deck(settings):
         "",
         *diode_loads(),
         "",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"option temp = {TRIM_TEMP:g}",

@@ -369,6 +369,7 @@ def best_code_deck(settings):
         "",
         *diode_loads(),
         "",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"set target = {TARGET:g}",

@@ -116,8 +116,8 @@ def sweep_plot(first, second):
     temperature = np.linspace(-40, 85, 11)
     return [("DC transfer characteristic", [
         ("temp-sweep", "temp-sweep", temperature),
-        ("i(va)", "current", first(temperature)),
-        ("i(vb)", "current", second(temperature)),
+        ("out_a", "current", first(temperature)),
+        ("out_b", "current", second(temperature)),
     ])]
 
 
@@ -149,6 +149,31 @@ def test_trimmed_takes_the_worse_trim(tmp_path, monkeypatch, capsys, swap):
     figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
     assert figures["error_pct"] == pytest.approx(1.5, rel=1e-6)
     assert figures["box_ppm"] == pytest.approx(0.0, abs=1e-9)
+
+
+def split_sweep(first, second, reverse):
+    """Two plots that share the point at 27 C."""
+    plots = []
+    for temperature in (np.array([27.0, 56.0, 85.0]), np.array([27.0, 10.25, -6.5, -23.25, -40.0])):
+        plots.append(("DC transfer characteristic", [
+            ("temp-sweep", "temp-sweep", temperature),
+            ("out_a", "current", first(temperature)),
+            ("out_b", "current", second(temperature)),
+        ]))
+    return plots[::-1] if reverse else plots
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_trimmed_joins_the_sweeps_from_27_c(tmp_path, monkeypatch, capsys, reverse):
+    parabola = lambda temperature: 20e-6 * (1 - 4e-7 * (temperature - 10) ** 2)
+    flat = lambda temperature: np.full_like(temperature, 20e-6)
+    write_raw(tmp_path / "trimmed_low.raw", split_sweep(parabola, flat, reverse))
+    write_raw(tmp_path / "trimmed_high.raw", split_sweep(flat, flat, reverse))
+    write_raw(tmp_path / "untrimmed.raw", split_sweep(flat, flat, reverse))
+    figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
+    peak, lowest, at_27 = (parabola(np.array([value]))[0] for value in (10.25, 85.0, 27.0))
+    assert figures["box_ppm"] == pytest.approx((peak - lowest) / (at_27 * 125) * 1e6, rel=1e-5)
+    assert figures["error_pct"] == pytest.approx(100 * (20e-6 - lowest) / 20e-6, rel=1e-6)
 
 
 def test_trimmed_without_the_second_trim_fails(tmp_path, monkeypatch, capsys):

@@ -36,3 +36,41 @@ On the whole circuit the trimmed bench gives 16.7 ppm/C at tt, worst of the two 
 (``signoff sim signoff/iref.toml trimmed --corner tt``, run on 2026-12-25 after every source on vg
 became 0.84/9 um strips), against 40 ppm/C for the row and 15 ppm/C for the stretch. Before the
 strips it gave 27.3 ppm/C. The stretch row is still missed by 1.7 ppm/C.
+
+Long segments
+-------------
+
+With every resistor at 2.85/20 um, the contact head falls from 19 % to 4.7 % of a segment, so the
+resistors' coefficient rises toward the body's and the zero-TC point moved. The first core of long
+segments (R1 as 2 strings of 5, R2 = 33, R3 = 3, Q3 at 3.3 times a branch) gave 114 ppm/C at tt on
+the whole circuit. The sweep (``python3 scripts/curvature_sweep.py --r2 37 38 39 40 41 --r3 3 --ratio
+4.2 ... 5.6``) put the lowest box after tilt near R3/R2 = 3/39 with Q3 at 4.8 to 5.2 times a
+branch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2, R3 (segments), Q3 ratio
+     - Branch at 27 C (uA)
+     - Box, ideal sources (ppm/C)
+     - After the best tilt (ppm/C)
+   * - 39, 3, 4.8
+     - 11.09
+     - 19.0
+     - 16.7
+   * - 40, 3, 5.2
+     - 10.71
+     - 17.8
+     - 15.7
+   * - 41, 3, 5.6
+     - 10.35
+     - 16.1
+     - 14.9
+
+We chose R2 = 39, R3 = 3 and 130 Q3 strips against 27 for each core source (4.8 times a branch),
+which keeps the strips at the first cut's current density, so the mirror ratio and vg stay where
+they were. A stronger curvature leg (R3/R2 below 1/13) raises the node gain above the 3.2 %/mV of
+the plan. On the whole circuit with the NMOS amplifier and the drawn core the trimmed bench gives
+about 26 to 29 ppm/C at tt (``signoff sim signoff/iref.toml trimmed --corner tt --samples 0``, run on
+2026-12-25), against 40 ppm/C for the row and 15 for the stretch. The residue is one-sided: the
+output peaks near 10 C and falls 0.3 % by 85 C.

@@ -14,7 +14,7 @@ successive-approximation search finds the code against a tester's precision 20 u
    │ injector ├─► vg ◄─────┤ (vcas)      │ base + 6 trim ├──► out_a / test pin
    └──────────┘ sources    └─────────────┤ fingers       ├──► out_b
                   │ error amplifier      └───────▲───────┘
-        ta, tb ──►│ (two-stage Miller)           │ code[5:0]
+         a, b ──►│ (NMOS pair, two stages)      │ code[5:0]
    ┌──────────────┴──────┐                ┌──────┴───────┐   cmp   ┌────────────┐
    │ core: Q1, Q2 (8x),  │                │ trim logic   │◄────────┤ latched    │◄── test pin
    │ Q3, R1, R2 legs, R3 │                │ (SAR, SV)    │────────►│ comparator │
@@ -114,7 +114,9 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | Bench | Prints | What it does |
 |---|---|---|
 | main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
-| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then -40 to 85 C at the row's supply and output voltage |
+| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point at each of seven temperatures from -40 to 85 C at the row's supply and output voltage |
+| core | balance_ua | the drawn core alone (signoff/iref_core.toml), fed by ideal sources in the sources' ratio |
+| breakdown | out_a_pct, b_minus_a_pct | design-review run: untrimmed spread with one device group's mismatch on (`--at group=0..7`) |
 | line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
@@ -139,12 +141,19 @@ trim_search runs at that capacitance. The comparator resolves 25 nA, so the trim
 budgeted at 45 nA, and the trimmed bench trims each part to 20 uA less and more 45 nA and reports
 the worse of the two.
 
+Every deck that trims on operating points uses ngspice's default sparse solver and a 1 Tohm shunt
+on every node. KLU returned operating points that break Kirchhoff's current law
+(`doc/failures/klu_operating_points.rst`), and gmin stepping can end off the circuit's own state
+(`doc/failures/false_operating_points.rst`).
+
+The crossings of the ranges (`crossings/crossings.toml`) are a configuration of their own, outside
+`signoff/`, for `signoff sim` by hand. CI does not run it.
+
 ## CI
 
-`.ci/run` installs the packages, builds the tables, netlists and logic, runs `make test` and the
-whole `signoff run`, and prints `signoff/pending`. On clean clones it took 32.8 to 34.6 min on 8
-cores, against an aim of 30 min, nearly all of it in the sign-off run. In the sign-off run above, the
-slowest bench is trimmed (133 runs, 17.7 min), then startup (69 runs, 13.6 min).
+`.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
+`make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
+`-j $(nproc)`, and prints `signoff/pending`.
 
 ## Documents
 
