@@ -16,3 +16,9 @@ Fix: NS is 0.5/8 um, so it can pull only a few uA, which the loop overrides once
 0.42/20 um device was tried first, and the kit's ss model at that size stops with a negative PCLM.
 All three corners now find the right operating point at codes 0, 32 and 63, and the start-up settles
 in 24.8 us at ss_cold and 29.9 us at ff_hot.
+
+Later: at 0.5/2 um, NZ could not take the strip's current with node a at its normal 0.64 V at tt,
+1.71 V and 85 C, so z sat at 1.32 V and NS pulled on vg in normal operation. NZ is now 2/2 um. The
+main bench still finds the right code at all three corners, and the start-up at ff_hot with a 1 us
+ramp settles in 30.1 us. The box at tt rose from 26.6 to 29.1 ppm/C at 1.71 V, because the clamp had
+been lifting the hot end.

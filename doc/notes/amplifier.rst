@@ -63,7 +63,7 @@ Sizes
      - 8 x pfet_01v8_lvt 100/10 um, res_high_po 1.41/30 um
      - about 60 pF from x to vdd, zero near 300 kHz
    * - MZ, NZ, NS (low-input clamp)
-     - one strip, nfet_01v8 0.5/2 um, nfet_01v8 0.5/8 um
+     - one strip, nfet_01v8 2/2 um, nfet_01v8 0.5/8 um
      - pulls vg down while node a is below about 0.4 V (see :doc:`../failures/amp_dead_zone`)
 
 The loads are lvt. The kit's pfet_01v8 needs 1.42 V of VSG for gm/ID 5 at tt, more at ss and

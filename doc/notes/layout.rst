@@ -7,7 +7,9 @@ SEGMENT_W and SEGMENT_L from ``scripts/make_core.py``, so the drawing follows th
 core is retuned. Only straight straps are drawn, and no router is used.
 
 The block is a PNP array on the left, a lane of vertical met3 lines in the middle, and one row of
-res_high_po segments on the right. Its bounding box is 323.6 by 37.1 um (11,994 um2).
+res_high_po segments on the right. With R2 at 39 segments a leg, its bounding box is 363.6 by
+37.1 um (13,475 um2). The DRC, LVS and wiring figures below were taken with R2 at 33 segments.
+The sign-off run checks the present layout.
 
 .. image:: ../figures/iref_core_layout.png
 
@@ -63,7 +65,7 @@ emitter, base and collector on vss.
 Resistor row
 ------------
 
-The row holds 82 segments and one dummy at each end, at 3.33 um pitch (0.48 um between poly
+The row holds 94 segments (82 when R2 was 33) and one dummy at each end, at 3.33 um pitch (0.48 um between poly
 edges). Each segment is drawn from the kit's layers:
 
 - poly 2.85 um wide, with the POLYRES marker (66/13) exactly SEGMENT_L long
