@@ -146,7 +146,8 @@ diode node of the loads at 0.70 V and 1.08 V.
 Results
 -------
 
-All runs on 2026-12-25, schematic, with the commit that carries this note. Loop figures at codes 0
+All runs on 2026-12-25, schematic, with the commit that carries this note. They used the first core
+of long segments (R2 = 33) and KLU, before both changed, and the low-input clamp's sense at 0.5/2 um. Loop figures at codes 0
 and 63 come from the loop deck with its code changed, run by hand in ngspice, and the rest from the
 command given.
 

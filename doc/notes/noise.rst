@@ -33,3 +33,15 @@ since it divides every contribution at once.
 
 With the NMOS-input amplifier at the core nodes the row is at 13.2 pA/rtHz at tt, of which the
 amplifier gives 8.2 (see :doc:`amplifier`).
+
+Amplifier at the nodes, drawn core
+----------------------------------
+
+With the NMOS pair at the core's nodes, the core of long segments (R2 = 39, Q3 at 4.8 times a branch)
+and the drawn core's extraction, the noise bench gives 14.95 pA/rtHz at tt against 15
+(``signoff sim signoff/iref.toml noise --corner tt``, run on 2026-12-25 with the sparse solver). By
+block at output A: core 11.2, amplifier 9.4, core sources 2.8, mirror 1.2, cascode bias 0.1. The row
+is met, with 0.3 % of margin. The lower branch current of the retuned core (11.1 against 13.3 uA)
+raised the core's share from the 9.9 pA/rtHz that the amplifier's note gives for the first core of
+long segments. The architecture's next attempt, a weaker curvature leg, would trade box coefficient
+for node gain and noise.
