@@ -3,7 +3,7 @@
 from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
-UNIT_L = 18.5        # two in series give 0.49% of the range centre
+UNIT_L = 18.33      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
 BASE_STRIPS = 40     # with the part strip below, set so that the codes that ss and high resistance
 BASE_PART = 0.92     # and ff and low resistance need at 27 C centre on 100000
 
