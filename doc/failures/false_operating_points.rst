@@ -19,3 +19,11 @@ every node to ground (``.option rshunt=1e12``, 1 pA at 1 V). With both, the same
 This is a mitigation, not a proof that every operating point is the circuit's own: the operating
 points still go through gmin stepping. Making the circuit's operating point unique, so that plain
 Newton iteration converges, stays open.
+
+Later: the trimmed bench now takes one fresh operating point per temperature instead of a DC
+sweep, and re-solves a point from 27 C in two steps when the voltage across R1 is more than 3 % from
+VT ln 8 (1.6 % above it with base currents) or the output moves more than 1 % from its neighbour. It
+prints how many points it re-solved (retried_points). After the trim units were made 0.9 % larger,
+the run at tt, 1.71 V and outputs at 1.0 V still read 20.46 uA at -40 C and code 32, with the
+voltage across R1 within its band, and the re-solved point landed on the same value. Solved in
+another order the same point reads 19.97 uA. The accuracy row stays listed with this reason.

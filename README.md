@@ -30,7 +30,10 @@ holds it, and every other block is a schematic. The drawn core's own configurati
 open Q2 emitter caught). The whole circuit ended SIGNOFF FAIL on one row: half of the trim range at
 ff_hot was 14.98 %. A later commit makes each trim unit 0.9 % larger, and the trim bench
 then gives 15.10 % at ff_hot and a largest step of 0.494 % at ss_cold
-(`doc/failures/trim_span_ff_hot.rst`). The whole run was not repeated after that change.
+(`doc/failures/trim_span_ff_hot.rst`). The whole run was not repeated after that change. The
+trimmed bench without mismatch, run again at the three corners, then read 2.30 % at tt, 1.71 V and
+outputs at 1.0 V from one point at -40 C that reads 19.97 uA when solved in another order, so the
+accuracy row is listed in `signoff/pending` with that reason.
 accuracy_mismatch is missed at tt and 1.71 V by 3 of 120 values, which come from operating points
 off the circuit's own state (`doc/failures/false_operating_points.rst`), and stays in
 `signoff/pending` with the rows whose benches are not built yet.
