@@ -20,6 +20,7 @@ from .trim_search import (
     include_lines,
     logic_netlist,
     microseconds,
+    print_figure,
     printed_code,
     printed_values,
     run_ngspice,
@@ -172,10 +173,6 @@ def load_result(waves, vdd, code):
         result[f"final_{name}"] = float(output[-1])
         result[f"before_{name}"] = float(np.interp(taken, time, output))
     return result
-
-
-def print_figure(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def main():
