@@ -21,6 +21,7 @@ Cout out 0 40p
 * KLU breaks .noise, so this bench keeps the default solver
 .control
 set num_threads=1
+.include settled_op.inc
 op
 noise v(out) vinn lin 1 10k 10k 1
 setplot noise1

@@ -19,6 +19,7 @@ Cout out 0 40p
 .option klu
 .control
 set num_threads=1
+.include settled_op.inc
 op
 let offset_mv = 1000 * (v(inn) - v(inp))
 let vg = v(out)

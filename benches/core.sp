@@ -16,6 +16,7 @@ xcore a b ta c 0 iref_core
 
 .control
 set num_threads=1
+.include settled_op.inc
 save v(a) v(b) v(ta)
 dc Iset 5u 25u 0.05u
 meas dc balance when v(a)=v(b)

@@ -25,6 +25,7 @@ XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 set target = 20e-6
 .include best_code.inc

@@ -21,10 +21,10 @@ Vb out_b 0 {vout}
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 set corner_temp = $temp
-op
-let row_output = v(out_a)
+let row_output = @va[dc]
 set row_output = "$&row_output"
 
 * trim at 27 C, 1.8 V, outputs at the comparator's threshold

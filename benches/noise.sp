@@ -31,6 +31,7 @@ Hsense_b sense_b 0 Vb 1
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 set target = 20e-6
 .include best_code.inc

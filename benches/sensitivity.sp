@@ -23,6 +23,7 @@ Vb out_b 0 0.6
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 * Where the taps are equal the loop would sit, and the slope there is the output's change for a
 * voltage between the taps, the same as for an offset in series with the amplifier input.

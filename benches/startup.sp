@@ -34,6 +34,7 @@ Vfinal_supply final_supply 0 {vdd}
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 * trim at 27 C and 1.8 V, then ramp at the corner with the code held, as after a load
 set corner_temp = $temp

@@ -21,11 +21,11 @@ Vb out_b 0 {vout}
 .option rshunt=1e12
 .control
 set num_threads=1
+.include settled_op.inc
 
 * the row's conditions, kept for after the trim
-op
-let row_supply = v(supply)
-let row_output = v(out_a)
+let row_supply = @vsupply[dc]
+let row_output = @va[dc]
 set row_supply = "$&row_supply"
 set row_output = "$&row_output"
 
@@ -49,13 +49,26 @@ alter va dc = $row_output
 alter vb dc = $row_output
 alter vselect dc = $code_low
 set sweep_file = trimmed_low.raw
-.include temperature_points.inc
-alter vselect dc = $code_high
-set sweep_file = trimmed_high.raw
-.include temperature_points.inc
-alter vselect dc = 32
-set sweep_file = untrimmed.raw
-.include temperature_points.inc
+.include temperature_sweep.inc
+* a trim that ends on the same code as another is not swept again
+if $code_high eq $code_low
+  shell cp trimmed_low.raw trimmed_high.raw
+else
+  alter vselect dc = $code_high
+  set sweep_file = trimmed_high.raw
+  .include temperature_sweep.inc
+end
+if $code_low eq 32
+  shell cp trimmed_low.raw untrimmed.raw
+else
+  if $code_high eq 32
+    shell cp trimmed_high.raw untrimmed.raw
+  else
+    alter vselect dc = 32
+    set sweep_file = untrimmed.raw
+    .include temperature_sweep.inc
+  end
+end
 echo code_low = $code_low
 echo code_high = $code_high
 .endc

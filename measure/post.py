@@ -27,16 +27,35 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+PTAT_BALANCED = 1.016  # voltage across R1 over VT ln 8 in a balanced core, with its base currents
+PTAT_BAND = 0.03
+STEP_BAND = 0.01  # largest change of an output between neighbouring temperature points
+
+
 def temperature_sweep(path):
     """Every plot of out_a and out_b against temperature in the file, in order of temperature.
 
-    A temperature that appears twice is kept once.
+    A temperature that appears twice is kept once. A plot that carries ptat, the voltage across R1
+    over VT ln 8, is refused when a point leaves the band of a balanced core or an output moves more
+    than STEP_BAND between neighbours, because such a point is not the circuit's own state.
     """
     temperatures, outputs = [], [[], []]
     for plot in read_raw(path):
-        temperatures.append(np.real(plot.scale))
+        temperature = np.real(plot.scale)
+        temperatures.append(temperature)
         for side, name in enumerate(("out_a", "out_b")):
             outputs[side].append(np.abs(np.real(vector(plot, name))))
+        if "ptat" in plot.variables:
+            ptat = np.real(vector(plot, "ptat"))
+            off = np.abs(ptat - PTAT_BALANCED) > PTAT_BAND
+            if off.any():
+                raise MeasureError(f"{path}: at {temperature[off].tolist()} C the voltage across R1 is "
+                                   f"{ptat[off].tolist()} of VT ln 8, not a balanced core")
+            for output in (outputs[0][-1], outputs[1][-1]):
+                steps = np.abs(np.diff(output) / output[:-1])
+                if len(steps) and steps.max() > STEP_BAND:
+                    where = temperature[1:][steps > STEP_BAND].tolist()
+                    raise MeasureError(f"{path}: an output jumps by {100 * steps.max():.3g} % at {where} C")
     temperature = np.concatenate(temperatures)
     order = np.argsort(temperature, kind="stable")
     temperature = temperature[order]
@@ -137,9 +156,10 @@ def startup(folder):
 
 
 def trim(folder):
-    plots = read_raw(folder / "trim.raw")
-    codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
-    currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
+    """Span and largest step from one DC sweep of the code, whose scale is the code."""
+    plot = last_plot(folder / "trim.raw")
+    codes = [int(round(code)) for code in np.real(plot.scale)]
+    currents = np.abs(np.real(vector(plot, "i(va)"))).tolist()
     figures = trim_figures(codes, currents)
     print_figure("span_pct", figures.span_pct)
     print_figure("step_max_pct", figures.step_max_pct)

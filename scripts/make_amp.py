@@ -16,17 +16,15 @@ ZERO_L = 30              # about 7 kohm, a zero near the output pole
 
 
 def fingers(name, drain, gate, source, body, model, width, length, count):
-    return [device(f"{name}_{index}", drain, gate, source, body, model, width, length) for index in range(count)]
+    return [device(name, drain, gate, source, body, model, width, length, count)]
 
 
 def strings(name, drain, gate, count):
-    """Load strings of two lvt devices in series, because the kit's lvt model stops at 20 um."""
-    lines = []
-    for index in range(count):
-        middle = f"{name.lower()}_{index}"
-        lines.append(device(f"{name}_{index}A", middle, gate, "vdd", "vdd", PFET, 30.5, 16))
-        lines.append(device(f"{name}_{index}B", drain, gate, middle, "vdd", PFET, 30.5, 16))
-    return lines
+    """Load strings of two lvt devices in series, because the kit's lvt model stops at 20 um. The
+    strings of one load are typed as one with m = count; their middle nodes sit at the same voltage."""
+    middle = name.lower()
+    return [device(f"{name}A", middle, gate, "vdd", "vdd", PFET, 30.5, 16, count),
+            device(f"{name}B", drain, gate, middle, "vdd", PFET, 30.5, 16, count)]
 
 
 def amplifier():

@@ -8,13 +8,15 @@ BASE_STRIPS = 40     # with the part strip below, set so that the codes that ss 
 BASE_PART = 0.92     # and ff and low resistance need at 27 C centre on 100000
 
 
-def unit(name, switch_gate, series):
-    """One finger unit with its own switch onto ns: `series` devices in series, so two give one unit
-    and four give half of one. A switch for every unit keeps the units exactly alike, because narrow
-    switches shared by a finger drop more for their width than wide ones."""
+def unit(name, switch_gate, series, count=1):
+    """`count` alike finger units, each with its own switch onto ns: `series` devices in series, so two
+    give one unit and four give half of one. A switch for every unit keeps the units exactly alike,
+    because narrow switches shared by a finger drop more for their width than wide ones. The units of
+    one finger are typed as one stack with m = count; their inner nodes sit at the same voltages."""
     nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, series + 1)]
-    lines = [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, UNIT_W, UNIT_L) for k in range(series)]
-    return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", SWITCH, SWITCH_W, SWITCH_L)]
+    lines = [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, UNIT_W, UNIT_L, count)
+             for k in range(series)]
+    return lines + [device(f"S{name[1:]}", "ns", switch_gate, nodes[-1], "vdd", SWITCH, SWITCH_W, SWITCH_L, count)]
 
 
 def mirror():
@@ -33,8 +35,7 @@ def mirror():
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]
-        for index in range(2 ** bit):
-            lines += unit(f"MF{bit}_{index}", f"code{bit}", 2)
+        lines += unit(f"MF{bit}", f"code{bit}", 2, 2 ** bit)
     lines += [
         "",
         "* HALF FINGER",

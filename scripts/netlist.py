@@ -12,11 +12,16 @@ SWITCH_L = 0.5
 UNIT_STRIP_RATIO = 4.52  # finger units in one strip's current at tt, for switch widths
 
 
-def device(name, drain, gate, source, body, model, width, length):
+def device(name, drain, gate, source, body, model, width, length, count=1):
+    """One device, or `count` alike devices in parallel typed as one instance: m multiplies it, and
+    mult scales the kit's threshold mismatch to their joint area (it divides by sqrt(l w mult)), so
+    the instance draws the mismatch of the whole group. One instance instead of `count` makes every
+    operating point about twice as fast."""
     diffusion = round(width * 0.29, 4)
     perimeter = round(2 * (width + 0.29), 4)
-    return (f"X{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
+    line = (f"X{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
             f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}")
+    return line + (f" m={count} mult={count}" if count > 1 else "")
 
 
 def switch_width(units):
@@ -26,7 +31,7 @@ def switch_width(units):
 
 def strips(name, drain, count):
     """A source of `count` strips in parallel, gates on vg."""
-    return [device(f"{name}_{index}", drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L) for index in range(count)]
+    return [device(name, drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, count)]
 
 
 def write_netlist(build, default):

@@ -87,8 +87,12 @@ def test_startup_output_that_never_settles_fails(tmp_path, monkeypatch, capsys):
 # TRIM
 
 def trim_plots(currents):
-    return [("Operating Point", [("i(va)", "current", [current]), ("code", "voltage", [float(code)])])
-            for code, current in currents]
+    """One DC sweep of the code, as the trim bench writes it."""
+    currents = list(currents)
+    return [("DC transfer characteristic", [
+        ("v-sweep", "voltage", [float(code) for code, _ in currents]),
+        ("i(va)", "current", [current for _, current in currents]),
+    ])]
 
 
 def test_trim_span_and_largest_step(tmp_path, monkeypatch, capsys):
@@ -174,6 +178,41 @@ def test_trimmed_joins_the_sweeps_from_27_c(tmp_path, monkeypatch, capsys, rever
     peak, lowest, at_27 = (parabola(np.array([value]))[0] for value in (10.25, 85.0, 27.0))
     assert figures["box_ppm"] == pytest.approx((peak - lowest) / (at_27 * 125) * 1e6, rel=1e-5)
     assert figures["error_pct"] == pytest.approx(100 * (20e-6 - lowest) / 20e-6, rel=1e-6)
+
+
+def balanced_sweep(output, ptat):
+    temperature = np.linspace(-40, 85, 11)
+    return [("DC transfer characteristic", [
+        ("temp-sweep", "temp-sweep", temperature),
+        ("out_a", "current", output(temperature)),
+        ("out_b", "current", output(temperature)),
+        ("ptat", "voltage", ptat(temperature)),
+    ])]
+
+
+def write_trimmed(folder, output, ptat):
+    for name in ("trimmed_low", "trimmed_high", "untrimmed"):
+        write_raw(folder / f"{name}.raw", balanced_sweep(output, ptat))
+
+
+def test_trimmed_takes_a_balanced_sweep(tmp_path, monkeypatch, capsys):
+    write_trimmed(tmp_path, lambda t: np.full_like(t, 20.1e-6), lambda t: 1.016 + 0.02 * np.sin(t))
+    figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
+    assert figures["error_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_trimmed_refuses_a_point_off_the_balanced_core(tmp_path, monkeypatch, capsys):
+    write_trimmed(tmp_path, lambda t: np.full_like(t, 20.1e-6), lambda t: np.where(t < -39, 1.134, 1.016))
+    with pytest.raises(SystemExit) as stop:
+        run_post("trimmed", tmp_path, monkeypatch, capsys)
+    assert stop.value.code == 1
+
+
+def test_trimmed_refuses_a_jump_between_neighbours(tmp_path, monkeypatch, capsys):
+    write_trimmed(tmp_path, lambda t: np.where(t < -39, 20.46e-6, 19.97e-6), lambda t: np.full_like(t, 1.016))
+    with pytest.raises(SystemExit) as stop:
+        run_post("trimmed", tmp_path, monkeypatch, capsys)
+    assert stop.value.code == 1
 
 
 def test_trimmed_without_the_second_trim_fails(tmp_path, monkeypatch, capsys):
