@@ -69,3 +69,51 @@ sources of the two mirrors alone.
 The sum of the group variances (28 %2) is larger than the total's (9.9 %2). In these 20 samples
 the resistor groups' deviations correlate with the MOS groups' at -0.2 to -0.4, so the sampled
 totals understate the spread that the groups imply. The shares above use the group variances.
+
+Amplifier at the nodes
+----------------------
+
+NMOS input pair of 8000 um2 a side at nodes a and b, 2.85 by 20 um res_high_po segments, lvt core
+sources and mirrors. Run on 2026-12-26 on commit 112c521 with the same command and seeds, on the
+schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Output A, sigma (%)
+     - Share
+     - B - A, sigma (%)
+   * - pfet_01v8_lvt (sources, mirrors, amplifier loads)
+     - 0.624
+     - 84 %
+     - 0.281
+   * - PNPs
+     - 0.175
+     - 7 %
+     - 0
+   * - nfet_01v8 (input pair, tail)
+     - 0.139
+     - 4 %
+     - 0
+   * - resistor bodies
+     - 0.117
+     - 3 %
+     - 0
+   * - resistor heads
+     - 0.107
+     - 2 %
+     - 0
+   * - pfet_01v8 (switches), gate oxide
+     - below 0.001
+     - 0
+     - below 0.001
+   * - all groups
+     - 0.649
+     -
+     - 0.281
+
+The untrimmed spread fell from 3.14 % to 0.65 % (1 sigma). The resistors together now give 0.16 %,
+against 3.25 % before, so the contact heads no longer set the spread, and case T1 is closed on this
+circuit. The lvt devices are now the largest share, and they alone set output B against A. The
+sum of the group variances (0.46 %2) is within 10 % of the total's (0.42 %2).
