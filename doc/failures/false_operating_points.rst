@@ -3,27 +3,29 @@ Operating points off the circuit's own state
 
 Seen: with the drawn core, the trimmed bench at tt, 1.71 V and outputs at 0.2 V reported 28.5 %.
 Its untrimmed sweep at code 32 read 21.42 uA at -40 C, while an operating point at the same code and
-temperature read 19.95 uA, and the sweep at the upper trim code read 14.3 uA at -40 C. In the
-21.42 uA state nodes a and b were equal to 1 uV but the voltage across R1 was 47.4 mV, not the
-41.8 mV of VT ln 8, so it is not a state of a balanced core. The schematic core at the same
-conditions gave 0.51 %. The core alone (``core`` bench) gives the same figures drawn or schematic.
+temperature read 19.95 uA. In the 21.42 uA state nodes a and b were equal to 1 uV but the voltage
+across R1 was 47.4 mV, not the 41.8 mV of VT ln 8, so it was not a state of a balanced core. Later,
+with fresh operating points per temperature, the run at tt, 1.71 V and outputs at 1.0 V still read
+20.46 uA at -40 C and code 32 (2.30 %), and the same point solved in another order read 19.97 uA.
 
 Cause: every operating point of the whole circuit fails plain Newton iteration from its initial
-guess and is finished by gmin stepping, and the point where that ends depends on the netlist's
-ordering and on the deck's options. The first point of a DC sweep is solved the same way. The off
-trim fingers leave nodes that only leakage ties down.
+guess. Most are finished by gmin stepping. When gmin stepping and source stepping both fail,
+ngspice finishes the point with a transient from power-on, and by default that transient lasts
+10 us in steps of 100 ns. The reference needs up to 32 us to start and settle, so the point it
+returned was a snapshot of the start-up. The run log of the 2.30 % point shows exactly this
+sequence ("Transient op started") at -40 C, and no other point of that run used it.
 
-Fix: the sweeps walk out from the trim point at 27 C in both directions, so every later point
-starts from a solved neighbour, and every deck that trims on operating points adds 1 Tohm from
-every node to ground (``.option rshunt=1e12``, 1 pA at 1 V). With both, the same run gave 0.51 %.
-This is a mitigation, not a proof that every operating point is the circuit's own: the operating
-points still go through gmin stepping. Making the circuit's operating point unique, so that plain
-Newton iteration converges, stays open.
+A second effect hid the first. Under the sign-off's HSPICE-compatible mode (ngbehavior=hsa) every
+point of a DC sweep went through gmin stepping from scratch, and a DC sweep of temp gave outputs
+that wandered by 0.2 % between neighbouring points and differed by 0.1 % from an operating point at
+the same temperature. The earlier DC temperature sweeps were therefore not walks from a solved
+neighbour, as we had assumed.
 
-Later: the trimmed bench now takes one fresh operating point per temperature instead of a DC
-sweep, and re-solves a point from 27 C in two steps when the voltage across R1 is more than 3 % from
-VT ln 8 (1.6 % above it with base currents) or the output moves more than 1 % from its neighbour. It
-prints how many points it re-solved (retried_points). After the trim units were made 0.9 % larger,
-the run at tt, 1.71 V and outputs at 1.0 V still read 20.46 uA at -40 C and code 32, with the
-voltage across R1 within its band, and the re-solved point landed on the same value. Solved in
-another order the same point reads 19.97 uA. The accuracy row stays listed with this reason.
+Fix: every bench lets the transient that finishes a failed operating point run for 2 ms in steps of
+1 us (``benches/settled_op.inc``). The same deck as the 2.30 % run then read 0.75 %, with the point
+at -23.25 C finished by the transient and correct. The trimmed bench takes one operating point per
+temperature and no DC sweep of temp, and writes the ratio of the voltage across R1 to VT ln 8 beside
+the outputs, so that ``measure.post`` refuses a point outside 1.016 plus or minus 3 % or a jump of
+more than 1 % between neighbours. The re-solve from 27 C that the bench used to make is gone, since
+it never recovered a point. With these changes, accuracy and accuracy_mismatch were met at tt,
+ss_cold and ff_hot (``signoff sim signoff/iref.toml trimmed --corner CORNER``, commit 112c521).
