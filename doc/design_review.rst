@@ -26,7 +26,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
      - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
        :doc:`notes/tap_gain`
-     - open
+     - fixed by the change of T1, node gain 3.0 %/mV, accuracy_mismatch met at every corner
    * - R2
      - Core sources without cascodes move with the supply, 2 to 5 %/V.
      - high
@@ -116,9 +116,10 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - The amplifier reads nodes a and b with an NMOS pair. Every core resistor is res_high_po
        2.85/20 um (head 4.7 % of a segment), R1 is 2 strings of 5 segments (570 um2).
      - ``breakdown`` bench (:doc:`notes/mismatch`), ``sensitivity`` bench, ``accuracy_mismatch``
-     - fixed in the core. The breakdown of the first circuit puts the resistors at 37 % of the
-       untrimmed variance, bodies and heads alike, and the amplifier's devices at 61 %. Node gain
-       3.0 %/mV at tt. The breakdown of the new circuit was not run.
+     - fixed. The breakdown of the first circuit put the resistors at 37 % of the untrimmed
+       variance, bodies and heads alike. On the new circuit they give 0.16 % (1 sigma) of an
+       untrimmed 0.65 %, and the lvt sources and mirrors 84 %. Node gain 3.0 %/mV at tt.
+       accuracy_mismatch met at tt, ss_cold and ff_hot (1.26, 1.41 and 1.34 %).
    * - T2
      - The contact head has no temperature coefficient in the kit's model.
      - medium
@@ -157,7 +158,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        which leaves no room at 1.71 V). The sources on vg stay lvt for the same reason, so output
        B against A is unchanged.
      - ``amp_offset`` with 20 samples (0.065 mV at tt), ``trimmed`` b_minus_a_pct
-     - amplifier fixed; B against A open (0.26 % at tt, 1 sigma)
+     - amplifier fixed. B against A is 0.28 % (1 sigma) from the lvt mirror sources, and
+       accuracy_mismatch, which judges both outputs, is met at every corner.
    * - T10
      - vg carries about twice the capacitance that the compensation was designed for.
      - high
