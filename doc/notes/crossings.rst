@@ -1,0 +1,58 @@
+Crossings
+=========
+
+The specification's corners pair slow transistors with high resistance at -40 C and 1.71 V, and
+fast transistors with low resistance at 85 C and 1.89 V. We ran the shortest bench of each block
+once more where those pairings cross, from ``crossings/crossings.toml``, which CI does not run::
+
+    signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0
+
+with ``--at ramp=1e-6,3e-5,1e-3`` for the start-up. Every run was on commit 112c521 with the
+drawn core's schematic, nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code at 27 C (main at the crossing)
+     - Trim span, largest step (%)
+     - Loop PM (deg), GM (dB)
+     - Start-up settle, 1 us / 30 us / 1 ms (us)
+     - Core balance (uA)
+   * - ff, 85 C, 1.71 V, res low
+     - 3 (3)
+     - 15.07, 0.482
+     - 57.6, 17.9
+     - 35.6 / 28.4 / 0
+     - 12.89
+   * - ff, 85 C, 1.71 V, res high
+     - 62 (63)
+     - 15.05, 0.482
+     - 59.4, 17.1
+     - 37.5 / 30.2 / 0
+     - 9.69
+   * - ss, -40 C, 1.71 V, res low
+     - 2 (2)
+     - 15.58, 0.495
+     - 60.9, 15.3
+     - 21.0 / 16.9 / 0
+     - 13.00
+   * - ss, -40 C, 1.89 V, res high
+     - 59 (59)
+     - 15.52, 0.494
+     - 61.7, 13.7
+     - 23.8 / 21.3 / 0
+     - 9.78
+
+Every block works at every crossing, and every row that these benches carry holds there: the
+search ends on the best code (code distance 0, output within 0.11 %), the trim span stays above
+15 % with steps below 0.5 %, the loop keeps 57 degrees and 13 dB, the start-up settles within
+38 us and ends within 0.4 % of 20 uA, and the core's balance stays inside 9 to 14 uA.
+
+The crossings use up the trim range. The code that a part needs is set mostly by the resistor
+corner, and the transistors move it by up to 3 codes, so fast transistors with high resistance
+need code 62 at 27 C and slow transistors with low resistance need code 2. A 6-bit code with steps
+of 0.5 % or less cannot reach further than 15.75 % either side, so the range cannot be widened
+inside the specification. The untrimmed spread from mismatch is 0.65 % (1 sigma, about 1.3 codes),
+so a part at either crossing has a real chance of ending at code 0 or 63 with an output outside
+its step. This stays listed in ``signoff/pending`` until the model's yield run counts such parts.
