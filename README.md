@@ -123,13 +123,13 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | Bench | Prints | What it does |
 |---|---|---|
 | main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
-| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point at each of seven temperatures from -40 to 85 C at the row's supply and output voltage |
+| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point every 25 C from -40 to 85 C at the row's supply and output voltage; refuses a point whose voltage across R1 is not that of a balanced core |
 | core | balance_ua | the drawn core alone (signoff/iref_core.toml), fed by ideal sources in the sources' ratio |
 | breakdown | out_a_pct, b_minus_a_pct | design-review run: untrimmed spread with one device group's mismatch on (`--at group=0..7`) |
 | line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
-| trim | span_pct, step_max_pct | output A at all 64 codes |
+| trim | span_pct, step_max_pct | output A at all 64 codes, in one DC sweep of the code |
 | trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
 | current | idd_ua | supply current averaged late in a transient |
 | loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
@@ -151,12 +151,15 @@ budgeted at 45 nA, and the trimmed bench trims each part to 20 uA less and more 
 the worse of the two.
 
 Every deck that trims on operating points uses ngspice's default sparse solver and a 1 Tohm shunt
-on every node. KLU returned operating points that break Kirchhoff's current law
-(`doc/failures/klu_operating_points.rst`), and gmin stepping can end off the circuit's own state
-(`doc/failures/false_operating_points.rst`).
+on every node, because KLU returned operating points that break Kirchhoff's current law
+(`doc/failures/klu_operating_points.rst`). Every bench lets the transient that finishes an
+operating point missed by gmin and source stepping run for 2 ms, because the default 10 us returned
+a snapshot of the start-up (`doc/failures/false_operating_points.rst`). Alike parallel strips are
+one instance with m and mult in the generated netlists, so the kit's mismatch divides by the
+group's area.
 
 The crossings of the ranges (`crossings/crossings.toml`) are a configuration of their own, outside
-`signoff/`, for `signoff sim` by hand. CI does not run it.
+`signoff/`, for `signoff sim` by hand. CI does not run it. Their runs are in `doc/notes/crossings.rst`.
 
 ## CI
 
