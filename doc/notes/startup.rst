@@ -32,9 +32,13 @@ instant that the source crosses 1.71 V. Every corner settles within 7 us and end
 With mismatch, 10 samples a corner, the slowest settles in 6.9 us at ff_hot. The smallest final
 output is 18.9 uA at ss_cold, from a sample whose code ran out at 63 (see the tap gain note).
 
-At ss_cold the injector's gate chatters for about 3 us as the supply reaches its final value
-(``doc/figures/startup.png``). Its cause has not been run down yet. The output settles, but the
-crossings runs must look at it, and it stays listed with them.
+At ss_cold the injector's gate chatters for about 12 us on the 1 us and 30 us ramps
+(``doc/figures/startup.png``). It is not tied to the supply. After the core starts, the amplifier's
+x stays at vdd for 6 to 8 us, so the start-up comparator alone holds vg, and with the replica tap
+lagging vg that loop limit-cycles at about 1.35 MHz, with the outputs between 7.3 and 20.9 uA. The
+chatter ends when the amplifier takes vg over, and every settle and final row is met. A gate
+capacitor on inject and an RC on inject were tried and not kept (see
+:doc:`../failures/startup_chatter`). The chatter stays listed with the crossings runs.
 
 A settle time of 0 means that both outputs were already within 1 % when the source crossed 1.71 V.
 
