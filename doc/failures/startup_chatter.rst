@@ -66,5 +66,5 @@ Two changes on inject were tried in debug decks and neither was kept:
   tt, and 1 Mohm of poly is a large device for this block.
 
 The cure is either that lag-lead network, sized against the settle row over mismatch, or an
-amplifier that takes vg over sooner. Until one of them is in, the chatter stays listed with the
-crossings runs.
+amplifier that takes vg over sooner. Until one of them is in, the chatter stays listed in
+``signoff/pending`` as startup_chatter.
