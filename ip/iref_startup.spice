@@ -18,16 +18,17 @@ XRL rh vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMH rh inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RATIO COMPARATOR
-* Its tail does not depend on vg, so it decides with the core off. Four long devices in series keep it near 0.2 uA.
+* Its tail does not depend on vg, so it decides with the core off. Two long devices in series give
+* twice the current of the four that there were, so that the tail can charge the network on inject.
 XT1 t1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2 t2 vss t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3 t3 vss t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT4 tail vss t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The vtap side is wider, so with both inputs at 0 V (supply ramp, core off) the injector runs
-XPS ds sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR inject vtap tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNS ds ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 tail vss t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The vtap side is four times wider, so with both inputs at 0 V (supply ramp, core off) the
+* injector runs. That is 36 mV of offset at -40 C, about 8 sigma of the pair's and the mirror's
+* mismatch. At 3:2 on 2/2 um devices it was 10 mV, and one ss_cold sample in ten kept the injector off.
+XPS ds sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPR inject vtap tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNS ds ds vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INJECTOR
 * Sinks from vg, which turns on the core sources, the amplifier tail, the cascode bias and the Q3 bias
@@ -35,4 +36,11 @@ XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * ss and -40 C and the two relaxed against each other at about 1 MHz, and at 0.42/2 um it lost to an
 * amplifier offset of the wrong sign and left the core in the dead zone.
 XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LAG-LEAD ON INJECT
+* 1 pF through 1 Mohm. Bare, the comparator and injector acted as a relay around the replica's lag,
+* and until the amplifier took vg over they limit-cycled at about 1.35 MHz at ss and -40 C. A bare
+* gate capacitor on inject made the loop ring at 2.9 us instead.
+XRI inject ri vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XCI ri vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends iref_startup
