@@ -58,7 +58,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - high
      - The injector sinks from vg.
      - ``startup`` bench at every corner and ramp, :doc:`notes/startup`
-     - met
+     - met. A mismatch sample at ss_cold kept its own injector off until the comparator's
+       deliberate offset went from 10 to 36 mV (:doc:`failures/startup_comparator_offset`).
    * - R7
      - A release on a vg threshold can fall inside the dead zone.
      - high

@@ -28,9 +28,9 @@ We ruled out the other suspects in debug decks copied from the bench's run.sp:
   but nearly doubled the number of transitions.
 - With a 10 ns time step the burst was the same, so it is not a step-size effect.
 
-Status: bounded, not fixed. Every burst ends once x comes down, 11 to 12 us after the core passes
-1 uA, and the rows hold with room to spare (``signoff sim signoff/iref.toml startup --corner
-tt,ss_cold,ff_hot --samples 0``, circuit unchanged):
+Before the fix every burst ended once x came down, 11 to 12 us after the core passed 1 uA, and the
+rows held (``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --samples 0`` on
+commit 112c521):
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ tt,ss_cold,ff_hot --samples 0``, circuit unchanged):
 The settle times are set by the recovery of x, not by the chatter, and they are far above the
 figures in :doc:`../notes/startup` from before the new amplifier.
 
-Two changes on inject were tried in debug decks and neither was kept:
+Two changes on inject were tried first in debug decks, with the tail at 0.2 uA:
 
 - A 10/10 um nfet gate to vss (8/8 um was the smallest that stopped the toggling, 6/6 um was not
   enough) made the loop linear but underdamped. The gate no longer toggled, but at ss_cold the
@@ -63,8 +63,18 @@ Two changes on inject were tried in debug decks and neither was kept:
   11.0 uA to 5.2 to 12.4 uA. Settle times grew by 0.8 to 5.3 us.
 - 1 pF in series with 1 Mohm, to vss, held the outputs at 11.3 to 13.0 uA at ss_cold and 8.9 to
   10.5 uA at tt with no ringing, but the core passed 1 uA 13 us later at ss_cold and 5 us later at
-  tt, and 1 Mohm of poly is a large device for this block.
+  tt.
 
-The cure is either that lag-lead network, sized against the settle row over mismatch, or an
-amplifier that takes vg over sooner. Until one of them is in, the chatter stays listed in
-``signoff/pending`` as startup_chatter.
+Fix: the lag-lead network, made of 150 um of xhigh poly and a 22 by 22 um MIM capacitor, with the
+comparator's tail doubled (two long tail devices in
+series instead of four) so that the tail charges it sooner. In debug decks built from the bench's
+run folders and the 4:1 comparator of :doc:`startup_comparator_offset`, on the 1 us ramp at
+ss_cold, the gate crossed 0.35 V 30 times before and twice after,
+and the core passed 1 uA at 9.1 us instead of 3.1 us. With four times the tail and the same
+network the loop still toggled 20 times at ss_cold, and four times the tail with 2 pF rang with 23
+swings of the output through 10 uA.
+
+In the startup bench on commit 3c3a64b, with 10 mismatch samples at each of tt, ss_cold and
+ff_hot and at the four crossings without mismatch, the gate crosses 0.35 V exactly twice in every
+run and the output passes 10 uA once. The slowest settles in 29.2 us (ff, 85 C, 1.71 V, high
+resistance, 1 us ramp), against 50 us.

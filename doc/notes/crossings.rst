@@ -8,7 +8,8 @@ once more where those pairings cross, from ``crossings/crossings.toml``, which C
     signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0
 
 with ``--at ramp=1e-6,3e-5,1e-3`` for the start-up. Every run was on commit 112c521 with the
-drawn core's schematic, nominal devices.
+drawn core's schematic, nominal devices, except the start-up, which was run again on commit
+3c3a64b after its fix (:doc:`../failures/startup_chatter`).
 
 .. list-table::
    :header-rows: 1
@@ -23,31 +24,32 @@ drawn core's schematic, nominal devices.
      - 3 (3)
      - 15.07, 0.482
      - 57.6, 17.9
-     - 35.6 / 28.4 / 0
+     - 25.1 / 18.2 / 0
      - 12.89
    * - ff, 85 C, 1.71 V, res high
      - 62 (63)
      - 15.05, 0.482
      - 59.4, 17.1
-     - 37.5 / 30.2 / 0
+     - 29.2 / 22.0 / 0
      - 9.69
    * - ss, -40 C, 1.71 V, res low
      - 2 (2)
      - 15.58, 0.495
      - 60.9, 15.3
-     - 21.0 / 16.9 / 0
+     - 20.0 / 14.5 / 0
      - 13.00
    * - ss, -40 C, 1.89 V, res high
      - 59 (59)
      - 15.52, 0.494
      - 61.7, 13.7
-     - 23.8 / 21.3 / 0
+     - 23.4 / 19.9 / 0
      - 9.78
 
-Every block works at every crossing, and every row that these benches carry holds there: the
-search ends on the best code (code distance 0, output within 0.11 %), the trim span stays above
-15 % with steps below 0.5 %, the loop keeps 57 degrees and 13 dB, the start-up settles within
-38 us and ends within 0.4 % of 20 uA, and the core's balance stays inside 9 to 14 uA.
+Every block works at every crossing, and every row that these benches carry holds there: the search
+ends on the best code (code distance 0, output within 0.11 %), the trim span stays above 15 % with
+steps below 0.5 %, the loop keeps 57 degrees and 13 dB, the start-up settles within 30 us with one
+turn-on and one release of the injector and ends within 0.4 % of 20 uA, and the core's balance stays
+inside 9 to 14 uA.
 
 The crossings use up the trim range. The code that a part needs is set mostly by the resistor
 corner, and the transistors move it by up to 3 codes, so fast transistors with high resistance

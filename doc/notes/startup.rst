@@ -8,11 +8,14 @@ its value, so the injector runs while the R2 leg would carry more than 1.6 times
 which only the dead zone does (1 to 2.6 times). A running core sits at 0.5 to 0.8 times. One
 segment of the string is shorted while the injector runs, for hysteresis.
 
+The comparator's vtap side is four times wider than its sense side, which gives it 36 mV of
+offset at -40 C toward injecting with both inputs at 0 V. Its output, the injector's gate, carries
+a lag-lead network to ground (1 pF through 1 Mohm), so the injector turns on once and releases once.
+
 The startup bench first finds the part's own code on operating points at 27 C and 1.8 V, then
 ramps the source in 1 us, 30 us and 1 ms with that code held, and measures both outputs from the
-instant that the source crosses 1.71 V. Every corner settles within 31 us and ends within 0.1 % of
-20 uA (``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --samples 0`` on commit
-112c521):
+instant that the source crosses 1.71 V. Every corner settles within 25 us and ends within 0.1 % of
+20 uA (``signoff sim signoff/iref.toml startup --corner CORNER --samples 0`` on commit 3c3a64b):
 
 .. list-table::
    :header-rows: 1
@@ -21,29 +24,26 @@ instant that the source crosses 1.71 V. Every corner settles within 31 us and en
      - Settle, 1 us / 30 us / 1 ms ramp (us)
      - Final output (uA)
    * - tt
-     - 28.6 / 25.6 / 0
+     - 23.3 / 18.5 / 0
      - 19.98
    * - ss_cold
-     - 25.4 / 21.2 / 0
+     - 24.7 / 19.2 / 0
      - 20.01
    * - ff_hot
-     - 30.0 / 25.8 / 0
+     - 23.0 / 18.4 / 0
      - 19.98
+
+With 10 mismatch samples a corner the slowest settles in 26.2 us (ss_cold, 1 us ramp), and the
+smallest final output is 19.90 uA. In every one of these 69 runs, and at the four crossings of
+:doc:`crossings`, the injector's gate crosses 0.35 V exactly twice.
 
 The settle time is set by the amplifier. Its compensation holds x at vdd through the ramp, and the
 tail current that pulls x down comes up through the tail's low-pass, so x reaches its working level
-11 to 12 us after the core passes 1 uA. The first amplifier, at the taps, settled in 2.5 to 6.1 us.
-The settle times with mismatch are in the README's results.
-
-At ss_cold the injector's gate chatters for about 12 us on the 1 us and 30 us ramps
-(``doc/figures/startup.png``). It is not tied to the supply. After the core starts, the amplifier's
-x stays at vdd for 6 to 8 us, so the start-up comparator alone holds vg, and with the replica tap
-lagging vg that loop limit-cycles at about 1.35 MHz, with the outputs between 7.3 and 20.9 uA. The
-chatter ends when the amplifier takes vg over, and every settle and final row is met. A gate
-capacitor on inject and an RC on inject were tried and not kept (see
-:doc:`../failures/startup_chatter`). The chatter stays listed in ``signoff/pending``.
+11 to 12 us after the core passes 1 uA. Until then the start-up alone holds vg. Without the network
+on inject the comparator and injector acted as a relay around the replica's lag and limit-cycled at
+about 1.35 MHz at ss_cold (:doc:`../failures/startup_chatter`).
 
 A settle time of 0 means that both outputs were already within 1 % when the source crossed 1.71 V.
 
 From a preset branch current of 1 uA and of 2.5 uA, with the supply already up, the reference
-releases to 19.98 uA at tt (``signoff sim signoff/iref.toml preset --corner tt``, commit 112c521).
+releases to 19.98 uA at tt (``signoff sim signoff/iref.toml preset --corner tt``, commit 3c3a64b).
