@@ -42,10 +42,8 @@ band for the last 20 us.
 Results
 -------
 
-Run with ``signoff sim signoff/iref.toml startup_logic --corner tt,ss_cold,ff_hot -j 1`` on
-2026-12-25, on the schematics. The part's codes below were found with the held-code helper's first,
-threshold form (see :doc:`../failures/held_code_threshold_op`), and the runs were not repeated with
-the continuous form.
+Run with ``signoff sim signoff/iref.toml startup_logic --corner CORNER --samples 0`` on commit
+3c3a64b, on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -56,30 +54,29 @@ the continuous form.
      - Final output (uA)
      - Settle of out_a / out_b from the load (us)
    * - tt
-     - 33
-     - 19.94
-     - 20.04
-     - 0.04 / 0.04
+     - 32
+     - 20.09
+     - 19.98
+     - 0 / 0
    * - ss_cold
      - 59
-     - 17.66
-     - 20.02
-     - 0.90 / 0.90
+     - 18.13
+     - 20.01
+     - 2.15 / 2.14
    * - ff_hot
      - 3
-     - 23.04
-     - 19.82
-     - 1.18 / 1.14
+     - 23.10
+     - 19.98
+     - 4.29 / 4.29
 
-Every run read 100000 on the code pins at reset release and the part's code at the end. While
-rst_n was low the code pins held the reset code at the supply's level once the supply passed about
-0.75 V (ss_cold). Below that the output inverters are too weak, and every code pin sat between the
-rails.
+Every run ended with the part's code on the code pins (code_loaded), and the ff_hot run, whose raw
+file we read, held 100000 at the supply's level from 20 us until the load. In the first runs of this
+bench, on 2026-12-25, the code pins held the reset code once the supply passed about 0.75 V at
+ss_cold, and below that the output inverters were too weak and every code pin sat between the rails.
 
-At tt the reset code is one step below the part's code, so both outputs are already within 1 % of
-final before the load. The 0.04 us is the switching spike at the load. At ss_cold and ff_hot the
-load moves the outputs by 12 to 14 %, and they settle within 1.2 us. The 19.82 uA at ff_hot is the
-drift of a part trimmed at 27 C and run at 85 C and 1.89 V, not an effect of the load.
+At tt the reset code is the part's code, so both outputs are already within 1 % of final before
+the load. At ss_cold and ff_hot the load moves the outputs by 10 to 14 %, and they settle within
+4.3 us.
 
 The ramp is fixed at 30 us in this bench. The ``startup`` rows cover the ramps of 1 us and 1 ms with
 the code held.
