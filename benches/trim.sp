@@ -27,9 +27,19 @@ XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 .control
 set num_threads=1
 .include settled_op.inc
+* A point that the power-on transient finished sat 0.011 % off, which put one step 0.504 % at
+* ss_cold. With a gmin of 1e-15 S gmin stepping finishes every code.
+option gmin=1e-15
 
-* every code in one DC sweep of vselect
-dc vselect 0 63 1
-write trim.raw i(va)
+set appendwrite
+set code = 0
+repeat 64
+  alter vselect dc = $code
+  op
+  let code = $code
+  write trim.raw i(va) code
+  let next = $code + 1
+  set code = "$&next"
+end
 .endc
 .end

@@ -156,10 +156,9 @@ def startup(folder):
 
 
 def trim(folder):
-    """Span and largest step from one DC sweep of the code, whose scale is the code."""
-    plot = last_plot(folder / "trim.raw")
-    codes = [int(round(code)) for code in np.real(plot.scale)]
-    currents = np.abs(np.real(vector(plot, "i(va)"))).tolist()
+    plots = read_raw(folder / "trim.raw")
+    codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
+    currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
     figures = trim_figures(codes, currents)
     print_figure("span_pct", figures.span_pct)
     print_figure("step_max_pct", figures.step_max_pct)

@@ -87,12 +87,8 @@ def test_startup_output_that_never_settles_fails(tmp_path, monkeypatch, capsys):
 # TRIM
 
 def trim_plots(currents):
-    """One DC sweep of the code, as the trim bench writes it."""
-    currents = list(currents)
-    return [("DC transfer characteristic", [
-        ("v-sweep", "voltage", [float(code) for code, _ in currents]),
-        ("i(va)", "current", [current for _, current in currents]),
-    ])]
+    return [("Operating Point", [("i(va)", "current", [current]), ("code", "voltage", [float(code)])])
+            for code, current in currents]
 
 
 def test_trim_span_and_largest_step(tmp_path, monkeypatch, capsys):

@@ -129,7 +129,7 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
-| trim | span_pct, step_max_pct | output A at all 64 codes, in one DC sweep of the code |
+| trim | span_pct, step_max_pct | output A at all 64 codes |
 | trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
 | current | idd_ua | supply current averaged late in a transient |
 | loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
