@@ -26,7 +26,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
      - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
        :doc:`notes/tap_gain`
-     - fixed by the change of T1, node gain 3.0 %/mV, accuracy_mismatch met at every corner
+     - fixed by the change of T1, node gain 3.0 %/mV. accuracy_mismatch is open for one sample,
+       see T1.
    * - R2
      - Core sources without cascodes move with the supply, 2 to 5 %/V.
      - high
@@ -119,8 +120,10 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - ``breakdown`` bench (:doc:`notes/mismatch`), ``sensitivity`` bench, ``accuracy_mismatch``
      - fixed. The breakdown of the first circuit put the resistors at 37 % of the untrimmed
        variance, bodies and heads alike. On the new circuit they give 0.16 % (1 sigma) of an
-       untrimmed 0.65 %, and the lvt sources and mirrors 84 %. Node gain 3.0 %/mV at tt.
-       accuracy_mismatch met at tt, ss_cold and ff_hot (1.26, 1.41 and 1.34 %).
+       untrimmed 0.65 %, and the lvt sources and mirrors 84 %. Node gain 3.0 %/mV at tt. On the
+       extracted core 19 of 20 samples of accuracy_mismatch are within 1.22 %, and sample 16
+       reads up to 1.85 % from Q1's single-unit IS and XTI draw
+       (:doc:`failures/q1_single_unit_mismatch`), so the row stays open.
    * - T2
      - The contact head has no temperature coefficient in the kit's model.
      - medium
@@ -159,8 +162,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        which leaves no room at 1.71 V). The sources on vg stay lvt for the same reason, so output
        B against A is unchanged.
      - ``amp_offset`` with 20 samples (0.065 mV at tt), ``trimmed`` b_minus_a_pct
-     - amplifier fixed. B against A is 0.28 % (1 sigma) from the lvt mirror sources, and
-       accuracy_mismatch, which judges both outputs, is met at every corner.
+     - amplifier fixed. B against A is 0.28 % (1 sigma) from the lvt mirror sources, and it
+       adds 0.72 % to the one sample that misses accuracy_mismatch (see T1). Open.
    * - T10
      - vg carries about twice the capacitance that the compensation was designed for.
      - high

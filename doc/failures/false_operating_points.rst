@@ -28,4 +28,6 @@ temperature and no DC sweep of temp, and writes the ratio of the voltage across 
 the outputs, so that ``measure.post`` refuses a point outside 1.016 plus or minus 3 % or a jump of
 more than 1 % between neighbours. The re-solve from 27 C that the bench used to make is gone, since
 it never recovered a point. With these changes, accuracy and accuracy_mismatch were met at tt,
-ss_cold and ff_hot (``signoff sim signoff/iref.toml trimmed --corner CORNER``, commit 112c521).
+ss_cold and ff_hot on the schematic core (``signoff sim signoff/iref.toml trimmed --corner CORNER``,
+commit 112c521). On the extracted core one sample still misses accuracy_mismatch, for a reason of
+the circuit's own (:doc:`q1_single_unit_mismatch`).
