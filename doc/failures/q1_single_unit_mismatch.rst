@@ -27,15 +27,15 @@ without mismatch, from -40 to 85 C:
    * - Q1 alone
      - +0.83
      - +0.22
-   * - Q3 alone, or every PNP but Q1
+   * - Q3 alone
      - below 0.02
      - below 0.02
    * - pfet_01v8_lvt
      - +0.40
      - -0.80
-   * - resistors, nfet_01v8, pfet_01v8, gate oxide
-     - below 0.02
-     - below 0.3
+   * - resistors, nfet_01v8, pfet_01v8, gate oxide, one group at a time
+     - 0.03 or less
+     - 0.3 or less
 
 With the BF draws zeroed the slope stays, and with the IS draws zeroed it goes, so the cause is
 Q1's IS draw. The kit's PNP model moves XTI with the same draw (xti = 5 (1 + mm_is)), so a unit's
