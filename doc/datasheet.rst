@@ -71,7 +71,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Schematic figures from ``signoff run signoff/iref.toml -j 8`` on 2026-12-25, worst over the
+Figures from the CI run of ``.ci/run`` on a clean clone of commit f6d9643, on 2026-12-26, with the
+drawn core's extraction (capacitance only) and every other block a schematic, worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
 85 C, low resistance) unless a corner is named.
 
@@ -84,39 +85,39 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - Status
    * - Output after trim at 27 C, -40 to 85 C, supply, output voltage
      - within 1.5 %
-     - 0.81 % (ff_hot, 1.71 V, 1.0 V)
+     - 1.16 % (ff_hot, 1.71 V, 1.0 V)
      - met
    * - Output after trim, with mismatch, 20 samples a corner
      - within 1.5 %
-     - 5.54 % (ss_cold), 1.81 % (tt)
+     - 1.85 % (one sample, ff_hot, 1.89 V), the other 19 within 1.22 %
      - missed
    * - Output before trim, -40 to 85 C, supply, output voltage
      - none
-     - 15.4 %
+     - 16.4 %
      -
    * - Box temperature coefficient, tt
      - 40 ppm/C
-     - 16.7 ppm/C
+     - 29.0 ppm/C
      - met
    * - Line regulation, ss_cold
      - 0.5 %/V
-     - 0.24 %/V
+     - 0.15 %/V
      - met
    * - Output noise at 10 kHz, tt
      - 15 pA/rtHz
-     - 78.8 pA/rtHz
-     - missed
+     - 14.97 pA/rtHz
+     - met
    * - Start-up, both outputs within 1 % after the supply crosses 1.71 V
      - 50 us
-     - 6.1 us (6.9 us with mismatch)
+     - 24.7 us (26.2 us with mismatch)
      - met
    * - Trim range, half, relative to its centre
      - 15 % or more
-     - 15.2 %
+     - 15.1 %
      - met
    * - Trim step, largest
      - 0.5 %
-     - 0.497 %
+     - 0.494 %
      - met
    * - On-chip search against the best code
      - 1 code
@@ -124,11 +125,11 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - met
    * - Supply current, tt, outputs included
      - 200 uA
-     - 144.6 uA
+     - 179.4 uA
      - met
    * - Loop phase margin and gain margin
      - 45 deg, 10 dB
-     - 63.8 deg, 14.4 dB (ss_cold)
+     - 57.6 deg (ff_hot), 13.7 dB (ss_cold)
      - met
 
 Trim procedure

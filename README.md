@@ -23,45 +23,41 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit 181f7a6, on 2026-12-25, 8
-cores, 44 min in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit f6d9643, on 2026-12-26, 8
+cores, 398 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
-open Q2 emitter caught). The whole circuit ended SIGNOFF FAIL on one row: half of the trim range at
-ff_hot was 14.98 %. A later commit makes each trim unit 0.9 % larger, and the trim bench
-then gives 15.10 % at ff_hot and a largest step of 0.494 % at ss_cold
-(`doc/failures/trim_span_ff_hot.rst`). The whole run was not repeated after that change. The
-trimmed bench without mismatch, run again at the three corners, then read 2.30 % at tt, 1.71 V and
-outputs at 1.0 V from one point at -40 C that reads 19.97 uA when solved in another order, so the
-accuracy row is listed in `signoff/pending` with that reason.
-accuracy_mismatch is missed at tt and 1.71 V by 3 of 120 values, which come from operating points
-off the circuit's own state (`doc/failures/false_operating_points.rst`), and stays in
-`signoff/pending` with the rows whose benches are not built yet.
+open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
+caught. Every transistor row is met except accuracy_mismatch, where 19 of 20 samples stay within
+1.22 % and sample 16 reads up to 1.85 % at every corner. Q1 is a single PNP unit whose IS draw
+also moves its XTI in the kit's model, and through the node gain that gives the sample a slope over
+temperature that one trim can't remove (`doc/failures/q1_single_unit_mismatch.rst`). That row and
+the rows whose benches are not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.23863 | % | tt | 0.23863 | 0.23863 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.23863 | % | tt | 0.12751 | 0.23863 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.23863 | % | tt | 0.23863 | 15.86 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 1.169 | % | ff_hot vdd=1.71 vout=1.0 | 0.5395 | 1.169 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 6.5 | % | tt vdd=1.71 sample 1 | 0.2445 | 6.5 | missed on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.5395 | % | tt vdd=1.71 vout=0.2 | 0.5395 | 16.247 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 1.0385 | % | tt vdd=1.71 sample 1 | 0.348 | 17.472 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 28.846 | ppm/C | tt | 28.846 | 28.846 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 28.846 | ppm/C | tt | 28.846 | 28.846 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.15131 | %/V | ss_cold vout=1.0 | 0.015679 | 0.15131 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.947 | pA/rtHz | tt | 14.947 | 14.947 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 30.068 | us | ff_hot ramp=1e-06 | 0 | 30.068 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.952 | uA | tt ramp=1e-06 | 19.952 | 20.049 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 32.217 | us | tt ramp=1e-06 sample 2 | 0 | 32.217 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.878 | uA | ff_hot ramp=1e-06 sample 10 | 19.878 | 20.058 | met on the schematic |
-| Half of the trim range, relative to its centre | at least 15 | 14.984 | % | ff_hot | 14.984 | 15.396 | missed on the schematic |
-| Largest step of one code, relative to the range's centre | at most 0.5 | 0.48985 | % | ss_cold | 0.47882 | 0.48985 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.092567 | % | tt | 0.092567 | 0.092567 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.10919 | % | ff_hot | 0.053383 | 0.10919 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.092567 | % | tt | 0.092567 | 16.027 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 1.156 | % | ff_hot vdd=1.71 vout=1.0 | 0.437 | 1.156 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.849 | % | ff_hot vdd=1.89 sample 16 | 0.224 | 1.849 | missed on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.395 | % | tt vdd=1.71 vout=0.2 | 0.395 | 16.416 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 0.3435 | % | tt vdd=1.71 sample 1 | 0.3105 | 17.749 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 28.965 | ppm/C | tt | 28.965 | 28.965 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 28.965 | ppm/C | tt | 28.965 | 28.965 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.15167 | %/V | ss_cold vout=1.0 | 0.01673 | 0.15167 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.968 | pA/rtHz | tt | 14.968 | 14.968 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.747 | us | ss_cold ramp=1e-06 | 0 | 24.747 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.978 | uA | ff_hot ramp=1e-06 | 19.978 | 20.011 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 26.159 | us | ss_cold ramp=1e-06 sample 3 | 0 | 26.159 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.896 | uA | ff_hot ramp=1e-06 sample 7 | 19.896 | 20.055 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.517 | met on the schematic |
+| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49366 | % | ss_cold | 0.48258 | 0.49366 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.23742 | % | tt | 0.12711 | 0.23742 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 179.16 | uA | tt | 179.16 | 179.16 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 57.509 | deg | ff_hot | 57.509 | 61.781 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 13.727 | dB | ss_cold | 13.727 | 17.897 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.1092 | % | ff_hot | 0.053265 | 0.1092 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 179.44 | uA | tt | 179.44 | 179.44 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 57.574 | deg | ff_hot | 57.574 | 61.856 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 13.702 | dB | ss_cold | 13.702 | 17.875 | met on the schematic |
 | Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
 | Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -165,9 +161,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone it took 44 min on 8 cores, against the
-25 min that the project holds it to. The slowest benches were trimmed (135 runs, about 24 min) and
-startup (69 runs).
+`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of f6d9643 it took 398 s on 8 cores,
+against the 25 min that the project holds it to. The slowest benches, run side by side, were
+startup (69 runs, about 190 s from its first run to its last) and trimmed (133 runs, about 173 s).
 
 ## Documents
 
