@@ -48,3 +48,12 @@ temperature can't remove it. The lvt mirror sources add the 0.72 % between the o
 Status: open, listed with accuracy_mismatch. The next attempt is Q1 as four units against 32
 (sigma halved at the same 8:1 ratio), which needs a new PNP array in the drawing and the core's
 resistors and curvature leg set again, and larger mirror base sources for B against A.
+
+A first sweep of the core alone with four Q1 units and 32 Q2 units (``python3
+scripts/curvature_sweep.py --q1-units 4 ...``) shows what the next attempt must set again. At the
+present R1, R2, R3 and Q3 ratio the branch current falls from 11.1 to 8.1 uA, because VEB1 is
+about 36 mV lower, and the box becomes 548 ppm/C before the best tilt. Near 11 uA, R1 = 5, R2 = 33
+and R3 = 5 segments with Q3 at 4.8 times a branch leave 0.6 ppm/C after the best tilt, so the
+curvature can be met, but the tilt must come back through R1 and R2 in finer steps than whole
+segments of R1 allow.
+
