@@ -54,6 +54,8 @@ scripts/curvature_sweep.py --q1-units 4 ...``) shows what the next attempt must 
 present R1, R2, R3 and Q3 ratio the branch current falls from 11.1 to 8.1 uA, because VEB1 is
 about 36 mV lower, and the box becomes 548 ppm/C before the best tilt. Near 11 uA, R1 = 5, R2 = 33
 and R3 = 5 segments with Q3 at 4.8 times a branch leave 0.6 ppm/C after the best tilt, so the
-curvature can be met, but the tilt must come back through R1 and R2 in finer steps than whole
-segments of R1 allow.
+curvature can be met, but the tilt must come back through R1 and R2. A wider sweep with R1 of 5 to
+8 segments in 2 or 3 parallel strings, R2 of 30 to 38, R3 of 4 to 6 and Q3 at 3.5 to 6 times a
+branch found no point near 11 uA with a box below 280 ppm/C, so R1 and R2 must be scaled together,
+and the mirror's base and the start-up's replica follow them.
 
