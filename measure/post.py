@@ -33,34 +33,25 @@ STEP_BAND = 0.01  # largest change of an output between neighbouring temperature
 
 
 def temperature_sweep(path):
-    """Every plot of out_a and out_b against temperature in the file, in order of temperature.
+    """out_a and out_b against temperature, refused when a point is not the circuit's own state.
 
-    A temperature that appears twice is kept once. A plot that carries ptat, the voltage across R1
-    over VT ln 8, is refused when a point leaves the band of a balanced core or an output moves more
-    than STEP_BAND between neighbours, because such a point is not the circuit's own state.
+    The bench writes ptat, the voltage across R1 over VT ln 8, with the outputs. A point outside the
+    band of a balanced core, or an output that moves more than STEP_BAND between neighbours, fails.
     """
-    temperatures, outputs = [], [[], []]
-    for plot in read_raw(path):
-        temperature = np.real(plot.scale)
-        temperatures.append(temperature)
-        for side, name in enumerate(("out_a", "out_b")):
-            outputs[side].append(np.abs(np.real(vector(plot, name))))
-        if "ptat" in plot.variables:
-            ptat = np.real(vector(plot, "ptat"))
-            off = np.abs(ptat - PTAT_BALANCED) > PTAT_BAND
-            if off.any():
-                raise MeasureError(f"{path}: at {temperature[off].tolist()} C the voltage across R1 is "
-                                   f"{ptat[off].tolist()} of VT ln 8, not a balanced core")
-            for output in (outputs[0][-1], outputs[1][-1]):
-                steps = np.abs(np.diff(output) / output[:-1])
-                if len(steps) and steps.max() > STEP_BAND:
-                    where = temperature[1:][steps > STEP_BAND].tolist()
-                    raise MeasureError(f"{path}: an output jumps by {100 * steps.max():.3g} % at {where} C")
-    temperature = np.concatenate(temperatures)
-    order = np.argsort(temperature, kind="stable")
-    temperature = temperature[order]
-    keep = np.concatenate(([True], np.diff(temperature) > 1e-6))
-    return temperature[keep], [np.concatenate(output)[order][keep] for output in outputs]
+    plot = last_plot(path)
+    temperature = np.real(plot.scale)
+    outputs = [np.abs(np.real(vector(plot, name))) for name in ("out_a", "out_b")]
+    ptat = np.real(vector(plot, "ptat"))
+    off = np.abs(ptat - PTAT_BALANCED) > PTAT_BAND
+    if off.any():
+        raise MeasureError(f"{path}: at {temperature[off].tolist()} C the voltage across R1 is "
+                           f"{ptat[off].tolist()} of VT ln 8, not a balanced core")
+    for output in outputs:
+        steps = np.abs(np.diff(output) / output[:-1])
+        if len(steps) and steps.max() > STEP_BAND:
+            where = temperature[1:][steps > STEP_BAND].tolist()
+            raise MeasureError(f"{path}: an output jumps by {100 * steps.max():.3g} % at {where} C")
+    return temperature, outputs
 
 
 def trimmed(folder):

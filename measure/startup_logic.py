@@ -120,7 +120,6 @@ def ramp_deck(settings, logic, code):
         ".option klu",
         ".control",
         "set num_threads=1",
-        f".include {ROOT / 'benches' / 'settled_op.inc'}",
         f"save {saved}",
         f"tran 10n {microseconds(STOP)} 0 {MAX_STEP:g} uic",
         "write startup_logic.raw",

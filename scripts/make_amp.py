@@ -15,10 +15,6 @@ COMPENSATION_FINGERS = 8  # lvt gate capacitance, 100/10 um each, about 60 pF
 ZERO_L = 30              # about 7 kohm, a zero near the output pole
 
 
-def fingers(name, drain, gate, source, body, model, width, length, count):
-    return [device(name, drain, gate, source, body, model, width, length, count)]
-
-
 def strings(name, drain, gate, count):
     """Load strings of two lvt devices in series, because the kit's lvt model stops at 20 um. The
     strings of one load are typed as one with m = count; their middle nodes sit at the same voltage."""
@@ -36,7 +32,7 @@ def amplifier():
         "* Strips like the sources', so the tail and the diode keep their ratios at every corner",
         *strips("MR", "st", REFERENCE_STRIPS),
         device("CR", "nr", "vcas", "st", "vdd", PFET, 3, 1) + " $ gm/ID of about 10, as the sources' cascodes",
-        *fingers("NR", "nr", "nr", "vss", "vss", NFET, 20, 4, 2),
+        device("NR", "nr", "nr", "vss", "vss", NFET, 20, 4, 2),
         "",
         "* TAIL",
         "* The tail's bias follows vg through a low-pass near 60 kHz. Unfiltered, a step on vg moved both",
@@ -45,19 +41,19 @@ def amplifier():
         "XRF_1 nf ntail vss sky130_fd_pr__res_high_po w=0.35 l=130",
         device("NF", "vss", "ntail", "vss", "vss", NFET, 20, 20) + " $ 3.4 pF, with the tail's own gates",
         "* Moderate inversion, so it keeps saturated with 0.15 V between the pair's sources and ground",
-        *fingers("NT", "tail", "ntail", "vss", "vss", NFET, 20, 4, TAIL_UNITS),
+        device("NT", "tail", "ntail", "vss", "vss", NFET, 20, 4, TAIL_UNITS),
         "",
         "* INPUT PAIR",
         "* Weak inversion, 8000 um2 a side for flicker noise and offset",
-        *fingers("M1", "s1", "inp", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
-        *fingers("M2", "s2", "inn", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
+        device("M1", "s1", "inp", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
+        device("M2", "s2", "inn", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
         "",
         "* CASCODES",
         "* A narrow diode on the tail sets their gates, so the pair keeps its VDS as the nodes move",
         *strips("MK", "vcn", 1),
         device("NK", "vcn", "vcn", "tail", "vss", NFET, 1, 8) + " $ 0.1 V more VGS than the cascodes at tt",
-        *fingers("M1C", "dm", "vcn", "s1", "vss", NFET, 100, 1, CASCODE_FINGERS),
-        *fingers("M2C", "x", "vcn", "s2", "vss", NFET, 100, 1, CASCODE_FINGERS),
+        device("M1C", "dm", "vcn", "s1", "vss", NFET, 100, 1, CASCODE_FINGERS),
+        device("M2C", "x", "vcn", "s2", "vss", NFET, 100, 1, CASCODE_FINGERS),
         "",
         "* LOAD",
         "* gm/ID of about 5, sized so that the loads add 0.05 mV (1 sigma) at the input",
@@ -69,10 +65,10 @@ def amplifier():
         *strings("M5", "y", "x", STAGE_STRINGS),
         "* The output mirror takes 4.5 times the stage's current, all of it the diode's, so nothing copied",
         "* from vg acts on the output",
-        *fingers("N7", "y", "y", "vss", "vss", NFET, 10, 2, STAGE_UNITS),
-        *fingers("N8", "out", "y", "vss", "vss", NFET, 10, 2, SINK_UNITS),
+        device("N7", "y", "y", "vss", "vss", NFET, 10, 2, STAGE_UNITS),
+        device("N8", "out", "y", "vss", "vss", NFET, 10, 2, SINK_UNITS),
         "* Output diode of source strips, the master of vg. Its 18 uA puts the output pole near 300 kHz.",
-        *fingers("M6", "out", "out", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, DIODE_STRIPS),
+        device("M6", "out", "out", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, DIODE_STRIPS),
         "",
         "* LOW INPUT CLAMP",
         "* The pair is dead with the nodes below about 0.45 V, where the injector alone held the core at",
@@ -88,7 +84,7 @@ def amplifier():
         "* About 60 pF of lvt gate from x to vdd sets the crossover near 120 kHz, and the resistor puts a",
         "* zero near the output pole. A Miller capacitor would see a gain of only 0.8 from x to vg.",
         f"XRZ x xc vss sky130_fd_pr__res_high_po w=1.41 l={ZERO_L}",
-        *fingers("MC", "vdd", "xc", "vdd", "vdd", PFET, 100, 10, COMPENSATION_FINGERS),
+        device("MC", "vdd", "xc", "vdd", "vdd", PFET, 100, 10, COMPENSATION_FINGERS),
         ".ends iref_amp",
         "",
     ]

@@ -112,12 +112,14 @@ def test_trim_with_a_code_missing_fails(tmp_path, monkeypatch, capsys):
 
 # TRIMMED
 
-def sweep_plot(first, second):
-    temperature = np.linspace(-40, 85, 11)
-    return [("DC transfer characteristic", [
-        ("temp-sweep", "temp-sweep", temperature),
+def sweep_plot(first, second, ptat=lambda temperature: np.full_like(temperature, 1.016)):
+    """Outputs over temperature as the trimmed bench writes them, with the R1 voltage over VT ln 8."""
+    temperature = np.linspace(-40, 85, 6)
+    return [("temperature points", [
+        ("temp", "temperature", temperature),
         ("out_a", "current", first(temperature)),
         ("out_b", "current", second(temperature)),
+        ("ptat", "voltage", ptat(temperature)),
     ])]
 
 
@@ -151,44 +153,9 @@ def test_trimmed_takes_the_worse_trim(tmp_path, monkeypatch, capsys, swap):
     assert figures["box_ppm"] == pytest.approx(0.0, abs=1e-9)
 
 
-def split_sweep(first, second, reverse):
-    """Two plots that share the point at 27 C."""
-    plots = []
-    for temperature in (np.array([27.0, 56.0, 85.0]), np.array([27.0, 10.25, -6.5, -23.25, -40.0])):
-        plots.append(("DC transfer characteristic", [
-            ("temp-sweep", "temp-sweep", temperature),
-            ("out_a", "current", first(temperature)),
-            ("out_b", "current", second(temperature)),
-        ]))
-    return plots[::-1] if reverse else plots
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_trimmed_joins_the_sweeps_from_27_c(tmp_path, monkeypatch, capsys, reverse):
-    parabola = lambda temperature: 20e-6 * (1 - 4e-7 * (temperature - 10) ** 2)
-    flat = lambda temperature: np.full_like(temperature, 20e-6)
-    write_raw(tmp_path / "trimmed_low.raw", split_sweep(parabola, flat, reverse))
-    write_raw(tmp_path / "trimmed_high.raw", split_sweep(flat, flat, reverse))
-    write_raw(tmp_path / "untrimmed.raw", split_sweep(flat, flat, reverse))
-    figures = run_post("trimmed", tmp_path, monkeypatch, capsys)
-    peak, lowest, at_27 = (parabola(np.array([value]))[0] for value in (10.25, 85.0, 27.0))
-    assert figures["box_ppm"] == pytest.approx((peak - lowest) / (at_27 * 125) * 1e6, rel=1e-5)
-    assert figures["error_pct"] == pytest.approx(100 * (20e-6 - lowest) / 20e-6, rel=1e-6)
-
-
-def balanced_sweep(output, ptat):
-    temperature = np.linspace(-40, 85, 11)
-    return [("DC transfer characteristic", [
-        ("temp-sweep", "temp-sweep", temperature),
-        ("out_a", "current", output(temperature)),
-        ("out_b", "current", output(temperature)),
-        ("ptat", "voltage", ptat(temperature)),
-    ])]
-
-
 def write_trimmed(folder, output, ptat):
     for name in ("trimmed_low", "trimmed_high", "untrimmed"):
-        write_raw(folder / f"{name}.raw", balanced_sweep(output, ptat))
+        write_raw(folder / f"{name}.raw", sweep_plot(output, output, ptat))
 
 
 def test_trimmed_takes_a_balanced_sweep(tmp_path, monkeypatch, capsys):
