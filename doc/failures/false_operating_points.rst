@@ -31,3 +31,11 @@ it never recovered a point. With these changes, accuracy and accuracy_mismatch w
 ss_cold and ff_hot on the schematic core (``signoff sim signoff/iref.toml trimmed --corner CORNER``,
 commit 112c521). On the extracted core one sample still misses accuracy_mismatch, for a reason of
 the circuit's own (:doc:`q1_single_unit_mismatch`).
+
+Later still: in the CI run of 3445060 the trim bench read a largest step of 0.504 % at ss_cold.
+Code 30 had been finished by the power-on transient and sat 0.011 % low, while codes finished by
+gmin stepping lay on a straight line. With a gmin of 1e-15 S every code is finished by gmin
+stepping and the largest step is 0.494 %, so the trim bench sets it. We tried the same gmin in
+every bench, and the trimmed bench then found a point at 10 C, ff_hot, sample 20, with 4.7 times
+VT ln 8 across R1, which the post-processing refused. The lower gmin therefore stays in the trim
+bench alone.
