@@ -23,8 +23,8 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit f6d9643, on 2026-12-26, 8
-cores, 398 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit 6073ecb, on 2026-12-26, 8
+cores, 401 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
 open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
@@ -161,9 +161,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of f6d9643 it took 398 s on 8 cores,
+`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of 6073ecb it took 401 s on 8 cores,
 against the 25 min that the project holds it to. The slowest benches, run side by side, were
-startup (69 runs, about 190 s from its first run to its last) and trimmed (133 runs, about 173 s).
+startup (69 runs, about 200 s from its first run to its last) and trimmed (133 runs, about 163 s).
 
 ## Documents
 
