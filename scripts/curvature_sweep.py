@@ -43,13 +43,14 @@ fq vdd c vsense {ratio}
 """
 
 
-def point(r1_series, r2, r3, ratio, mode, q1_units=1):
+def point(r1_series, r2, r3, ratio, mode, q1_units=1, q3_units=1, r1_parallel=2):
     with tempfile.TemporaryDirectory(prefix="curvature_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         core = folder / "core.spice"
         subprocess.run(["python3", str(ROOT / "scripts/make_core.py"), str(core), "--r1-series", str(r1_series),
-                        "--r2", str(r2), "--r3", str(r3), "--q1-units", str(q1_units)], check=True)
+                        "--r2", str(r2), "--r3", str(r3), "--q1-units", str(q1_units),
+                        "--q3-units", str(q3_units), "--r1-parallel", str(r1_parallel)], check=True)
         text = core.read_text()
         if mode == "a":
             text = re.sub(r"(?m)^XR3B.*\n", "", text)
@@ -74,10 +75,12 @@ def main():
     parser.add_argument("--ratio", type=float, nargs="+", default=[2.5, 3.0, 3.5, 4.0])
     parser.add_argument("--mode", choices=["both", "a"], default="both", help="R3 to both nodes or to node a alone")
     parser.add_argument("--q1-units", type=int, default=1)
+    parser.add_argument("--q3-units", type=int, default=1)
+    parser.add_argument("--r1-parallel", type=int, default=2)
     args = parser.parse_args()
     grid = [(r1, r2, r3, ratio) for r1 in args.r1_series for r2 in args.r2 for r3 in args.r3 for ratio in args.ratio]
     with ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(lambda item: point(*item, args.mode, args.q1_units), grid))
+        results = list(pool.map(lambda item: point(*item, args.mode, args.q1_units, args.q3_units, args.r1_parallel), grid))
     print(f"{'R1':>3} {'R2':>3} {'R3':>3} {'Q3 ratio':>8} {'I27 uA':>7} {'box ppm/C':>9} {'after tilt':>10}")
     for (r1, r2, r3, ratio), (current, box, detrended) in zip(grid, results):
         print(f"{r1:3d} {r2:3d} {r3:3d} {ratio:8.2f} {1e6 * current:7.2f} {box:9.1f} {detrended:10.1f}")
