@@ -36,7 +36,9 @@ PNP_CENTRE = 3.35
 BASE_RING = (0.945, 1.305)  # li rings of the kit cell, edges from the cell boundary
 COLLECTOR_RING = (0.13, 0.625)
 FRAME_HOLE = (1.305, 5.395)  # met1 kept off the emitter
-ARRAY = 5  # 5 by 5, Q1 in the middle, Q2 around it, Q3 and dummies outside
+RING_ROLES = ("q1", "q2", "q2", "dummy")  # from the centre 2 by 2 outwards; Q3 replaces four dummies
+ARRAY = 2 * len(RING_ROLES)
+Q3_COLUMNS = range(ARRAY // 2 - 2, ARRAY // 2 + 2)  # the middle four of the top row
 
 # RESISTOR ROW
 W = make_core.SEGMENT_W
@@ -152,15 +154,19 @@ def pnp_cells(library):
     return cells
 
 
+def ring_of(row, column):
+    """0 for the centre 2 by 2, 1 for the ring around it, and so on outwards."""
+    return max(abs(2 * row - ARRAY + 1), abs(2 * column - ARRAY + 1)) // 2
+
+
 def pnp_roles():
-    """{(row, column): role}, with Q1 in the middle of the eight Q2 units."""
-    middle = ARRAY // 2
+    """{(row, column): role}, Q1 and Q2 sharing the array's centre."""
     roles = {}
     for row in range(ARRAY):
         for column in range(ARRAY):
-            inner = abs(row - middle) <= 1 and abs(column - middle) <= 1
-            roles[row, column] = ("q1" if (row, column) == (middle, middle) else "q2") if inner else "dummy"
-    roles[ARRAY - 1, middle] = "q3"
+            roles[row, column] = RING_ROLES[ring_of(row, column)]
+    for column in Q3_COLUMNS:
+        roles[ARRAY - 1, column] = "q3"
     return roles
 
 
@@ -211,11 +217,23 @@ def draw(output):
 
     # PNP array, centred on y = 0
     middle = ARRAY // 2
-    array_base = -(middle * PNP_PITCH + PNP_CENTRE)
+    array_base = -((ARRAY - 1) * PNP_PITCH + PNP_SIZE) / 2
     roles = pnp_roles()
 
     def centre(row, column):
         return (column * PNP_PITCH + PNP_CENTRE, array_base + row * PNP_PITCH + PNP_CENTRE)
+
+    def strap(start, finish):
+        """A met2 strap 1 um wide from one unit's centre to another's."""
+        (x0, y0), (x1, y1) = centre(*start), centre(*finish)
+        box(top, MET2, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+
+    def ring(low, high):
+        """A met2 ring through the centres of the units from (low, low) to (high, high)."""
+        strap((low, low), (low, high))
+        strap((high, low), (high, high))
+        strap((low, low), (high, low))
+        strap((low, high), (high, high))
 
     for (row, column), role in roles.items():
         x, y = centre(row, column)
@@ -237,20 +255,27 @@ def draw(output):
         box(top, PSDM, gap, array_base, gap + PNP_PITCH - PNP_SIZE, array_base + array_right)
         box(top, PSDM, 0, array_base + gap, array_right, array_base + gap + PNP_PITCH - PNP_SIZE)
 
-    # e2: a met2 ring through the eight Q2 emitters
-    low_x, low_y = centre(middle - 1, middle - 1)
-    high_x, high_y = centre(middle + 1, middle + 1)
-    box(top, MET2, low_x - 0.5, low_y - 0.5, high_x + 0.5, low_y + 0.5)
-    box(top, MET2, low_x - 0.5, high_y - 0.5, high_x + 0.5, high_y + 0.5)
-    box(top, MET2, low_x - 0.5, low_y - 0.5, low_x + 0.5, high_y + 0.5)
-    box(top, MET2, high_x - 0.5, low_y - 0.5, high_x + 0.5, high_y + 0.5)
+    # a: a met2 ring through the four Q1 emitters
+    ring(middle - 1, middle)
+
+    # e2: two met2 rings through the 32 Q2 emitters, linked twice on each side
+    ring(middle - 2, middle + 1)
+    ring(middle - 3, middle + 2)
+    for k in (middle - 1, middle):
+        for inner, outer in ((middle - 2, middle - 3), (middle + 1, middle + 2)):
+            strap((k, inner), (k, outer))
+            strap((inner, k), (outer, k))
+
+    # c: a met2 line through the four Q3 emitters
+    q3_low = min(Q3_COLUMNS)
+    strap((ARRAY - 1, q3_low), (ARRAY - 1, max(Q3_COLUMNS)))
 
     # bus lane
     lane_left = array_right + 1.5
     lane = {net: lane_left + k * LANE_PITCH for k, net in enumerate(LANE_NETS)}
     reach = {net: [] for net in LANE_NETS}  # y where each lane line must reach
 
-    # a: Q1 over the ring on met3, then met2 to the lane
+    # a: Q1 over both Q2 rings on met3, then met2 to the lane
     q1_x, q1_y = centre(middle, middle)
     out_x, _ = centre(middle, ARRAY - 1)
     via2(top, q1_x, q1_y)
@@ -260,19 +285,20 @@ def draw(output):
     via2(top, lane["a"], q1_y)
     reach["a"].append(q1_y)
 
-    # c: Q3 on met3 straight to the leftmost lane line
-    q3_x, q3_y = centre(ARRAY - 1, middle)
-    via2(top, q3_x, q3_y)
-    box(top, MET3, q3_x - 0.3, q3_y - 0.3, lane["c"], q3_y + 0.3)
+    # c: the Q3 line on met2 along the top row to the leftmost lane line
+    q3_x, q3_y = centre(ARRAY - 1, q3_low)
+    box(top, MET2, q3_x, q3_y - 0.5, lane["c"] + 0.4, q3_y + 0.5)
+    via2(top, lane["c"], q3_y)
     reach["c"].append(q3_y)
 
-    # e2: the ring's upper side on to the lane
-    box(top, MET2, high_x, high_y - 0.5, lane["e2"] + 0.4, high_y + 0.5)
-    via2(top, lane["e2"], high_y)
-    reach["e2"].append(high_y)
+    # e2: the outer ring's right side on to the lane, above Q1's exit
+    ring_x, ring_y = centre(middle + 1, middle + 2)
+    box(top, MET2, ring_x, ring_y - 0.5, lane["e2"] + 0.4, ring_y + 0.5)
+    via2(top, lane["e2"], ring_y)
+    reach["e2"].append(ring_y)
 
-    # vss: from the dummy met1 below the ring's right corner
-    vss_x, vss_y = centre(middle - 1, ARRAY - 1)
+    # vss: from the met1 of a dummy in the right column, below Q1's exit
+    vss_x, vss_y = centre(middle - 2, ARRAY - 1)
     via1(top, vss_x, vss_y)
     box(top, MET2, vss_x - 0.3, vss_y - 0.3, lane["vss"] + 0.4, vss_y + 0.3)
     via2(top, lane["vss"], vss_y)

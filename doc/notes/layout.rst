@@ -7,8 +7,8 @@ SEGMENT_W and SEGMENT_L from ``scripts/make_core.py``, so the drawing follows th
 core is retuned. Only straight straps are drawn, and no router is used.
 
 The block is a PNP array on the left, a lane of vertical met3 lines in the middle, and one row of
-res_high_po segments on the right. With R2 at 39 segments a leg, its bounding box is 363.6 by
-37.1 um (13,475 um2). The DRC, LVS and wiring figures below were taken with R2 at 33 segments.
+res_high_po segments on the right. With R2 at 40 segments a leg, its bounding box is 391.3 by
+55.7 um (21,793 um2). The DRC, LVS and wiring figures below were taken with R2 at 33 segments.
 The sign-off run checks the present layout.
 
 .. image:: ../figures/iref_core_layout.png
@@ -30,13 +30,13 @@ Every port is labelled in the top cell, on the metal that carries it.
      - Where
    * - a
      - met3
-     - lane line of node a (Q1 emitter, R2A, R3A)
+     - lane line of node a (Q1 emitters, R2A, R3A)
    * - b
      - met3
      - lane line of node b (R1, R2B, R3B)
    * - c
      - met3
-     - lane line of node c (Q3 emitter, R3A, R3B)
+     - lane line of node c (Q3 emitters, R3A, R3B)
    * - ta
      - met2
      - the R2A junction track at the start-up tap
@@ -49,23 +49,26 @@ The substrate is vss, reached through the PNP collector rings. There is no secon
 PNP array
 ---------
 
-The array is 5 by 5 units of the kit's ``sky130_fd_pr__rf_pnp_05v5_W3p40L3p40`` at 7.0 um
-pitch, placed as cell references. Q1 is in the middle and the eight Q2 units surround it, so both
-share one centroid. Q3 sits in the middle of the top row. The other 15 units are dummies with
-emitter, base and collector on vss.
+The array is 8 by 8 units of the kit's ``sky130_fd_pr__rf_pnp_05v5_W3p40L3p40`` at 7.0 um
+pitch, 55.7 um square, placed as cell references. Q1 is the 2 by 2 block in the centre and the 32
+Q2 units fill the rest of the inner 6 by 6, so both share one centroid. In the outer ring, Q3 takes
+the middle four units of the top row, and the other 24 units are dummies with emitter, base and
+collector on vss.
 
 - Each unit gets mcon on its base and collector rings and a met1 frame over both. The frames are
   joined on met1 across the gaps, so the whole array's met1 is vss apart from the emitters.
-- The Q2 emitters are joined by a met2 ring through their centres. The ring's upper side runs on
-  to the lane as e2.
-- Q1 leaves the ring's inside on met3 and drops to met2 in the dummy column on the right.
-- Q3 goes on met3 along the top row to the leftmost lane line.
+- The Q1 emitters are joined by a met2 ring through their centres. Q1 leaves it on met3 over both
+  Q2 rings and drops to met2 in the dummy column on the right.
+- The Q2 emitters are joined by two concentric met2 rings through their centres, linked twice on
+  each side. The outer ring's right side runs on to the lane as e2.
+- The Q3 emitters are joined by a met2 line along the top row, which runs on to the leftmost lane
+  line.
 - PSDM is filled in the 0.3 um gaps between units (see ``doc/failures/pnp_implant_spacing.rst``).
 
 Resistor row
 ------------
 
-The row holds 94 segments (82 when R2 was 33) and one dummy at each end, at 3.33 um pitch (0.48 um between poly
+The row holds 96 segments (82 when R2 was 33) and one dummy at each end, at 3.33 um pitch (0.48 um between poly
 edges). Each segment is drawn from the kit's layers:
 
 - poly 2.85 um wide, with the POLYRES marker (66/13) exactly SEGMENT_L long
@@ -89,8 +92,8 @@ each string's centroid lies within 0.3 pitch of the row's centre:
      - Segments
      - Centroid offset (pitch)
    * - R2A, R2B
-     - 33 each
-     - -0.08, +0.08
+     - 40 each
+     - 0, 0
    * - R1A, R1B
      - 5 each
      - -0.3, +0.3
@@ -160,8 +163,8 @@ Not done
 
 - The whole-circuit benches still simulate the schematic core until ``signoff/iref.toml`` gets
   the core's ``layout`` key. CI runs ``signoff/iref.toml`` only, so ``make core`` is not in CI yet.
-- The row is one line of 84 segments, so the block is 8.7 times as long as it is tall. Folding it
-  into two rows would give roughly 200 by 75 um, at the cost of a junction between rows for every
+- The row is one line of 98 segments, so the block is 7.0 times as long as it is tall. Folding it
+  into two rows would give roughly 230 by 75 um, at the cost of a junction between rows for every
   string.
 - There is no guard ring or substrate tap along the resistor row. Its substrate is tied only
   through the PNP collectors, up to 290 um away.
