@@ -3,7 +3,7 @@
 from netlist import PFET, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
 
 CORE_STRIPS = 27     # 11 uA a branch at gm/ID of about 5
-Q3_STRIPS = 130      # 4.8 times a branch, set with R3 by the temperature sweep
+Q3_STRIPS = 119      # 4.4 times a branch, set with R3 by the temperature sweep
 
 
 def switch(name, drain, source, count):
