@@ -3,6 +3,7 @@ iref mismatch breakdown: output A at the reset code with one device group's mism
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32 group=0
 
 * MISMATCH GROUPS

@@ -3,6 +3,7 @@ iref loop: margins of the error amplifier loop, broken at vg by Tian's method wi
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32
 .param probe_v=1 probe_i=0
 

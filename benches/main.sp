@@ -3,6 +3,7 @@ iref main: both outputs at the best code, found on operating points at the corne
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32
 
 * SUPPLY

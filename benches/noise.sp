@@ -3,6 +3,7 @@ iref noise: output current noise of each output into its diode load at 10 kHz, a
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32
 .option itl1=1000
 

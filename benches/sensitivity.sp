@@ -3,6 +3,7 @@ iref sensitivity: output A against the voltage between the taps, with the loop b
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32
 
 * SUPPLY

@@ -3,6 +3,7 @@ iref trim: output A at every code, at the corner's supply and temperature
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=0
 .option reltol=1e-6
 

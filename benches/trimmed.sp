@@ -3,6 +3,7 @@ iref trimmed: trim at 27 C and 1.8 V, then both outputs from -40 to 85 C at the 
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32 vout=0.6
 
 * SUPPLY

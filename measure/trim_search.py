@@ -362,6 +362,7 @@ def best_code_deck(settings):
         "* REFERENCE, NORMAL MODE",
         "xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0",
         "+ c0 c1 c2 c3 c4 c5 done iref_top",
+        f".include {ROOT / 'benches' / 'running_state.inc'}",
         "",
         "* TESTER, SINK OFF",
         "Rtester test 0 1g",

@@ -39,3 +39,14 @@ stepping and the largest step is 0.494 %, so the trim bench sets it. We tried th
 every bench, and the trimmed bench then found a point at 10 C, ff_hot, sample 20, with 4.7 times
 VT ln 8 across R1, which the post-processing refused. The lower gmin therefore stays in the trim
 bench alone.
+
+With four Q1 units on the extracted core the same check caught another false point: at tt, 1.89 V,
+outputs at 1.0 V and -15 C, gmin stepping ended with 5.36 times VT ln 8 across R1, outputs of
+122 uA and vg at 0.40 V. In that state the start-up's inject node sat at 2.97 V, 1.08 V above the
+supply, which no device of the circuit can drive, so it is an artefact of solving from nothing and
+not a state that the circuit can reach. A transient started from it stays there, since it is an
+equilibrium of the equations. The same deck run without the sign-off's ``.spiceinit`` found the
+balanced state. Every bench that solves operating points of the whole circuit now includes
+``benches/running_state.inc``, a ``.nodeset`` of inject at 0 V, the value it has in a running
+reference. It only sets where the iterations start. The point then converged to the balanced state
+(19.98 uA, 1.012 of VT ln 8), and the post-processing's band and jump checks stay as they were.
