@@ -26,8 +26,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
      - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
        :doc:`notes/tap_gain`
-     - fixed by the change of T1, node gain 3.0 %/mV. accuracy_mismatch is open for one sample,
-       see T1.
+     - fixed by the change of T1, node gain 3.45 %/mV with four Q1 units. accuracy_mismatch is
+       met, see T1.
    * - R2
      - Core sources without cascodes move with the supply, 2 to 5 %/V.
      - high
@@ -121,9 +121,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - fixed. The breakdown of the first circuit put the resistors at 37 % of the untrimmed
        variance, bodies and heads alike. On the new circuit they give 0.16 % (1 sigma) of an
        untrimmed 0.65 %, and the lvt sources and mirrors 84 %. Node gain 3.0 %/mV at tt. On the
-       extracted core 19 of 20 samples of accuracy_mismatch are within 1.22 %, and sample 16
-       reads up to 1.85 % from Q1's single-unit IS and XTI draw
-       (:doc:`failures/q1_single_unit_mismatch`), so the row stays open.
+       extracted core one sample in 20 then read up to 1.85 % from Q1's single-unit IS and XTI
+       draw (:doc:`failures/q1_single_unit_mismatch`). With Q1 as four units against 32 the
+       untrimmed spread is 0.535 % and accuracy_mismatch is met at every corner, see the README.
    * - T2
      - The contact head has no temperature coefficient in the kit's model.
      - medium
@@ -140,9 +140,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
    * - T4
      - The re-centred core's branch current and supply did not close.
      - high
-     - Branch current 11.1 uA at R2 = 39 segments, Q3 at 4.8 times a branch.
+     - Branch current 11.0 uA at R2 = 40 segments, four Q1 units, Q3 at 4.4 times a branch.
      - ``current`` at tt, ``core`` bench of the drawn core
-     - met, 179 uA at tt
+     - met, 173.7 uA at tt
    * - T5
      - Noise budget above 15 pA/rtHz at its own tap gain.
      - high
@@ -162,8 +162,10 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        which leaves no room at 1.71 V). The sources on vg stay lvt for the same reason, so output
        B against A is unchanged.
      - ``amp_offset`` with 20 samples (0.065 mV at tt), ``trimmed`` b_minus_a_pct
-     - amplifier fixed. B against A is 0.28 % (1 sigma) from the lvt mirror sources, and it
-       adds 0.72 % to the one sample that misses accuracy_mismatch (see T1). Open.
+     - amplifier fixed. B against A is 0.12 to 0.28 % (1 sigma) from the lvt mirror sources in
+       the runs so far. Stacked sources of four times the area halved it but tilted the output
+       (:doc:`failures/q1_single_unit_mismatch`), so they were not kept. accuracy_mismatch is met
+       at every corner with the present sources. Closed.
    * - T10
      - vg carries about twice the capacitance that the compensation was designed for.
      - high

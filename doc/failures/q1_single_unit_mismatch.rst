@@ -45,9 +45,8 @@ by 3.0 %. About 0.17 mV at each end of the range gives the 0.83 % of slope, and 
 temperature can't remove it. The lvt mirror sources add the 0.72 % between the outputs (0.28 %,
 1 sigma).
 
-Status: open, listed with accuracy_mismatch. The next attempt is Q1 as four units against 32
-(sigma halved at the same 8:1 ratio), which needs a new PNP array in the drawing and the core's
-resistors and curvature leg set again, and larger mirror base sources for B against A.
+Fix: Q1 is four units against 32 Q2 units in the middle of an 8 by 8 array, which halves Q1's draw
+and keeps the ratio at 8:1 (attempt 3).
 
 A first sweep of the core alone with four Q1 units and 32 Q2 units (``python3
 scripts/curvature_sweep.py --q1-units 4 ...``) shows what the next attempt must set again. At the
@@ -59,3 +58,59 @@ curvature can be met, but the tilt must come back through R1 and R2. A wider swe
 branch found no point near 11 uA with a box below 280 ppm/C, so R1 and R2 must be scaled together,
 and the mirror's base and the start-up's replica follow them.
 
+
+Four units of Q3 at Q3's present bias keep VEB1 - VEB3 where it was, since Q1's density and Q3's
+both fall by four. Only the VEB term of the branch current then moves (VEB1 about 36 mV lower), and
+the sweep (``python3 scripts/curvature_sweep.py --q1-units 4 --q3-units 4 --r2 39 40 41 42 43 44
+--r3 3 --ratio 4.8`` and a second one with Q3 at 4.4 to 5.2 times a branch) gives, at R1 unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2, R3 (segments), Q3 ratio
+     - Branch at 27 C (uA)
+     - Box, ideal sources (ppm/C)
+     - After the best tilt (ppm/C)
+   * - 39, 3, 4.8 (one Q1 unit, before)
+     - 11.09
+     - 19.0
+     - 16.7
+   * - 41, 3, 4.8
+     - 10.62
+     - 20.0
+     - 18.7
+   * - 40, 3, 4.4
+     - 11.00
+     - 21.9
+     - 19.9
+
+We took R2 = 40 and 119 Q3 strips (4.4 times a branch), which keeps the branch within 1 % of the
+old one, so the mirror stays as it is. The trimmed bench with mismatch (``signoff sim`` of the
+trimmed bench at each corner, 40 mismatch runs each, on a scratch copy of ``signoff/iref.toml``
+without the core's layout key, so on the schematic core, 2026-12-26) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - accuracy_mismatch, worst at tt, ss_cold, ff_hot (%)
+     - B - A, sigma (%)
+     - tempco at tt (ppm/C)
+   * - four Q1 units
+     - 0.89, 1.06, 1.01
+     - 0.21
+     - 26.3
+   * - four Q1 units, mirror base and core sources as stacked strips (four times the area)
+     - 0.95, 1.01, 0.95
+     - 0.15
+     - 39.1
+
+The larger sources halved the base's part of B against A, but stacked strips in the mirror base and
+core sources against plain strips in the Q3 bias moved the slope of the output by about -60 ppm/C,
+which left tempco 0.9 ppm/C inside its limit, and they add about 25 pF on vg. We kept the sources as
+they were. On the drawn and extracted core (``signoff sim signoff/iref.toml trimmed --corner tt``,
+commit 86e6b3e) accuracy_mismatch reads at most 0.998 % over 40 runs, with tempco 26.3 ppm/C, noise
+14.23 pA/rtHz (14.97 before, Q1's own noise falls with four units) and the node gain 3.45 %/mV (3.40
+before). The figures at every corner are in the README's table, from the final CI run.
+
+Status: closed by attempt 3.

@@ -83,9 +83,9 @@ mirrors' share is the rest.
    * - Block
      - Code 0 (pF)
      - Code 63 (pF)
-   * - core sources and Q3 bias (170 strips)
-     - 7.3
-     - 7.3
+   * - core sources and Q3 bias (173 strips)
+     - 7.4
+     - 7.4
    * - both output mirrors
      - 32.3
      - 24.9
@@ -96,7 +96,9 @@ mirrors' share is the rest.
      - 40.5 (40.0, 40.9)
      - 33.1 (32.4, 33.5)
 
-The amplifier's own diode adds 1.9 pF on its side of the probe.
+The amplifier's own diode adds 1.9 pF on its side of the probe. The totals were measured with 170
+strips on the core sources and Q3 bias. The present 173 strips add 0.13 pF at 43 fF a strip, which
+the table's first row includes and its totals do not.
 
 Operating points
 ----------------

@@ -74,3 +74,12 @@ the plan. On the whole circuit with the NMOS amplifier and the drawn core the tr
 about 26 to 29 ppm/C at tt (``signoff sim signoff/iref.toml trimmed --corner tt --samples 0``, run on
 2026-12-25), against 40 ppm/C for the row and 15 for the stretch. The residue is one-sided: the
 output peaks near 10 C and falls 0.3 % by 85 C.
+
+Four Q1 units
+-------------
+
+With Q1 as four units against 32 Q2 units (:doc:`../failures/q1_single_unit_mismatch`), Q3 is also
+four units, so that VEB1 - VEB3 at a given Q3 bias stays as it was. The sweep then put R2 at 40 and
+Q3 at 4.4 times a branch (119 strips), with 21.9 ppm/C for ideal sources and a branch of 11.0 uA.
+On the whole circuit with the drawn core the trimmed bench gives 26.3 ppm/C at tt (``signoff sim
+signoff/iref.toml trimmed --corner tt``, commit 86e6b3e).

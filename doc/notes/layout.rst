@@ -109,7 +109,8 @@ line. The junction at ta carries the port label, and the matching junction of R2
 Results
 -------
 
-All from ``signoff run signoff/iref_core.toml -j 2`` (``make core``), which ended SIGNOFF PASS:
+All from ``signoff run signoff/iref_core.toml -j 2`` (``make core``) on the core with four Q1 units,
+run on 2026-12-26 on commit 86e6b3e, which ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -125,17 +126,17 @@ All from ``signoff run signoff/iref_core.toml -j 2`` (``make core``), which ende
      - 0 errors
    * - LVS against ``ip/iref_core.spice``
      - Magic extraction, netgen
-     - match, 92 devices and 5 ports (dummies dropped)
+     - match, 136 devices (40 PNPs, 96 segments) and 5 ports, dummies dropped
    * - Wiring capacitance
      - Magic, capacitance only
-     - 462.8 fF
+     - 609.4 fF
    * - Planted fault ``open_q2_emitter``
      - lvs
      - caught
 
-The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at 106/32 of
+The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at 119/27 of
 it, as the source strips do, and sweeps that current. ``core_balance`` is the current where a
-equals b, which is the branch current that the loop settles to. Limits are 11 to 16 uA.
+equals b, which is the branch current that the loop settles to. Limits are 9 to 14 uA.
 
 .. list-table::
    :header-rows: 1
@@ -144,25 +145,21 @@ equals b, which is the branch current that the loop settles to. Limits are 11 to
      - Balance (uA)
      - Node a at balance (mV)
    * - tt
-     - 13.30
-     - 737.6
+     - 10.99
+     - 700.8
    * - ss_cold
-     - 11.81
-     - 845.2
+     - 9.68
+     - 816.8
    * - ff_hot
-     - 15.39
-     - 639.4
+     - 12.79
+     - 595.0
 
-The schematic gives the same figures to the digits printed, as expected for a DC point with
-capacitance-only extraction. In a scratch copy with the ``layout`` key added to
-``signoff/iref.toml``, the whole-circuit main bench at tt used the extracted core and gave the same
-code (33) and error (0.200 %) as the schematic.
+Every whole-circuit bench of ``signoff/iref.toml`` runs on this extraction, through the core's
+``layout`` key.
 
 Not done
 --------
 
-- The whole-circuit benches still simulate the schematic core until ``signoff/iref.toml`` gets
-  the core's ``layout`` key. CI runs ``signoff/iref.toml`` only, so ``make core`` is not in CI yet.
 - The row is one line of 98 segments, so the block is 7.0 times as long as it is tall. Folding it
   into two rows would give roughly 230 by 75 um, at the cost of a junction between rows for every
   string.

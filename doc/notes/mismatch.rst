@@ -117,3 +117,53 @@ The untrimmed spread fell from 3.14 % to 0.65 % (1 sigma). The resistors togethe
 against 3.25 % before, so the contact heads no longer set the spread, and case T1 is closed on this
 circuit. The lvt devices are now the largest share, and they alone set output B against A. The
 sum of the group variances (0.46 %2) is within 10 % of the total's (0.42 %2).
+
+Four Q1 units
+-------------
+
+Q1 as four units against 32 Q2 units, Q3 as four units, R2 = 40 and 119 Q3 strips, on the drawn
+core's extraction. Run on 2026-12-26 on commit 86e6b3e with the same command and seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Output A, sigma (%)
+     - Share
+     - B - A, sigma (%)
+   * - pfet_01v8_lvt (sources, mirrors, amplifier loads)
+     - 0.527
+     - 82 %
+     - 0.118
+   * - nfet_01v8 (input pair, tail)
+     - 0.186
+     - 10 %
+     - 0
+   * - resistor bodies
+     - 0.103
+     - 3 %
+     - 0
+   * - resistor heads
+     - 0.095
+     - 3 %
+     - 0
+   * - PNPs
+     - 0.072
+     - 2 %
+     - 0
+   * - pfet_01v8 (switches), gate oxide
+     - below 0.001
+     - 0
+     - below 0.001
+   * - all groups
+     - 0.535
+     -
+     - 0.119
+
+The PNP term fell from 0.175 % to 0.072 %, a little more than the factor of two that four units
+give. Output B against A reads 0.119 % here against 0.281 % on the previous core, although the
+mirrors did not change. Adding 36 devices to the core changes which draw each later device gets, so
+the two figures come from different draws of the same mirrors. The gap is wider than 20 samples of a
+normal spread would explain (about 16 % on a sigma), and we have not found its cause. Other runs of
+the same mirrors gave 0.21 % (schematic core, 40 runs at tt) and 0.14 % (this extraction, 40 runs at
+tt of the trimmed bench), so the datasheet keeps the larger figure.

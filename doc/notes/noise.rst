@@ -45,3 +45,12 @@ is met, with 0.3 % of margin. The lower branch current of the retuned core (11.1
 raised the core's share from the 9.9 pA/rtHz that the amplifier's note gives for the first core of
 long segments. The architecture's next attempt, a weaker curvature leg, would trade box coefficient
 for node gain and noise.
+
+Four Q1 units
+-------------
+
+With Q1 as four units against 32, R2 = 40 and Q3 at 4.4 times a branch, the noise bench gives
+14.23 pA/rtHz at tt (``signoff sim signoff/iref.toml noise --corner tt``, commit 86e6b3e, drawn
+core). By block at output A: core 10.0, amplifier 9.6, core sources 2.8, mirror 1.2, cascode bias
+0.1. The core's share fell from 11.2 because Q1's noise is now spread over four units, and the
+amplifier's rose from 9.4 with the node gain (3.45 against 3.40 %/mV). The margin is 5 %.

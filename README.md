@@ -16,7 +16,7 @@ successive-approximation search finds the code against a tester's precision 20 u
                   │ error amplifier      └───────▲───────┘
          a, b ──►│ (NMOS pair, two stages)      │ code[5:0]
    ┌──────────────┴──────┐                ┌──────┴───────┐   cmp   ┌────────────┐
-   │ core: Q1, Q2 (8x),  │                │ trim logic   │◄────────┤ latched    │◄── test pin
+   │ core: Q1 4x, Q2 32x │                │ trim logic   │◄────────┤ latched    │◄── test pin
    │ Q3, R1, R2 legs, R3 │                │ (SAR, SV)    │────────►│ comparator │
    └─────────────────────┘                └──────────────┘ phases  └────────────┘
 ```
@@ -96,7 +96,7 @@ scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GN
 
 | Block | File | Ports |
 |---|---|---|
-| core: Q1, Q2 (8 units), Q3, R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py), drawn by layout/draw_core.py | a b ta c vss |
+| core: Q1 (4 units), Q2 (32 units), Q3 (4 units), R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py), drawn by layout/draw_core.py | a b ta c vss |
 | core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice | vdd vss vg vcas a b c |
 | error amplifier, NMOS pair at the core nodes | ip/iref_amp.spice (typed out by scripts/make_amp.py) | vdd vss inp inn out vg vcas |
 | start-up injector | ip/iref_startup.spice | vdd vss vg sense |
