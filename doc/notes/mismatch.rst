@@ -166,4 +166,4 @@ mirrors did not change. Adding 36 devices to the core changes which draw each la
 the two figures come from different draws of the same mirrors. The gap is wider than 20 samples of a
 normal spread would explain (about 16 % on a sigma), and we have not found its cause. Other runs of
 the same mirrors gave 0.21 % (schematic core, 40 runs at tt) and 0.14 % (this extraction, 40 runs at
-tt of the trimmed bench), so the datasheet keeps the larger figure.
+tt of the trimmed bench).

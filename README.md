@@ -23,41 +23,39 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit 6073ecb, on 2026-12-26, 8
-cores, 401 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit 9d44b1f, on 2026-12-26, 8
+cores, 459 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
 open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
-caught. Every transistor row is met except accuracy_mismatch, where 19 of 20 samples stay within
-1.22 % and sample 16 reads up to 1.85 % at every corner. Q1 is a single PNP unit whose IS draw
-also moves its XTI in the kit's model, and through the node gain that gives the sample a slope over
-temperature that one trim can't remove (`doc/failures/q1_single_unit_mismatch.rst`). That row and
-the rows whose benches are not built yet are listed in `signoff/pending`.
+caught. Every transistor row is met. Q1 is four PNP units against 32, because a single Q1 unit left
+one mismatch sample in 20 at 1.85 % (`doc/failures/q1_single_unit_mismatch.rst`). The rows whose
+benches are not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.092567 | % | tt | 0.092567 | 0.092567 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.10919 | % | ff_hot | 0.053383 | 0.10919 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.092567 | % | tt | 0.092567 | 16.027 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 1.156 | % | ff_hot vdd=1.71 vout=1.0 | 0.437 | 1.156 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.849 | % | ff_hot vdd=1.89 sample 16 | 0.224 | 1.849 | missed on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.395 | % | tt vdd=1.71 vout=0.2 | 0.395 | 16.416 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 0.3435 | % | tt vdd=1.71 sample 1 | 0.3105 | 17.749 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 28.965 | ppm/C | tt | 28.965 | 28.965 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 28.965 | ppm/C | tt | 28.965 | 28.965 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.15167 | %/V | ss_cold vout=1.0 | 0.01673 | 0.15167 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.968 | pA/rtHz | tt | 14.968 | 14.968 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.747 | us | ss_cold ramp=1e-06 | 0 | 24.747 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.978 | uA | ff_hot ramp=1e-06 | 19.978 | 20.011 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 26.159 | us | ss_cold ramp=1e-06 sample 3 | 0 | 26.159 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.896 | uA | ff_hot ramp=1e-06 sample 7 | 19.896 | 20.055 | met on the schematic |
-| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.517 | met on the schematic |
-| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49366 | % | ss_cold | 0.48258 | 0.49366 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.0092784 | % | tt | 0.0092784 | 0.0092784 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.14155 | % | ff_hot | 0.0092784 | 0.14155 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.96946 | % | tt | 0.96946 | 15.033 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.9065 | % | ff_hot vdd=1.71 vout=1.0 | 0.3025 | 0.9065 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 0.998 | % | tt vdd=1.71 sample 7 | 0.3075 | 0.998 | met on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 1.2565 | % | tt vdd=1.71 vout=0.2 | 1.2555 | 15.414 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 2.1755 | % | tt vdd=1.71 sample 1 | 0.5415 | 16.596 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 26.281 | ppm/C | tt | 26.281 | 26.281 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 26.281 | ppm/C | tt | 26.281 | 26.281 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.17134 | %/V | ss_cold vout=1.0 | 0.03736 | 0.17134 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.231 | pA/rtHz | tt | 14.231 | 14.231 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.93 | us | ss_cold ramp=1e-06 | 0 | 24.93 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.918 | uA | ff_hot ramp=1e-06 | 19.918 | 19.998 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 25.507 | us | ss_cold ramp=1e-06 sample 4 | 0 | 25.507 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.869 | uA | ff_hot ramp=1e-06 sample 5 | 19.869 | 20.092 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.516 | met on the schematic |
+| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49491 | % | ss_cold | 0.48256 | 0.49491 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.1092 | % | ff_hot | 0.053265 | 0.1092 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 179.44 | uA | tt | 179.44 | 179.44 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 57.574 | deg | ff_hot | 57.574 | 61.856 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 13.702 | dB | ss_cold | 13.702 | 17.875 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.14151 | % | ff_hot | 0.0094312 | 0.14151 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 173.67 | uA | tt | 173.67 | 173.67 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 57.151 | deg | ff_hot | 57.151 | 62.008 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 13.751 | dB | ss_cold | 13.751 | 16.485 | met on the schematic |
 | Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
 | Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -150,7 +148,9 @@ Every deck that trims on operating points uses ngspice's default sparse solver a
 on every node, because KLU returned operating points that break Kirchhoff's current law
 (`doc/failures/klu_operating_points.rst`). Every bench lets the transient that finishes an
 operating point missed by gmin and source stepping run for 2 ms, because the default 10 us returned
-a snapshot of the start-up (`doc/failures/false_operating_points.rst`). Alike parallel strips are
+a snapshot of the start-up, and starts its iterations with the start-up's comparator at rest
+(`benches/running_state.inc`), because one point solved from nothing ended above the supply
+(`doc/failures/false_operating_points.rst`). Alike parallel strips are
 one instance with m and mult in the generated netlists, so the kit's mismatch divides by the
 group's area.
 
@@ -161,9 +161,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of 6073ecb it took 401 s on 8 cores,
-against the 25 min that the project holds it to. The slowest benches, run side by side, were
-startup (69 runs, about 200 s from its first run to its last) and trimmed (133 runs, about 163 s).
+`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of 9d44b1f it took 459 s on 8 cores,
+against the 25 min that the project holds it to. The slowest benches were startup (69 runs, about
+190 s from its first run to its last) and trimmed (133 runs, about 190 s).
 
 ## Documents
 
