@@ -113,4 +113,12 @@ commit 86e6b3e) accuracy_mismatch reads at most 0.998 % over 40 runs, with tempc
 14.23 pA/rtHz (14.97 before, Q1's own noise falls with four units) and the node gain 3.45 %/mV (3.40
 before). The figures at every corner are in the README's table, from the final CI run.
 
+The branch of 11.0 uA against 11.09 moved the codes that the corners need by about one code: the
+CI run of 9d44b1f trimmed ss_cold to 61 and ff_hot to 5, and 7 of the 40 codes of ss_cold's
+mismatch runs ended at 63. Each core source is now 26 strips and a part strip of 0.83 (two
+devices in series), which scales both outputs up by 0.6 % without moving the trim's span or step.
+The main bench then picks 60 at ss_cold, 4 at ff_hot and 33 at tt (``signoff sim signoff/iref.toml
+main --corner CORNER --samples 0``), and trim_span and trim_step read 15.10 % and 0.496 % as
+before.
+
 Status: closed by attempt 3.
