@@ -71,7 +71,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit 9d44b1f, on 2026-12-26, with the
+Figures from the CI run of ``.ci/run`` on a clean clone of commit fff464c, on 2026-12-26, with the
 drawn core's extraction (capacitance only) and every other block a schematic, worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
 85 C, low resistance) unless a corner is named.
@@ -85,19 +85,19 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - Status
    * - Output after trim at 27 C, -40 to 85 C, supply, output voltage
      - within 1.5 %
-     - 0.91 % (ff_hot, 1.71 V, 1.0 V)
+     - 1.07 % (ss_cold, 1.71 V, 1.0 V)
      - met
    * - Output after trim, with mismatch, 20 samples a corner
      - within 1.5 %
-     - 1.00 % (tt, 1.71 V, sample 7)
+     - 1.25 % (tt, 1.71 V, sample 16)
      - met
    * - Output before trim, -40 to 85 C, supply, output voltage
      - none
-     - 15.4 %
+     - 16.0 %
      -
    * - Box temperature coefficient, tt
      - 40 ppm/C
-     - 26.3 ppm/C
+     - 26.6 ppm/C
      - met
    * - Line regulation, ss_cold
      - 0.5 %/V
@@ -105,11 +105,11 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - met
    * - Output noise at 10 kHz, tt
      - 15 pA/rtHz
-     - 14.23 pA/rtHz
+     - 14.24 pA/rtHz
      - met
    * - Start-up, both outputs within 1 % after the supply crosses 1.71 V
      - 50 us
-     - 24.9 us (25.5 us with mismatch)
+     - 24.9 us (25.8 us with mismatch)
      - met
    * - Trim range, half, relative to its centre
      - 15 % or more
@@ -125,7 +125,7 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - met
    * - Supply current, tt, outputs included
      - 200 uA
-     - 173.7 uA
+     - 174.2 uA
      - met
    * - Loop phase margin and gain margin
      - 45 deg, 10 dB

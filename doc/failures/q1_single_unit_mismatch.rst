@@ -118,7 +118,10 @@ CI run of 9d44b1f trimmed ss_cold to 61 and ff_hot to 5, and 7 of the 40 codes o
 mismatch runs ended at 63. Each core source is now 26 strips and a part strip of 0.83 (two
 devices in series), which scales both outputs up by 0.6 % without moving the trim's span or step.
 The main bench then picks 60 at ss_cold, 4 at ff_hot and 33 at tt (``signoff sim signoff/iref.toml
-main --corner CORNER --samples 0``), and trim_span and trim_step read 15.10 % and 0.496 % as
+main --corner CORNER --samples 0``), and trim_span and trim_step read 15.10 % and 0.495 % as
 before.
+
+In the clean-clone CI run of fff464c, on the extracted core, accuracy_mismatch reads at most
+1.25 % over its 120 runs at tt, ss_cold and ff_hot.
 
 Status: closed by attempt 3.

@@ -58,3 +58,52 @@ of 0.5 % or less cannot reach further than 15.75 % either side, so the range can
 inside the specification. The untrimmed spread from mismatch is 0.65 % (1 sigma, about 1.3 codes),
 so a part at either crossing has a real chance of ending at code 0 or 63 with an output outside
 its step. This stays listed in ``signoff/pending`` until the model's yield run counts such parts.
+
+Four Q1 units
+-------------
+
+We ran the same benches again on commit fff464c (four Q1 units, core sources of 26.83 strips,
+drawn core's extraction), on 2026-12-26. For the start-up the injector's turns were counted on the
+raw files of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code at 27 C (main at the crossing)
+     - Trim span, largest step (%)
+     - Loop PM (deg), GM (dB)
+     - Start-up settle, 1 us / 30 us / 1 ms (us)
+     - Core balance (uA)
+   * - ff, 85 C, 1.71 V, res low
+     - 4 (4)
+     - 15.07, 0.482
+     - 57.3, 16.5
+     - 26.1 / 19.2 / 0
+     - 12.77
+   * - ff, 85 C, 1.71 V, res high
+     - 63 (63), 0.45 % low
+     - 15.05, 0.482
+     - 59.0, 16.2
+     - 30.2 / 23.0 / 0
+     - 9.59
+   * - ss, -40 C, 1.71 V, res low
+     - 3 (3)
+     - 15.57, 0.498
+     - 61.1, 15.4
+     - 20.2 / 14.7 / 0
+     - 12.87
+   * - ss, -40 C, 1.89 V, res high
+     - 60 (60)
+     - 15.52, 0.494
+     - 61.9, 13.8
+     - 23.6 / 20.1 / 0
+     - 9.67
+
+The search ends on the best code at every crossing, every start-up run has one turn-on and one
+release of the injector and ends within 0.6 % of 20 uA, and the loop and the core's balance hold.
+Fast transistors with high resistance now need the last code, 63, and end 0.45 % low at 27 C,
+one code further than with one Q1 unit. The trim is centred on the specification's corners
+(ss_cold at 60 and ff_hot at 4), and the crossings sit one to two codes off that centre, so centring
+on them instead would take a code of room from ss_cold. The crossings stay in ``signoff/pending``
+until the model's yield run counts the parts that end at code 0 or 63.

@@ -109,8 +109,9 @@ line. The junction at ta carries the port label, and the matching junction of R2
 Results
 -------
 
-All from ``signoff run signoff/iref_core.toml -j 2`` (``make core``) on the core with four Q1 units,
-run on 2026-12-26 on commit 86e6b3e, which ended SIGNOFF PASS:
+All from the ``signoff run signoff/iref_core.toml`` of the clean-clone CI run of commit fff464c
+(2026-12-26), on the core with four Q1 units, which ended SIGNOFF PASS. The wiring capacitance is
+from the same check run by hand on commit 86e6b3e, since the layout did not change between them:
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +135,7 @@ run on 2026-12-26 on commit 86e6b3e, which ended SIGNOFF PASS:
      - lvs
      - caught
 
-The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at 119/27 of
+The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at 119/26.83 of
 it, as the source strips do, and sweeps that current. ``core_balance`` is the current where a
 equals b, which is the branch current that the loop settles to. Limits are 9 to 14 uA.
 
@@ -145,13 +146,13 @@ equals b, which is the branch current that the loop settles to. Limits are 9 to 
      - Balance (uA)
      - Node a at balance (mV)
    * - tt
-     - 10.99
+     - 10.97
      - 700.8
    * - ss_cold
-     - 9.68
+     - 9.67
      - 816.8
    * - ff_hot
-     - 12.79
+     - 12.77
      - 595.0
 
 Every whole-circuit bench of ``signoff/iref.toml`` runs on this extraction, through the core's

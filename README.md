@@ -23,8 +23,8 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit 9d44b1f, on 2026-12-26, 8
-cores, 459 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit fff464c, on 2026-12-26, 8
+cores, 527 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
 open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
@@ -34,28 +34,28 @@ benches are not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.0092784 | % | tt | 0.0092784 | 0.0092784 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.14155 | % | ff_hot | 0.0092784 | 0.14155 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.96946 | % | tt | 0.96946 | 15.033 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.9065 | % | ff_hot vdd=1.71 vout=1.0 | 0.3025 | 0.9065 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 0.998 | % | tt vdd=1.71 sample 7 | 0.3075 | 0.998 | met on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 1.2565 | % | tt vdd=1.71 vout=0.2 | 1.2555 | 15.414 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 2.1755 | % | tt vdd=1.71 sample 1 | 0.5415 | 16.596 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 26.281 | ppm/C | tt | 26.281 | 26.281 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 26.281 | ppm/C | tt | 26.281 | 26.281 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.17134 | %/V | ss_cold vout=1.0 | 0.03736 | 0.17134 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.231 | pA/rtHz | tt | 14.231 | 14.231 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.93 | us | ss_cold ramp=1e-06 | 0 | 24.93 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.918 | uA | ff_hot ramp=1e-06 | 19.918 | 19.998 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 25.507 | us | ss_cold ramp=1e-06 sample 4 | 0 | 25.507 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.869 | uA | ff_hot ramp=1e-06 sample 5 | 19.869 | 20.092 | met on the schematic |
-| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.516 | met on the schematic |
-| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49491 | % | ss_cold | 0.48256 | 0.49491 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.011837 | % | tt | 0.011837 | 0.011837 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.085942 | % | ss_cold | 0.011837 | 0.085942 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.49426 | % | tt | 0.49426 | 15.579 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 1.0715 | % | ss_cold vdd=1.71 vout=1.0 | 0.308 | 1.0715 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.2485 | % | tt vdd=1.71 sample 16 | 0.2105 | 1.2485 | met on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.7885 | % | tt vdd=1.71 vout=0.2 | 0.787 | 15.977 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 2.617 | % | tt vdd=1.71 sample 1 | 0.2875 | 17.134 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 26.602 | ppm/C | tt | 26.602 | 26.602 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 26.602 | ppm/C | tt | 26.602 | 26.602 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.17062 | %/V | ss_cold vout=1.0 | 0.036371 | 0.17062 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.238 | pA/rtHz | tt | 14.238 | 14.238 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.927 | us | ss_cold ramp=1e-06 | 0 | 24.927 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.901 | uA | ff_hot ramp=1e-06 | 19.901 | 19.998 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 25.817 | us | ss_cold ramp=1e-06 sample 1 | 0 | 25.817 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.806 | uA | ss_cold ramp=1e-06 sample 1 | 19.806 | 20.047 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.515 | met on the schematic |
+| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49549 | % | ss_cold | 0.48257 | 0.49549 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.14151 | % | ff_hot | 0.0094312 | 0.14151 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 173.67 | uA | tt | 173.67 | 173.67 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 57.151 | deg | ff_hot | 57.151 | 62.008 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 13.751 | dB | ss_cold | 13.751 | 16.485 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.086207 | % | ss_cold | 0.012016 | 0.086207 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 174.16 | uA | tt | 174.16 | 174.16 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 57.207 | deg | ff_hot | 57.207 | 62.069 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 13.754 | dB | ss_cold | 13.754 | 16.478 | met on the schematic |
 | Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
 | Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -161,9 +161,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of 9d44b1f it took 459 s on 8 cores,
+`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of fff464c it took 527 s on 8 cores,
 against the 25 min that the project holds it to. The slowest benches were startup (69 runs, about
-190 s from its first run to its last) and trimmed (133 runs, about 190 s).
+214 s from its first run to its last) and trimmed (133 runs, about 213 s).
 
 ## Documents
 
