@@ -142,7 +142,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - high
      - Branch current 11.0 uA at R2 = 40 segments, four Q1 units, Q3 at 4.4 times a branch.
      - ``current`` at tt, ``core`` bench of the drawn core
-     - met, 173.7 uA at tt
+     - met, 174.2 uA at tt (CI run of fff464c)
    * - T5
      - Noise budget above 15 pA/rtHz at its own tap gain.
      - high
