@@ -15,6 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
+import make_core
+import make_sources
+
 ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = [-40, -25, -10, 5, 20, 27, 40, 55, 70, 85]
 
@@ -43,7 +46,8 @@ fq vdd c vsense {ratio}
 """
 
 
-def point(r1_series, r2, r3, ratio, mode, q1_units=1, q3_units=1, r1_parallel=2):
+def point(r1_series, r2, r3, ratio, mode, q1_units=make_core.Q1_UNITS, q3_units=make_core.Q3_UNITS,
+          r1_parallel=make_core.R1_PARALLEL):
     with tempfile.TemporaryDirectory(prefix="curvature_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -69,14 +73,15 @@ def point(r1_series, r2, r3, ratio, mode, q1_units=1, q3_units=1, r1_parallel=2)
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--r1-series", type=int, nargs="+", default=[5])
-    parser.add_argument("--r2", type=int, nargs="+", default=[33])
-    parser.add_argument("--r3", type=int, nargs="+", default=[2, 3, 4])
-    parser.add_argument("--ratio", type=float, nargs="+", default=[2.5, 3.0, 3.5, 4.0])
+    present_ratio = round(make_sources.Q3_STRIPS / (make_sources.CORE_STRIPS + make_sources.CORE_PART), 2)
+    parser.add_argument("--r1-series", type=int, nargs="+", default=[make_core.R1_SERIES])
+    parser.add_argument("--r2", type=int, nargs="+", default=[make_core.R2])
+    parser.add_argument("--r3", type=int, nargs="+", default=[make_core.R3])
+    parser.add_argument("--ratio", type=float, nargs="+", default=[present_ratio])
     parser.add_argument("--mode", choices=["both", "a"], default="both", help="R3 to both nodes or to node a alone")
-    parser.add_argument("--q1-units", type=int, default=1)
-    parser.add_argument("--q3-units", type=int, default=1)
-    parser.add_argument("--r1-parallel", type=int, default=2)
+    parser.add_argument("--q1-units", type=int, default=make_core.Q1_UNITS)
+    parser.add_argument("--q3-units", type=int, default=make_core.Q3_UNITS)
+    parser.add_argument("--r1-parallel", type=int, default=make_core.R1_PARALLEL)
     args = parser.parse_args()
     grid = [(r1, r2, r3, ratio) for r1 in args.r1_series for r2 in args.r2 for r3 in args.r3 for ratio in args.ratio]
     with ThreadPoolExecutor(4) as pool:

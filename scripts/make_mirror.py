@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-from netlist import NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
+from netlist import (NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, part_strip, strips, switch_width,
+                     write_netlist)
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.33      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
@@ -29,8 +30,7 @@ def mirror():
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
         *strips("MBASE", "sbase", BASE_STRIPS),
         "* A part strip, two long devices in series, sets the base between whole strips",
-        device("MBASE_PART_1", "mbase_part", "vg", "vdd", "vdd", PFET, UNIT_W, round(9 / BASE_PART / 2, 2)),
-        device("MBASE_PART_2", "sbase", "vg", "mbase_part", "vdd", PFET, UNIT_W, round(9 / BASE_PART / 2, 2)),
+        *part_strip("MBASE", "sbase", BASE_PART),
         device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * (BASE_STRIPS + BASE_PART)), SWITCH_L),
     ]
     for bit in range(6):

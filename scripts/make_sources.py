@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of strips."""
-from netlist import PFET, SOURCE_L, STRIP_W, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, strips, switch_width, write_netlist
+from netlist import PFET, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, part_strip, strips, switch_width, write_netlist
 
 CORE_STRIPS = 26     # 11 uA a branch at gm/ID of about 5
 CORE_PART = 0.83     # part strip, so that the codes that ss_cold and ff_hot need centre on 100000
@@ -13,12 +13,7 @@ def switch(name, drain, source, count):
 
 
 def core_source(name, drain):
-    """CORE_STRIPS strips and a part strip of two long devices in series."""
-    part = f"{name.lower()}_part"
-    length = round(SOURCE_L / CORE_PART / 2, 2)
-    return [*strips(name, drain, CORE_STRIPS),
-            device(f"{name}_PART_1", part, "vg", "vdd", "vdd", PFET, STRIP_W, length),
-            device(f"{name}_PART_2", drain, "vg", part, "vdd", PFET, STRIP_W, length)]
+    return [*strips(name, drain, CORE_STRIPS), *part_strip(name, drain, CORE_PART)]
 
 
 def sources():

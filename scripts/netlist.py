@@ -34,6 +34,15 @@ def strips(name, drain, count):
     return [device(name, drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, count)]
 
 
+def part_strip(name, drain, share):
+    """`share` of one strip's current from two long strip-wide devices in series, for setting a source
+    between whole strips."""
+    length = round(SOURCE_L / share / 2, 2)
+    middle = f"{name.lower()}_part"
+    return [device(f"{name}_PART_1", middle, "vg", "vdd", "vdd", PFET, STRIP_W, length),
+            device(f"{name}_PART_2", drain, "vg", middle, "vdd", PFET, STRIP_W, length)]
+
+
 def write_netlist(build, default):
     """Writes what build() returns to the path on the command line, or else to default."""
     parser = argparse.ArgumentParser()

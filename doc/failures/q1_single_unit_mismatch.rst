@@ -49,7 +49,7 @@ Fix: Q1 is four units against 32 Q2 units in the middle of an 8 by 8 array, whic
 and keeps the ratio at 8:1 (attempt 3).
 
 A first sweep of the core alone with four Q1 units and 32 Q2 units (``python3
-scripts/curvature_sweep.py --q1-units 4 ...``) shows what the next attempt must set again. At the
+scripts/curvature_sweep.py --q1-units 4 --q3-units 1 ...``) shows what the next attempt must set again. At the
 present R1, R2, R3 and Q3 ratio the branch current falls from 11.1 to 8.1 uA, because VEB1 is
 about 36 mV lower, and the box becomes 548 ppm/C before the best tilt. Near 11 uA, R1 = 5, R2 = 33
 and R3 = 5 segments with Q3 at 4.8 times a branch leave 0.6 ppm/C after the best tilt, so the

@@ -4,7 +4,10 @@ Curvature leg
 Q3 runs at a constant current, so VEB1 - VEB3 carries the VT ln(T) term, and R3 feeds
 (VEB1 - VEB3)/R3 into the core. The first choice of R3 and the Q3 ratio came from
 ``scripts/curvature_sweep.py``, which feeds the core alone from ideal current-controlled sources and
-reports the box coefficient before and after the best linear tilt.
+reports the box coefficient before and after the best linear tilt. Its defaults are the present
+design. The commands below that name no unit counts were run with one Q1 and one Q3 unit, so
+repeating them needs ``--q1-units 1 --q3-units 1``, and ``--r2 33 --ratio 2.5 3.0 3.5 4.0`` where
+they name no R2 or ratio.
 
 R3 on node a alone, as first planned, makes the curvature worse. Its current changes the Q1 to Q2
 ratio and enters through the logarithm with the wrong sign (case S1). With R1 = 7, R2 = 48 + 46 and
