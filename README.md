@@ -23,8 +23,8 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit fff464c, on 2026-12-26, 8
-cores, 527 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit e35b217, on 2026-12-26, 8
+cores, 500 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
 open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
@@ -161,9 +161,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of fff464c it took 527 s on 8 cores,
-against the 25 min that the project holds it to. The slowest benches were startup (69 runs, about
-214 s from its first run to its last) and trimmed (133 runs, about 213 s).
+`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of e35b217 it took 500 s on 8 cores,
+against the 25 min that the project holds it to. The slowest benches were trimmed (133 runs, about
+209 s from its first run to its last) and startup (69 runs, about 198 s).
 
 ## Documents
 
