@@ -10,6 +10,8 @@ XN1 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XN2 vcas nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE GATE
-* A weak diode sets vcas one VSG plus a source's saturation voltage below vdd
-XMD vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* A weak diode sets vcas one VSG plus a source's saturation voltage below vdd. Its width splits the
+* room between the stacks and the mirror cascodes: 0.6 um starved the cascodes at 85 C with the
+* output at 1.0 V, 1 um left the stacks 45 mV above VDSAT.
+XMD vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 .ends iref_cascode_bias

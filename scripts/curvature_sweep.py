@@ -73,7 +73,7 @@ def point(r1_series, r2, r3, ratio, mode, q1_units=make_core.Q1_UNITS, q3_units=
 
 def main():
     parser = argparse.ArgumentParser()
-    present_ratio = round(make_sources.Q3_STRIPS / (make_sources.CORE_STRIPS + make_sources.CORE_PART), 2)
+    present_ratio = round(make_sources.Q3_STACKS / (make_sources.CORE_STACKS + make_sources.CORE_PART), 2)
     parser.add_argument("--r1-series", type=int, nargs="+", default=[make_core.R1_SERIES])
     parser.add_argument("--r2", type=int, nargs="+", default=[make_core.R2])
     parser.add_argument("--r3", type=int, nargs="+", default=[make_core.R3])

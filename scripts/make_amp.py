@@ -9,10 +9,10 @@ CASCODE_FINGERS = 1
 LOAD_STRINGS = 4         # 30.5/32 um each as two 16 um devices in series, 3900 um2 a side
 STAGE_STRINGS = 1        # second stage, a quarter of a load
 STAGE_UNITS = 2          # NMOS diode under the second stage
-SINK_UNITS = 9           # 4.5 times the second stage
-DIODE_STRIPS = 44        # 4.5 times a load string, so x rests at the diode node
-COMPENSATION_FINGERS = 8  # lvt gate capacitance, 100/10 um each, about 60 pF
-ZERO_L = 30              # about 7 kohm, a zero near the output pole
+SINK_UNITS = 13          # 6.5 times the second stage
+DIODE_STRIPS = 64        # 4.9 strips a sink unit, so x rests at the diode node
+COMPENSATION_FINGERS = 10  # lvt gate capacitance, 100/10 um each, about 75 pF
+ZERO_L = 36              # the zero on the output pole with 63 to 70 pF on vg
 
 
 def strings(name, drain, gate, count):
@@ -63,11 +63,12 @@ def amplifier():
         "* SECOND STAGE",
         "* One load string, so x rests at the diode node when the stage carries a quarter of a side",
         *strings("M5", "y", "x", STAGE_STRINGS),
-        "* The output mirror takes 4.5 times the stage's current, all of it the diode's, so nothing copied",
+        "* The output mirror takes 6.5 times the stage's current, all of it the diode's, so nothing copied",
         "* from vg acts on the output",
         device("N7", "y", "y", "vss", "vss", NFET, 10, 2, STAGE_UNITS),
         device("N8", "out", "y", "vss", "vss", NFET, 10, 2, SINK_UNITS),
-        "* Output diode of source strips, the master of vg. Its 18 uA puts the output pole near 300 kHz.",
+        "* Output diode of source strips, the master of vg. Its 27 uA keeps the output pole above the crossover",
+        "* with the 63 to 70 pF of gates on vg.",
         device("M6", "out", "out", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, DIODE_STRIPS),
         "",
         "* LOW INPUT CLAMP",
@@ -81,8 +82,8 @@ def amplifier():
         device("NS", "out", "z", "vss", "vss", NFET, 0.5, 8),
         "",
         "* COMPENSATION",
-        "* About 60 pF of lvt gate from x to vdd sets the crossover near 120 kHz, and the resistor puts a",
-        "* zero near the output pole. A Miller capacitor would see a gain of only 0.8 from x to vg.",
+        "* About 75 pF of lvt gate from x to vdd sets the crossover near 100 kHz, and the resistor puts a",
+        "* zero on the output pole. A Miller capacitor would see a gain of only 0.8 from x to vg.",
         f"XRZ x xc vss sky130_fd_pr__res_high_po w=1.41 l={ZERO_L}",
         device("MC", "vdd", "xc", "vdd", "vdd", PFET, 100, 10, COMPENSATION_FINGERS),
         ".ends iref_amp",

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-from netlist import (NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, part_strip, strips, switch_width,
-                     write_netlist)
+from netlist import (NFET, PFET, STACK, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, part_strip, stacks,
+                     switch_width, write_netlist)
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.33      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
-BASE_STRIPS = 40     # with the part strip below, set so that the codes that ss and high resistance
-BASE_PART = 0.92     # and ff and low resistance need at 27 C centre on 100000
+BASE_STACKS = 81     # 1237 um2 with the part stack, for 0.12 % (1 sigma) between outputs A and B. With the part
+BASE_PART = 0.84     # stack, set so that the codes that ss and high resistance and ff and low resistance need centre on 100000
 
 
 def unit(name, switch_gate, series, count=1):
@@ -28,10 +28,11 @@ def mirror():
         "",
         "* BASE",
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
-        *strips("MBASE", "sbase", BASE_STRIPS),
-        "* A part strip, two long devices in series, sets the base between whole strips",
-        *part_strip("MBASE", "sbase", BASE_PART),
-        device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * (BASE_STRIPS + BASE_PART)), SWITCH_L),
+        *stacks("MBASE", "sbase", BASE_STACKS),
+        "* A part stack, two long devices in series, sets the base between whole stacks",
+        *part_strip("MBASE", "sbase", BASE_PART, STACK),
+        device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH,
+               switch_width(UNIT_STRIP_RATIO * (BASE_STACKS + BASE_PART) / STACK), SWITCH_L),
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]
@@ -45,11 +46,14 @@ def mirror():
     lines += [
         "",
         "* CASCODE",
-        device("MC", "no", "vcas", "ns", "vdd", PFET, 16, 1),
+        "* Wide for a VDSAT near 0.12 V and 2 um long for its gain, so that at 1.71 V with the output at 1.0 V",
+        "* the stack, the cascode and the switches fit in 0.71 V and the output moves 0.1 % or less",
+        device("MC", "no", "vcas", "ns", "vdd", PFET, 256, 2),
         "",
         "* STEERING",
-        device("STO", "out", "steer", "no", "vdd", PFET, 4, 0.35),
-        device("STT", "test", "steer_n", "no", "vdd", PFET, 4, 0.35),
+        "* Wide, so that the switch in the output's path drops about 15 mV",
+        device("STO", "out", "steer", "no", "vdd", PFET, 32, 0.35),
+        device("STT", "test", "steer_n", "no", "vdd", PFET, 32, 0.35),
         device("INP", "steer_n", "steer", "vdd", "vdd", PFET, 0.84, 0.15).replace(PFET, "sky130_fd_pr__pfet_01v8"),
         device("INN", "steer_n", "steer", "vss", "vss", NFET, 0.42, 0.15),
         ".ends iref_mirror",

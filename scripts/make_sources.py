@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of strips."""
-from netlist import PFET, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, part_strip, strips, switch_width, write_netlist
+"""Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of stacked strips."""
+from netlist import (PFET, STACK, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, part_strip, stacks, switch_width,
+                     write_netlist)
 
-CORE_STRIPS = 26     # 11 uA a branch at gm/ID of about 5
-CORE_PART = 0.83     # part strip, so that the codes that ss_cold and ff_hot need centre on 100000
-Q3_STRIPS = 119      # 4.4 times a branch, set with R3 by the temperature sweep
+CORE_STACKS = 53     # 11 uA a branch at gm/ID of about 5, 811 um2 for the offset between nodes a and b
+CORE_PART = 0.66     # part stack, so that the codes that ss_cold and ff_hot need centre on 100000
+Q3_STACKS = 238      # 4.4 times a branch, set with R3 by the temperature sweep
 
 
 def switch(name, drain, source, count):
     """Always-on switch of the same type and current density as a mirror unit's switch."""
-    return device(name, drain, "vss", source, "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * count), SWITCH_L)
+    return device(name, drain, "vss", source, "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * count / STACK), SWITCH_L)
 
 
 def core_source(name, drain):
-    return [*strips(name, drain, CORE_STRIPS), *part_strip(name, drain, CORE_PART)]
+    return [*stacks(name, drain, CORE_STACKS), *part_strip(name, drain, CORE_PART, STACK)]
 
 
 def sources():
@@ -24,19 +25,20 @@ def sources():
         "* CORE SOURCE A",
         *core_source("MA", "sa"),
         "* Always-on switches like the mirror's, so that the sources see the same VSD as the outputs",
-        switch("SA", "ka", "sa", CORE_STRIPS + CORE_PART),
-        "* Cascodes at gm/ID of about 10",
-        device("CA", "a", "vcas", "ka", "vdd", PFET, 10, 1),
+        switch("SA", "ka", "sa", CORE_STACKS + CORE_PART),
+        "* Cascodes at half the mirror cascode's current density, so the strips keep 100 mV above VDSAT",
+        "* with the nodes at their lowest (ff and 85 C)",
+        device("CA", "a", "vcas", "ka", "vdd", PFET, 128, 1),
         "",
         "* CORE SOURCE B",
         *core_source("MB", "sb"),
-        switch("SB", "kb", "sb", CORE_STRIPS + CORE_PART),
-        device("CB", "b", "vcas", "kb", "vdd", PFET, 10, 1),
+        switch("SB", "kb", "sb", CORE_STACKS + CORE_PART),
+        device("CB", "b", "vcas", "kb", "vdd", PFET, 128, 1),
         "",
         "* Q3 BIAS",
-        *strips("MQ", "sq", Q3_STRIPS),
-        switch("SQ", "kq", "sq", Q3_STRIPS),
-        device("CQ", "c", "vcas", "kq", "vdd", PFET, 33, 1),
+        *stacks("MQ", "sq", Q3_STACKS),
+        switch("SQ", "kq", "sq", Q3_STACKS),
+        device("CQ", "c", "vcas", "kq", "vdd", PFET, 560, 1),
         ".ends iref_sources",
         "",
     ]

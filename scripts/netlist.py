@@ -10,6 +10,7 @@ SOURCE_L = 9         # the length of every source strip
 SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
 SWITCH_L = 0.5
 UNIT_STRIP_RATIO = 4.52  # finger units in one strip's current at tt, for switch widths
+STACK = 2            # strips in series in every matched source on vg: four times a strip's area for its current
 
 
 def device(name, drain, gate, source, body, model, width, length, count=1):
@@ -34,10 +35,19 @@ def strips(name, drain, count):
     return [device(name, drain, "vg", "vdd", "vdd", PFET, STRIP_W, SOURCE_L, count)]
 
 
-def part_strip(name, drain, share):
-    """`share` of one strip's current from two long strip-wide devices in series, for setting a source
-    between whole strips."""
-    length = round(SOURCE_L / share / 2, 2)
+def stacks(name, drain, count):
+    """A matched source of `count` stacks in parallel, each STACK strips in series, gates on vg. The
+    stacks of one source are typed as one column of instances with m = count; their inner nodes sit at
+    the same voltages."""
+    nodes = ["vdd"] + [f"{name.lower()}_{k}" for k in range(1, STACK)] + [drain]
+    return [device(f"{name}_{k + 1}", nodes[k + 1], "vg", nodes[k], "vdd", PFET, STRIP_W, SOURCE_L, count)
+            for k in range(STACK)]
+
+
+def part_strip(name, drain, share, series=1):
+    """`share` of the current of `series` strips in series, from two long strip-wide devices in series,
+    for setting a source between whole strips or stacks."""
+    length = round(SOURCE_L * series / share / 2, 2)
     middle = f"{name.lower()}_part"
     return [device(f"{name}_PART_1", middle, "vg", "vdd", "vdd", PFET, STRIP_W, length),
             device(f"{name}_PART_2", drain, "vg", middle, "vdd", PFET, STRIP_W, length)]
