@@ -4,7 +4,8 @@ from netlist import NFET, PFET, SOURCE_L, STRIP_W, device, strips, write_netlist
 
 REFERENCE_STRIPS = 9     # 3.7 uA at tt into the NMOS mirror
 TAIL_UNITS = 18          # 32 uA at tt, 16 uA a side, against 2 reference units
-PAIR_FINGERS = 10        # 100/8 um each, 8000 um2 a side
+PAIR_FINGERS = 40        # 100/2 um each, 8000 um2 a side
+PAIR_L = 2
 CASCODE_FINGERS = 1
 LOAD_STRINGS = 4         # 30.5/32 um each as two 16 um devices in series, 3900 um2 a side
 STAGE_STRINGS = 1        # second stage, a quarter of a load
@@ -40,13 +41,14 @@ def amplifier():
         "XRF_0 nr nf vss sky130_fd_pr__res_high_po w=0.35 l=130",
         "XRF_1 nf ntail vss sky130_fd_pr__res_high_po w=0.35 l=130",
         device("NF", "vss", "ntail", "vss", "vss", NFET, 20, 20) + " $ 3.4 pF, with the tail's own gates",
-        "* Moderate inversion, so it keeps saturated with 0.15 V between the pair's sources and ground",
+        "* Moderate inversion, so it keeps saturated with 0.2 V between the pair's sources and ground",
         device("NT", "tail", "ntail", "vss", "vss", NFET, 20, 4, TAIL_UNITS),
         "",
         "* INPUT PAIR",
-        "* Weak inversion, 8000 um2 a side for flicker noise and offset",
-        device("M1", "s1", "inp", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
-        device("M2", "s2", "inn", "tail", "vss", NFET, 100, 8, PAIR_FINGERS),
+        "* Weak inversion, 8000 um2 a side for flicker noise and offset. Short and wide, so the VGS sits",
+        "* about 0.09 V lower than at 8 um and the tail keeps 0.1 V above VDSAT with the nodes at 0.6 V.",
+        device("M1", "s1", "inp", "tail", "vss", NFET, 100, PAIR_L, PAIR_FINGERS),
+        device("M2", "s2", "inn", "tail", "vss", NFET, 100, PAIR_L, PAIR_FINGERS),
         "",
         "* CASCODES",
         "* A narrow diode on the tail sets their gates, so the pair keeps its VDS as the nodes move",
