@@ -19,7 +19,8 @@ zero near the output pole. The output stage has a gain of about 0.8 from x to vg
 capacitor would gain almost nothing from it and would add a right half-plane zero near the
 crossover. The capacitance that sets the crossover is about gm1 times the core's 0.16 V/V from vg to
 the nodes over 2 pi times the crossover frequency, 60 pF at 120 kHz with the pair at 375 uS. Gate
-oxide gives that in 8000 um2, against about 30000 um2 of MIM.
+oxide gives that in 8000 um2, against about 30000 um2 of MIM. The pair at 2 um gives 410 uS at tt,
+and the crossover at tt moved from 103 to 115 kHz when it was reshaped.
 
 Sizes
 -----
@@ -31,8 +32,9 @@ Sizes
      - Size
      - Reason
    * - M1, M2 (pair)
-     - nfet_01v8, 10 x 100/8 um a side
-     - 8000 um2 for flicker noise and offset, weak inversion (gm/ID 23 at tt) at 16 uA a side
+     - nfet_01v8, 40 x 100/2 um a side
+     - 8000 um2 for flicker noise and offset, weak inversion (gm/ID 26 at tt) at 16 uA a side. The
+       short L keeps VGS low enough for the tail's headroom at ff_hot (see Headroom)
    * - M1C, M2C (cascodes)
      - nfet_01v8, 100/1 um
      - output resistance at x. Their gates sit one narrow-diode VGS (NK, 1/8 um at one strip's
@@ -55,7 +57,7 @@ Sizes
      - 3.7 uA reference, strips like the sources' so the ratios hold at every corner
    * - NT (tail)
      - nfet_01v8, 18 x 20/4 um
-     - 33 uA in moderate inversion, saturated with 0.15 V at ff_hot
+     - 32 uA at tt in moderate inversion, 0.20 V of VDS at ff_hot against 0.083 V of VDSAT
    * - RF, NF (tail filter)
      - res_high_po 0.35/130 um twice, nfet_01v8 20/20 um
      - low-pass near 60 kHz on the tail's gate (see :doc:`../failures/amp_tail_common_mode`)
@@ -100,10 +102,86 @@ The amplifier's own diode adds 1.9 pF on its side of the probe. The totals were 
 strips on the core sources and Q3 bias. The present 173 strips add 0.13 pF at 43 fF a strip, which
 the table's first row includes and its totals do not.
 
+Headroom
+--------
+
+The tail and the pair sit below the core nodes, which are lowest at ff_hot (node a near 0.6 V) and
+highest at ss_cold (near 0.82 V). The tail is held to 100 mV or more of VDS above VDSAT at both
+corners. The pair's own VDS does not follow the nodes. It is the VGS of the narrow diode NK less
+that of the cascodes, so it stays near 0.11 V at ss_cold and 0.15 V at ff_hot whatever the pair's
+shape.
+
+With the pair at 10 x 100/8 um a side the tail had 32 mV at ff_hot
+(:doc:`../failures/amp_tail_headroom`). The pair was reshaped at the same gate area to
+40 x 100/2 um. A quarter of the length and four times the width give 16 times the W/L, which in
+weak inversion lowers VGS by n VT ln 16. The measured drop is 88 mV at ff_hot and 52 mV at ss_cold,
+where the pair is nearer moderate inversion. The kit's nfet_01v8 has the same flicker coefficient
+(NOIA 2.5e42) in every length bin and a threshold mismatch that scales with the gate area, so noise
+and offset stay where they were. The tail itself is unchanged. It now carries 3.7 % more current
+at ff_hot, because its output conductance fell from 37 to 6.5 uS as it left the edge of saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, 100/8 um
+     - ss_cold, 100/2 um
+     - ff_hot, 100/8 um
+     - ff_hot, 100/2 um
+   * - node a (V)
+     - 0.817
+     - 0.817
+     - 0.595
+     - 0.595
+   * - pair VGS (V)
+     - 0.619
+     - 0.567
+     - 0.479
+     - 0.391
+   * - NT tail, VDS - VDSAT (mV)
+     - 147
+     - 199
+     - 32
+     - 121
+   * - M1, M2 pair, VDS - VDSAT (mV)
+     - 68
+     - 75
+     - 83
+     - 95
+   * - M1C, M2C cascodes, VDS - VDSAT (mV)
+     - 351
+     - 300
+     - 753
+     - 656
+   * - tail current (uA)
+     - 27.8
+     - 28.0
+     - 36.2
+     - 37.6
+   * - output A at the best code (uA)
+     - 19.983
+     - 19.983
+     - 20.012
+     - 20.015
+
+The 100/8 um column is commit 4687939 and the 100/2 um column commit 12d43f5, both at the main
+bench's best code (60 at ss_cold, 4 at ff_hot). Each point comes from the deck that
+``signoff sim signoff/iref.toml main --corner C --schematic`` wrote, run again in ngspice with
+prints of the kit devices' inner BSIM4 instances (for example
+``@m.xiref.xamp.xnt.msky130_fd_pr__nfet_01v8[vdsat]``) and with ``reltol=1e-6 vntol=1e-9``. The
+extracted core gives the same node voltages to 1 uV at ff_hot.
+
+At the default reltol of 1e-3 the main bench read output A at ss_cold as 19.993 uA for the old pair
+and 19.983 uA for the new, an error_pct of 0.041 against 0.084. Both points read 19.983 uA with the
+tight tolerance. The default tolerance let vdd sit 140 uV high behind the bench's 1 ohm supply
+resistor, so the old point's supply current came out at 19 uA instead of 158 uA. Differences of
+0.05 % between two main runs at the default tolerance are therefore not a property of the circuit.
+
 Operating points
 ----------------
 
-VDS and VDSAT (magnitudes) in the whole circuit at the code of 32, from operating points.
+VDS and VDSAT (magnitudes) in the whole circuit at commit 12d43f5, at the best code, from the
+operating points of the Headroom table.
 
 .. list-table::
    :header-rows: 1
@@ -112,46 +190,44 @@ VDS and VDSAT (magnitudes) in the whole circuit at the code of 32, from operatin
      - ss_cold VDS / VDSAT (V)
      - ff_hot VDS / VDSAT (V)
    * - NT tail
-     - 0.221 / 0.051
-     - 0.150 / 0.084
+     - 0.250 / 0.051
+     - 0.204 / 0.083
    * - M1, M2 pair
-     - 0.108 / 0.040
-     - 0.147 / 0.064
+     - 0.108 / 0.033
+     - 0.145 / 0.050
    * - M1C, M2C cascodes
-     - 0.370 / 0.045
-     - 0.779 / 0.070
+     - 0.348, 0.345 / 0.045
+     - 0.726, 0.736 / 0.070
    * - M3, M4 string, upper device (triode by design)
-     - 0.078 / 0.249
-     - 0.128 / 0.435
+     - 0.077 / 0.247
+     - 0.128 / 0.436
    * - M3, M4 string, lower device
-     - 0.929 / 0.182
-     - 0.685 / 0.319
+     - 0.927, 0.930 / 0.181
+     - 0.686, 0.676 / 0.320
    * - M5 lower device
-     - 0.989 / 0.184
-     - 1.230 / 0.315
+     - 0.991 / 0.182
+     - 1.231 / 0.314
    * - N7, N8
-     - 0.642, 0.692 / 0.052
-     - 0.532, 1.101 / 0.084
+     - 0.641, 0.696 / 0.052
+     - 0.532, 1.104 / 0.084
    * - M6 output diode
-     - 1.017 / 0.283
-     - 0.788 / 0.463
+     - 1.013 / 0.280
+     - 0.785 / 0.460
    * - MR reference strips, CR cascode
-     - 0.395 / 0.283, 0.691 / 0.146
-     - 0.536 / 0.463, 0.834 / 0.243
+     - 0.391 / 0.280, 0.696 / 0.145
+     - 0.533 / 0.460, 0.837 / 0.241
    * - NR reference diode
-     - 0.623 / 0.051
-     - 0.519 / 0.084
+     - 0.622 / 0.051
+     - 0.519 / 0.083
 
-The nodes sit at 0.845 V (ss_cold) and 0.639 V (ff_hot), the tail at 0.221 V and 0.150 V, and the
-diode node of the loads at 0.70 V and 1.08 V.
+The tail sits at 0.250 V (ss_cold) and 0.204 V (ff_hot), the pair's drains at 0.358 V and 0.349 V,
+and the diode node of the loads at 0.705 V and 1.075 V.
 
 Results
 -------
 
-All runs on 2026-12-25, schematic, with the commit that carries this note. They used the first core
-of long segments (R2 = 33) and KLU, before both changed, and the low-input clamp's sense at 0.5/2 um. Loop figures at codes 0
-and 63 come from the loop deck with its code changed, run by hand in ngspice, and the rest from the
-command given.
+All runs on 2026-12-26 at commit 12d43f5, schematic amplifier and extracted core, with the command
+given. The figure in brackets is the same run at commit 4687939, with the pair at 100/8 um.
 
 .. list-table::
    :header-rows: 1
@@ -162,68 +238,63 @@ command given.
      - ff_hot
      - Command
    * - phase margin (deg), code 32 / 0 / 63
-     - 58.8 / 57.7 / 59.9
-     - 59.4 / 58.3 / 60.4
-     - 56.7 / 55.7 / 57.7
-     - ``signoff sim signoff/iref.toml loop --corner C``
+     - 61.2 / 60.1 / 62.4 (59.9 / 58.9 / 61.0)
+     - 61.8 / 60.7 / 63.0 (62.1 / 60.9 / 63.2)
+     - 59.1 / 58.1 / 60.1 (57.2 / 56.3 / 58.2)
+     - ``signoff sim signoff/iref.toml loop --corner C``, with ``--at code=0,63``
    * - gain margin (dB), code 32 / 0 / 63
-     - 15.6 / 16.3 / 14.8
-     - 12.6 / 13.2 / 11.8
-     - 16.8 / 17.6 / 16.1
+     - 17.2 / 17.9 / 16.5 (16.4 / 17.1 / 15.7)
+     - 13.6 / 14.3 / 12.8 (13.8 / 14.5 / 13.0)
+     - 19.9 / 20.6 / 19.1 (16.5 / 17.1 / 15.8)
      - same
    * - unity-gain frequency (kHz), code 32
-     - 120
-     - 165
-     - 101
+     - 115 (103)
+     - 163 (137)
+     - 95 (88)
      - same
    * - DC loop gain (dB)
-     - 54.1
-     - 55.5
-     - 50.7
+     - 53.0 (52.9)
+     - 54.4 (54.1)
+     - 49.6 (49.6)
      - same
-   * - input offset, 20 samples (mV, 1 sigma)
-     - 0.065
-     - 0.071
-     - 0.063
-     - ``signoff sim signoff/iref.toml amp_offset --corner C --samples 20``
+   * - input offset, 100 samples (mV, 1 sigma)
+     - 0.064 (0.066)
+     - 0.067 (0.071)
+     - 0.063 (0.064)
+     - ``signoff sim signoff/iref.toml amp_offset --corner C --samples 100 -j 2``
    * - input noise at 10 kHz (nV/rtHz)
-     - 13.2
-     - 11.5
-     - 15.0
+     - 12.1 (13.2)
+     - 10.5 (11.5)
+     - 13.7 (15.0)
      - ``signoff sim signoff/iref.toml amp_noise --corner C``
-   * - main error_pct (%)
-     - 0.195
-     - 0.038
-     - 0.176
-     - ``signoff sim signoff/iref.toml main --corner C``
    * - start-up settle_us at a 1 us ramp, final_ua
      -
-     - 24.8, 20.10
-     - 29.9, 19.81
+     - 23.8, 19.98 (24.9, 19.98)
+     - 22.3, 19.90 (23.9, 19.90)
      - ``signoff sim signoff/iref.toml startup --corner C --samples 0``
 
-At tt the noise bench gives 13.21 pA/rtHz at each output, of which the amplifier is 8.25, the core
-9.89, the core sources 2.68 and the mirror 1.21. The sensitivity bench gives a node gain of 3.00 %
-of output per mV. The supply current is 175.5 uA (``current --corner tt``), of which the amplifier
-draws about 60 uA: 33 uA of tail, 3.7 uA of bias, 22.5 uA in the second stage and its diode and
-0.8 uA in the cascode diode and the clamp. The line bench at ss_cold gives 0.119 %/V.
-
-Of the input noise at tt, the pair gives 12.2 nV/rtHz (flicker 5.7, the rest white), the loads 3.8,
-and the output mirror N7, N8 2.6.
+At tt the noise bench gives 13.69 pA/rtHz at each output (14.24 before), of which the amplifier is
+8.78 (9.59), the core 10.04, the core sources 2.83 and the mirror 1.21
+(``signoff sim signoff/iref.toml noise --corner tt``). Of the input noise at tt, the pair gives
+11.2 nV/rtHz (flicker 5.8, thermal 9.6), the loads 3.4 and the output mirror N7, N8 2.3, read from
+the amp_noise run's device listing. The sensitivity bench gives a node gain of 3.454 % of output per
+mV, as before. The supply current at tt is 174.6 uA (174.2 before, ``current --corner tt``), the box
+at tt 26.0 ppm/C (26.6 before, ``trimmed --corner tt --samples 0``), and the line bench at ss_cold
+0.035 and 0.169 %/V with the outputs at 0.2 and 1.0 V.
 
 Not met
 -------
 
-- Input noise is 13.2 nV/rtHz at tt against 10. The pair's white noise alone (2qI over gm squared)
-  is 8.6 nV/rtHz at 16 uA a side, so 10 nV needs about 25 uA a side and more compensation. The
-  whole-circuit noise row holds with 1.8 pA/rtHz to spare.
-- Gain margin is 11.8 to 13.2 dB at ss_cold and 14.8 dB at tt and code 63, against a design target
-  of 15 dB (the row's bar is 10 dB). Phase margin is 55.7 to 60.4 degrees against 60. The
-  pair's 40 pF of gate on each node puts the core's poles near 600 kHz to 1 MHz, and the crossover
-  moves 1.6 times between ff_hot and ss_cold with the pair's gm and the core's gain. A larger zero
-  buys phase at ss_cold and costs gain margin there.
-- The amplifier draws about 60 uA against 45. The output branch (22.5 uA) sets the output pole.
-- Start-up settles in 25 to 30 us, against 6 us with the first amplifier. The tail follows vg
-  through its filter, and x starts at vdd, so the amplifier joins late. Over 4 mismatch samples at
-  ff_hot and a 1 us ramp it settles in 28.4 to 34.6 us (``startup --corner ff_hot --samples 4 --at
-  ramp=1e-6``). The 10 samples of the rows were not run.
+- Input noise is 12.1 nV/rtHz at tt against 10. The pair's thermal noise alone is 9.6 nV/rtHz at
+  16 uA a side, so 10 nV needs more current in the pair and more compensation. The whole-circuit
+  noise row holds with 1.3 pA/rtHz to spare.
+- Gain margin is 12.8 to 14.3 dB at ss_cold against a design target of 15 dB (the row's bar is
+  10 dB), and phase margin 58.1 to 63.0 degrees against 60. The pair's gate on each node puts the
+  core's poles near 600 kHz to 1 MHz, and the crossover moves 1.7 times between ff_hot and ss_cold
+  with the pair's gm and the core's gain. A larger zero buys phase at ss_cold and costs gain margin
+  there.
+- The amplifier draws about 60 uA against 45. The second stage and its diode (20 to 26 uA from
+  ss_cold to ff_hot) set the output pole. The reshaped pair raised the supply by 0.4 uA.
+- Start-up settles in 22 to 24 us at a 1 us ramp, against 6 us with the first amplifier. The tail
+  follows vg through its filter, and x starts at vdd, so the amplifier joins late. The start-up
+  rows over mismatch were not run at commit 12d43f5.
