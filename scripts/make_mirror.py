@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-from netlist import (NFET, PFET, STACK, SWITCH, SWITCH_L, SWITCH_W, UNIT_STRIP_RATIO, device, part_strip, stacks,
+from netlist import (NFET, PFET, STACK, SWITCH, SWITCH_L, SWITCH_W, UNIT_STACK_RATIO, device, part_strip, stacks,
                      switch_width, write_netlist)
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
-UNIT_L = 18.33      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
+UNIT_L = 18.71      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
 BASE_STACKS = 81     # 1237 um2 with the part stack, for 0.12 % (1 sigma) between outputs A and B. With the part
 BASE_PART = 0.84     # stack, set so that the codes that ss and high resistance and ff and low resistance need centre on 100000
 
@@ -32,7 +32,7 @@ def mirror():
         "* A part stack, two long devices in series, sets the base between whole stacks",
         *part_strip("MBASE", "sbase", BASE_PART, STACK),
         device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH,
-               switch_width(UNIT_STRIP_RATIO * (BASE_STACKS + BASE_PART) / STACK), SWITCH_L),
+               switch_width(UNIT_STACK_RATIO * (BASE_STACKS + BASE_PART)), SWITCH_L),
     ]
     for bit in range(6):
         lines += ["", f"* FINGER {bit}, {2 ** bit} UNITS"]

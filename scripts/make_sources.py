@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of stacked strips."""
-from netlist import (PFET, STACK, SWITCH, SWITCH_L, UNIT_STRIP_RATIO, device, part_strip, stacks, switch_width,
+from netlist import (PFET, STACK, SWITCH, SWITCH_L, UNIT_STACK_RATIO, device, part_strip, stacks, switch_width,
                      write_netlist)
 
 CORE_STACKS = 53     # 11 uA a branch at gm/ID of about 5, 811 um2 for the offset between nodes a and b
@@ -10,7 +10,7 @@ Q3_STACKS = 238      # 4.4 times a branch, set with R3 by the temperature sweep
 
 def switch(name, drain, source, count):
     """Always-on switch of the same type and current density as a mirror unit's switch."""
-    return device(name, drain, "vss", source, "vdd", SWITCH, switch_width(UNIT_STRIP_RATIO * count / STACK), SWITCH_L)
+    return device(name, drain, "vss", source, "vdd", SWITCH, switch_width(UNIT_STACK_RATIO * count), SWITCH_L)
 
 
 def core_source(name, drain):

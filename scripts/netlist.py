@@ -9,8 +9,8 @@ STRIP_W = 0.84       # every source on vg is built of strips this wide, so the c
 SOURCE_L = 9         # the length of every source strip
 SWITCH_W = 0.84      # one unit's switch, as wide as its source so that narrow-width effects match
 SWITCH_L = 0.5
-UNIT_STRIP_RATIO = 4.52  # finger units in one strip's current at tt, for switch widths
 STACK = 2            # strips in series in every matched source on vg: four times a strip's area for its current
+UNIT_STACK_RATIO = 2.08  # finger units in one stack's current at tt, for switch widths
 
 
 def device(name, drain, gate, source, body, model, width, length, count=1):
