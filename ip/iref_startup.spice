@@ -38,9 +38,13 @@ XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LAG-LEAD ON INJECT
-* 1 pF through 1 Mohm. Bare, the comparator and injector acted as a relay around the replica's lag,
+* 1 pF through 1.1 Mohm. Bare, the comparator and injector acted as a relay around the replica's lag,
 * and until the amplifier took vg over they limit-cycled at about 1.35 MHz at ss and -40 C. A bare
 * gate capacitor on inject made the loop ring at 2.9 us instead.
-XRI inject ri vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
+* High poly, not xhigh: xhigh's voltage term turns its body negative above about 1.3 kV, and with the
+* benches' 1 Tohm node shunt an operating point solved to inject at 2.83 V, above the supply.
+XRI1 inject ri1 vss sky130_fd_pr__res_high_po w=0.35 l=370
+XRI2 ri1 ri2 vss sky130_fd_pr__res_high_po w=0.35 l=370
+XRI3 ri2 ri vss sky130_fd_pr__res_high_po w=0.35 l=370
 XCI ri vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends iref_startup
