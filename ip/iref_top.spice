@@ -29,9 +29,14 @@ xdrive_half half vss vss vdd vdd half_n sky130_fd_sc_hd__inv_2
 
 * WIRE LOADS
 * Estimates for routing that is not drawn yet: about 0.1 fF/um of metal 1 over the run of each net.
-* The core's own nets carry their extracted capacitance instead.
+* The core's extraction ends at its pins, so a, b, ta and c get the run from the core's edge to the
+* sources and the amplifier's inputs (200 um) or to the start-up and the Q3 bias (100 um).
 Cwire_vg vg vss 60f
 Cwire_vcas vcas vss 40f
+Cwire_a a vss 20f
+Cwire_b b vss 20f
+Cwire_ta ta vss 10f
+Cwire_c c vss 10f
 Cwire_test test vss 30f
 Cwire_out_a out_a vss 30f
 Cwire_out_b out_b vss 30f
