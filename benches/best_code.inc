@@ -9,7 +9,7 @@ repeat 6
   let trial = $low + $step
   set trial = "$&trial"
   alter vselect dc = $trial
-  op
+  .include checked_op.inc
   if i(va) le $target
     set low = $trial
   end
@@ -20,14 +20,14 @@ end
 * nearest of the two codes around 20 uA
 set best = $low
 alter vselect dc = $low
-op
+.include checked_op.inc
 let gap = abs(i(va) - $target)
 set below = "$&gap"
 if $low lt 63
   let upper = $low + 1
   set upper = "$&upper"
   alter vselect dc = $upper
-  op
+  .include checked_op.inc
   if abs(i(va) - $target) lt $below
     set best = $upper
   end

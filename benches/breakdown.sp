@@ -35,7 +35,7 @@ Vb out_b 0 0.6
 .control
 set num_threads=1
 .include settled_op.inc
-op
+.include checked_op.inc
 let out_a_pct = 100 * (i(va) / 20e-6 - 1)
 let b_minus_a_pct = 100 * (i(vb) - i(va)) / i(va)
 echo out_a_pct = $&out_a_pct

@@ -30,6 +30,7 @@ set num_threads=1
 
 set target = 20e-6
 .include best_code.inc
+.include checked_op.inc
 
 * A transient from the operating point, because a latch left metastable by the operating point
 * would show a current that the part never draws.

@@ -40,44 +40,30 @@ set target = 20e-6
 alter va dc = $row_output
 alter vb dc = $row_output
 option temp = $corner_temp
+
+* VDS and VDSAT of every source, cascode and the amplifier's tail, for their margins
+* The kit's devices are subcircuits around one BSIM4 instance, whose name carries the device type.
+save all
+save @m.xiref.xsources.xma.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xsources.xca.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xsources.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xsources.xcb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xsources.xmq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xsources.xcq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xmirror_a.xmbase.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_a.xmbase.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xmirror_a.xmc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_a.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xmirror_b.xmbase.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_b.xmbase.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xmirror_b.xmc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_b.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xamp.xnt.msky130_fd_pr__nfet_01v8[vds] @m.xiref.xamp.xnt.msky130_fd_pr__nfet_01v8[vdsat]
 dc vsupply 1.71 1.89 0.09
+let ptat = (v(xiref.b) - v(xiref.xcore.e2)) / (8.617333e-5 * ($temp + 273.15) * ln(8))
+write line.raw
+
 let span = abs(vector(2))
 let span[0] = abs(i(va)[2] - i(va)[0])
 let span[1] = abs(i(vb)[2] - i(vb)[0])
 let regulation_pct_per_v = 100 * vecmax(span) / 20e-6 / 0.18
 echo best_code = $best
 echo regulation_pct_per_v = $&regulation_pct_per_v
-
-* source drain voltages at both ends of the supply range
-let vsd = v(vdd) - v(xiref.xsources.sa)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_core_a_low = $&low
-echo vsd_core_a_high = $&high
-let vsd = v(vdd) - v(xiref.xsources.sb)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_core_b_low = $&low
-echo vsd_core_b_high = $&high
-let vsd = v(vdd) - v(xiref.xsources.sq)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_q3_low = $&low
-echo vsd_q3_high = $&high
-let vsd = v(vdd) - v(xiref.xmirror_a.sbase)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_mirror_a_low = $&low
-echo vsd_mirror_a_high = $&high
-let vsd = v(vdd) - v(xiref.xmirror_b.sbase)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_mirror_b_low = $&low
-echo vsd_mirror_b_high = $&high
-let vsd = v(vdd) - v(xiref.xamp.st)
-let low = vsd[0]
-let high = vsd[2]
-echo vsd_tail_low = $&low
-echo vsd_tail_high = $&high
 .endc
 .end

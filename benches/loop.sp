@@ -32,6 +32,9 @@ XDB load_b load_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 set num_threads=1
 .include settled_op.inc
 
+* OPERATING POINT
+.include checked_op.inc
+
 * VOLTAGE INJECTION
 ac dec 50 10 1g
 let v_voltage = v(vg_amp)

@@ -30,7 +30,7 @@ set num_threads=1
 .include settled_op.inc
 
 * untrimmed, at the reset code
-op
+.include checked_op.inc
 let both = abs(vector(2))
 let both[0] = abs(i(va) - 20e-6)
 let both[1] = abs(i(vb) - 20e-6)
@@ -40,7 +40,7 @@ set target = 20e-6
 .include best_code.inc
 
 * both outputs at the best code
-op
+.include checked_op.inc
 let both = abs(vector(2))
 let both[0] = abs(i(va) - 20e-6)
 let both[1] = abs(i(vb) - 20e-6)

@@ -36,6 +36,9 @@ set num_threads=1
 
 set target = 20e-6
 .include best_code.inc
+
+* the point that .noise solves again and works about
+.include checked_op.inc
 noise v(sense_a) vsupply lin 1 10k 10k 1
 write noise_a.raw all
 noise v(sense_b) vsupply lin 1 10k 10k 1

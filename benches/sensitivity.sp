@@ -42,5 +42,11 @@ let tap_gain_pct_per_mv = abs(100 * (current_up - current_down) / current_operat
 let operating_ua = 1e6 * current_operating
 echo operating_ua = $&operating_ua
 echo tap_gain_pct_per_mv = $&tap_gain_pct_per_mv
+
+* the operating point itself, vg forced where the taps are equal
+let operating = vg_operating
+set operating = "$&operating"
+alter vforce dc = $operating
+.include checked_op.inc
 .endc
 .end

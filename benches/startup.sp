@@ -3,6 +3,7 @@ iref startup: both outputs after a supply ramp from 0 V, into their diode loads
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include running_state.inc
 .param code=32 ramp=30u
 
 * SUPPLY RAMP
@@ -27,8 +28,6 @@ XDB diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 Vramp_seconds ramp_seconds 0 {ramp}
 Vfinal_supply final_supply 0 {vdd}
 
-.save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
-.save v(xiref.a) v(xiref.ta) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
 .tran 20n {ramp + 150u} 0 {min(ramp / 200, 500n)} uic
 * 1 Tohm from every node to ground, so that gmin stepping ends on the circuit's own state
 .option rshunt=1e12
@@ -42,7 +41,18 @@ option temp = 27
 set target = 20e-6
 .include best_code.inc
 echo best_code = $best
+
+* the operating point at the same code, supply and temperature, which the final values must match
 option temp = $corner_temp
+let final_supply = @vfinal_supply[dc]
+set final_supply = "$&final_supply"
+alter vsupply dc = $final_supply
+.include checked_op.inc
+write startup_op.raw i(va) i(vb)
+
+* Saved here, not by .save, because a .save would also strip the operating points that are checked.
+save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
+save v(xiref.a) v(xiref.ta) v(xiref.vcas) v(xiref.xamp.x) v(xiref.xstartup.vtap) v(xiref.xstartup.tail)
 run
 write startup.raw
 .endc

@@ -14,7 +14,7 @@ set outputs_b = ( )
 set ratios = ( )
 foreach temperature -40 -15 10 35 60 85
   option temp = $temperature
-  op
+  .include checked_op.inc
   let point = $temperature + 100
   let output_a = abs(i(va))
   let output_b = abs(i(vb))

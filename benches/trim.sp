@@ -36,7 +36,7 @@ set appendwrite
 set code = 0
 repeat 64
   alter vselect dc = $code
-  op
+  .include checked_op.inc
   let code = $code
   write trim.raw i(va) code
   let next = $code + 1

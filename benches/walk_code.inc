@@ -5,7 +5,7 @@
 * needs one to three operating points this way instead of eight.
 set low = $best
 alter vselect dc = $low
-op
+.include checked_op.inc
 while $low gt 0
   if i(va) le $target
     break
@@ -13,7 +13,7 @@ while $low gt 0
   let next = $low - 1
   set low = "$&next"
   alter vselect dc = $low
-  op
+  .include checked_op.inc
 end
 let gap = abs(i(va) - $target)
 set below = "$&gap"
@@ -22,7 +22,7 @@ while $low lt 63
   let next = $low + 1
   set next = "$&next"
   alter vselect dc = $next
-  op
+  .include checked_op.inc
   if i(va) gt $target
     if abs(i(va) - $target) lt $below
       set best = $next

@@ -1,5 +1,6 @@
 """Figures that .meas can't make, computed from what a bench wrote in its run folder."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,9 @@ from .raw import MeasureError, read_raw, vector
 
 TARGET = 20e-6
 HOLD = 20e-6  # s, how long an output must stay in its band before the end of a start-up run
+FINAL_WINDOW = 10e-6  # s, the end of a start-up run that is averaged into the final value
+FINAL_BAND = 0.2  # %, largest difference of a final value from the operating point
+INJECT_LEVEL = 0.35  # V on the injector's gate, between its off and on levels at every corner
 
 
 def run_folder():
@@ -30,6 +34,56 @@ def print_figure(name, value):
 PTAT_BALANCED = 1.016  # voltage across R1 over VT ln 8 in a balanced core, with its base currents
 PTAT_BAND = 0.03
 STEP_BAND = 0.01  # largest change of an output between neighbouring temperature points
+RAIL_MARGIN = 0.1  # V, how far a node may lie below ground or above vdd
+
+# The tester's code pins, the code and unit sources and the run parameters are the bench's own
+# nodes, not the circuit's, and may lie outside its supply.
+BENCH_NODES = re.compile(r"select|unit|code_in\d|ramp_seconds|final_supply")
+
+
+def refuse_unbalanced(where, ptat, labels):
+    """Fails where the voltage across R1 is not VT ln 8 of a balanced core; labels name each value."""
+    ptat = np.atleast_1d(np.real(ptat))
+    off = np.abs(ptat - PTAT_BALANCED) > PTAT_BAND
+    if off.any():
+        index = int(np.flatnonzero(off)[0])
+        raise MeasureError(f"{where}: at {labels[index]} the voltage across R1 is {ptat[index]:.4g} of "
+                           f"VT ln 8, not a balanced core ({PTAT_BALANCED:g} +- {PTAT_BAND:g})")
+
+
+def node_name(name):
+    match = re.fullmatch(r"v\((.+)\)", name.strip().lower())
+    return match.group(1) if match else name.strip().lower()
+
+
+def check_points(path):
+    """Refuses every operating point in a raw file that is not a state of the running circuit.
+
+    Each plot holds one operating point, or a DC sweep of them, with every node voltage and ptat. A
+    node of the circuit outside -0.1 V to vdd + 0.1 V, or ptat outside the band of a balanced core,
+    fails and is named. Returns the number of points.
+    """
+    count = 0
+    for plot in read_raw(path):
+        supply = np.real(vector(plot, "v(vdd)"))
+        ptat = vector(plot, "ptat")
+        labels = [f"point {count + index + 1} ({plot.name})" for index in range(len(plot))]
+        for name, values in plot.variables.items():
+            node = node_name(name)
+            if plot.types[name] != "voltage" or "@" in node or node in ("ptat", "v-sweep"):
+                continue
+            if BENCH_NODES.fullmatch(node):
+                continue
+            values = np.real(values)
+            outside = (values > supply + RAIL_MARGIN) | (values < -RAIL_MARGIN)
+            if outside.any():
+                index = int(np.flatnonzero(outside)[0])
+                raise MeasureError(f"{path}: at {labels[index]} node {node} is at {values[index]:.4g} V, "
+                                   f"outside -{RAIL_MARGIN:g} V to vdd + {RAIL_MARGIN:g} V "
+                                   f"(vdd {supply[index]:.4g} V)")
+        refuse_unbalanced(path, ptat, labels)
+        count += len(plot)
+    return count
 
 
 def temperature_sweep(path):
@@ -41,17 +95,18 @@ def temperature_sweep(path):
     plot = last_plot(path)
     temperature = np.real(plot.scale)
     outputs = [np.abs(np.real(vector(plot, name))) for name in ("out_a", "out_b")]
-    ptat = np.real(vector(plot, "ptat"))
-    off = np.abs(ptat - PTAT_BALANCED) > PTAT_BAND
-    if off.any():
-        raise MeasureError(f"{path}: at {temperature[off].tolist()} C the voltage across R1 is "
-                           f"{ptat[off].tolist()} of VT ln 8, not a balanced core")
+    refuse_unbalanced(path, vector(plot, "ptat"), [f"{value:g} C" for value in temperature])
     for output in outputs:
         steps = np.abs(np.diff(output) / output[:-1])
         if len(steps) and steps.max() > STEP_BAND:
             where = temperature[1:][steps > STEP_BAND].tolist()
             raise MeasureError(f"{path}: an output jumps by {100 * steps.max():.3g} % at {where} C")
     return temperature, outputs
+
+
+def operating_points(folder):
+    """Benches whose only post step is the check of their operating points."""
+    print_figure("checked_points", check_points(folder / "points.raw"))
 
 
 def trimmed(folder):
@@ -64,6 +119,7 @@ def trimmed(folder):
     print_figure("b_minus_a_pct", worst(np.concatenate(differences))[1])
     _, untrimmed = temperature_sweep(folder / "untrimmed.raw")
     print_figure("untrimmed_pct", max(error_pct(output, TARGET)[0] for output in untrimmed))
+    print_figure("checked_points", check_points(folder / "points.raw"))
 
 
 BLOCKS = {
@@ -107,6 +163,7 @@ def noise_at_10k(path):
 
 
 def noise(folder):
+    print_figure("checked_points", check_points(folder / "points.raw"))
     worst_total = 0.0
     for side in ("a", "b"):
         total, devices = noise_at_10k(folder / f"noise_{side}.raw")
@@ -126,27 +183,106 @@ def noise(folder):
 def startup(folder):
     """Settling of both outputs from the instant that the supply's source crosses 1.71 V.
 
-    The source, not the pin, is the reference, because at 1.71 V the pin never reaches 1.71 V.
+    The source, not the pin, is the reference, because at 1.71 V the pin never reaches 1.71 V. Each
+    final value must match the operating point at the same code, supply and temperature.
     """
+    checked = check_points(folder / "points.raw")
     plot = last_plot(folder / "startup.raw")
+    operating = last_plot(folder / "startup_op.raw")
     time = np.real(plot.scale)
     ramp = float(np.real(vector(plot, "v(ramp_seconds)"))[-1])
     supply = float(np.real(vector(plot, "v(final_supply)"))[-1])
     reference = ramp * 1.71 / supply
     print_figure("reference_us", 1e6 * reference)
-    settles, finals = [], []
+    settles, finals, offsets = [], [], []
     for name in ("i(va)", "i(vb)"):
         output = np.abs(np.real(vector(plot, name)))
-        finals.append(output[-1])
-        settles.append(settle_time(time, output, reference, band=0.01))
+        finals.append(final_value(time, output))
+        settles.append(settle_time(time, output, reference, band=0.01, final=finals[-1]))
         # The final value is only a final value if the output held it for a while.
         if time[-1] - (reference + settles[-1]) < HOLD:
             raise MeasureError(f"{name} is still moving {1e6 * HOLD:g} us before the end of the run")
+        expected = abs(float(np.real(vector(operating, name))[0]))
+        offsets.append(100 * abs(finals[-1] - expected) / expected)
+        if offsets[-1] > FINAL_BAND:
+            raise MeasureError(f"{name} ends at {1e6 * finals[-1]:.5g} uA, {offsets[-1]:.3g} % from the "
+                               f"operating point's {1e6 * expected:.5g} uA (at most {FINAL_BAND:g} %)")
     print_figure("settle_us", 1e6 * max(settles))
     print_figure("final_ua", 1e6 * min(finals))
+    print_figure("final_off_pct", max(offsets))
+    print_figure("checked_points", checked)
+    print_figure("injector_on_us", 1e6 * injector_pulse(time, np.real(vector(plot, "v(xiref.xstartup.inject)"))))
+
+
+def injector_pulse(time, gate):
+    """How long the injector's gate stays above INJECT_LEVEL; it must turn on once and release once.
+
+    More pulses mean that the start-up comparator chatters, which the settle and final rows can't see.
+    """
+    above = gate > INJECT_LEVEL
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    if above[0] or len(edges) != 2:
+        raise MeasureError(f"the injector's gate crosses {INJECT_LEVEL:g} V {len(edges)} times"
+                           f"{' and starts above it' if above[0] else ''}, not once up and once down")
+    return float(time[edges[1] + 1] - time[edges[0] + 1])
+
+
+def final_value(time, output):
+    """Time average over the last FINAL_WINDOW of a run.
+
+    Trapezoidal integration leaves a step-to-step ringing of up to 0.3 % peak to peak on the output
+    currents of a settled run (ss_cold, 30 us ramp), which the average removes.
+    """
+    start = time[-1] - FINAL_WINDOW
+    if time[0] > start:
+        raise MeasureError(f"the run is shorter than the final window of {1e6 * FINAL_WINDOW:g} us")
+    window = time >= start
+    time, output = time[window], output[window]
+    area = np.sum(0.5 * (output[1:] + output[:-1]) * np.diff(time))
+    return float(area / (time[-1] - time[0]))
+
+
+MARGINS = {
+    "core_a": "xiref.xsources.xma",
+    "core_a_cascode": "xiref.xsources.xca",
+    "core_b": "xiref.xsources.xmb",
+    "core_b_cascode": "xiref.xsources.xcb",
+    "q3": "xiref.xsources.xmq",
+    "q3_cascode": "xiref.xsources.xcq",
+    "mirror_a_base": "xiref.xmirror_a.xmbase",
+    "mirror_a_cascode": "xiref.xmirror_a.xmc",
+    "mirror_b_base": "xiref.xmirror_b.xmbase",
+    "mirror_b_cascode": "xiref.xmirror_b.xmc",
+    "tail": "xiref.xamp.xnt",
+}
+
+
+def device_value(plot, instance, parameter):
+    """A BSIM4 parameter of a kit device, whose inner instance is named after the device type."""
+    pattern = re.compile(rf"@m\.{re.escape(instance)}\.m[a-z0-9_]+\[{parameter}\]")
+    found = [name for name in plot.variables if pattern.fullmatch(node_name(name))]
+    if len(found) != 1:
+        raise MeasureError(f"{plot.path}: {len(found)} vectors of {parameter} for {instance}, expected one")
+    return np.real(plot.variables[found[0]])
+
+
+def line(folder):
+    """VDS - VDSAT of every source, cascode and the amplifier's tail at both ends of the supply sweep."""
+    path = folder / "line.raw"
+    print_figure("checked_points", check_points(folder / "points.raw") + check_points(path))
+    plot = last_plot(path)
+    supply = np.real(vector(plot, "v(vdd)"))
+    ends = {"low": int(np.argmin(supply)), "high": int(np.argmax(supply))}
+    if ends["low"] == ends["high"]:
+        raise MeasureError(f"{path}: the supply does not vary")
+    for name, instance in MARGINS.items():
+        margin = np.abs(device_value(plot, instance, "vds")) - np.abs(device_value(plot, instance, "vdsat"))
+        for end, index in ends.items():
+            print_figure(f"margin_{name}_{end}_v", margin[index])
 
 
 def trim(folder):
+    print_figure("checked_points", check_points(folder / "points.raw"))
     plots = read_raw(folder / "trim.raw")
     codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
     currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
@@ -158,7 +294,18 @@ def trim(folder):
     print_figure("code63_ua", 1e6 * currents[codes.index(63)])
 
 
-BENCHES = {"trimmed": trimmed, "noise": noise, "startup": startup, "trim": trim}
+BENCHES = {
+    "trimmed": trimmed,
+    "noise": noise,
+    "startup": startup,
+    "trim": trim,
+    "line": line,
+    "main": operating_points,
+    "loop": operating_points,
+    "current": operating_points,
+    "breakdown": operating_points,
+    "sensitivity": operating_points,
+}
 
 
 def main(argv):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import code_distance, crossing_time, error_pct
+from .post import check_points
 from .raw import MeasureError, read_raw, vector
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -376,7 +377,7 @@ def best_code_deck(settings):
         f".include {ROOT / 'benches' / 'settled_op.inc'}",
         f"set target = {TARGET:g}",
         f".include {benches / 'best_code.inc'}",
-        "op",
+        f".include {benches / 'checked_op.inc'}",
         "let best_out_a_ua = 1e6 * i(va)",
         "echo best_code = $best",
         "echo best_out_a_ua = $&best_out_a_ua",
@@ -521,6 +522,7 @@ def main():
 
     output = run_ngspice(folder, "best_code.sp", best_code_deck(settings), OP_TIMEOUT_S)
     best = printed_code(printed_values(output), "best_code", "best_code.log")
+    checked = check_points(folder / "points.raw")
 
     logic = logic_netlist(folder)
     run_ngspice(folder, "search.sp", search_deck(settings, logic), TRAN_TIMEOUT_S)
@@ -542,6 +544,7 @@ def main():
     print_figure("search_us", result["search_us"])
     print_figure("out_a_ua", 1e6 * result["out_a"])
     print_figure("out_b_ua", 1e6 * result["out_b"])
+    print_figure("checked_points", checked)
 
 
 if __name__ == "__main__":

@@ -117,12 +117,12 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | Bench | Prints | What it does |
 |---|---|---|
 | main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
-| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point every 25 C from -40 to 85 C at the row's supply and output voltage; refuses a point whose voltage across R1 is not that of a balanced core |
+| trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point every 25 C from -40 to 85 C at the row's supply and output voltage; refuses an output that jumps by more than 1 % between neighbouring temperatures |
 | core | balance_ua | the drawn core alone (signoff/iref_core.toml), fed by ideal sources in the sources' ratio |
 | breakdown | out_a_pct, b_minus_a_pct | design-review run: untrimmed spread with one device group's mismatch on (`--at group=0..7`) |
-| line | regulation_pct_per_v, each source's VSD | trim at 27 C, then the supply from 1.71 to 1.89 V |
+| line | regulation_pct_per_v, margin_DEVICE_low_v, margin_DEVICE_high_v | trim at 27 C, then the supply from 1.71 to 1.89 V; VDS - VDSAT at both ends of the sweep for core sources A and B, the Q3 bias strips, each mirror's base, their cascodes and the amplifier's tail |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
-| startup | settle_us, final_ua, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V |
+| startup | settle_us, final_ua, final_off_pct, injector_on_us, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V; fails if a final value (the mean of the last 10 us) is more than 0.2 % from the operating point at the same code, supply and temperature, or if the injector's gate does not cross 0.35 V exactly once up and once down |
 | trim | span_pct, step_max_pct | output A at all 64 codes |
 | trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
 | current | idd_ua | supply current averaged late in a transient |
@@ -143,6 +143,21 @@ tester's sink must have 1 Gohm or more of output resistance and be within 20 nA 
 trim_search runs at that capacitance. The comparator resolves 25 nA, so the trim's own error is
 budgeted at 45 nA, and the trimmed bench trims each part to 20 uA less and more 45 nA and reports
 the worse of the two.
+
+Every operating point that a bench reports or picks its code from is solved through
+`benches/checked_op.inc`, which writes it to `points.raw` with every node voltage and ptat, the
+voltage across R1 over VT ln 8. The line bench writes its supply sweep the same way. The post step
+in `measure/post.py` refuses the run, naming the bench, the point, the node and its value, when a
+node of the circuit lies outside -0.1 V to vdd + 0.1 V or ptat lies outside 1.016 +- 0.03, the band
+of a balanced core. The tester's code pins and the run-parameter sources are the bench's own nodes
+and are not held to the supply. A missing file or vector fails the run. This covers main, trimmed,
+line, trim, noise, loop, current, startup, breakdown and sensitivity, and the best-code decks of
+trim_search and startup_logic. Preset reports from transients alone and has no such check.
+
+The code pins come from `benches/code_select.spice`, which reads vselect against a 1 V unit source.
+Source stepping scales both alike, so a point finished by source stepping keeps its code, where
+floor() of vselect alone stepped through lower codes on the way. Between integers each bit is
+interpolated, so the levels are continuous in vselect and exact at every code.
 
 Every deck that trims on operating points uses ngspice's default sparse solver and a 1 Tohm shunt
 on every node, because KLU returned operating points that break Kirchhoff's current law
