@@ -7,8 +7,10 @@ iref startup: both outputs after a supply ramp from 0 V, into their diode loads
 .param code=32 ramp=30u
 
 * SUPPLY RAMP
-* The DC value serves the trim on operating points before the ramp, the ramp the transient
-Vsupply supply 0 dc 1.8 pwl(0 0 {ramp} {vdd})
+* The ramp is put on only for the transient. The transient that finishes a failed operating point
+* takes a source's value at 0 s, which the ramp sets to 0 V, so with the ramp in place a point at
+* ss_cold ended with the supply at 0 V.
+Vsupply supply 0 dc 1.8
 Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
@@ -49,6 +51,10 @@ set final_supply = "$&final_supply"
 alter vsupply dc = $final_supply
 .include checked_op.inc
 write startup_op.raw i(va) i(vb)
+
+* ramp of the source from 0 V to the corner's supply
+let ramp = @vramp_seconds[dc]
+alter vsupply pwl = [ 0 0 $&ramp $final_supply ]
 
 * Saved here, not by .save, because a .save would also strip the operating points that are checked.
 save i(va) i(vb) v(vdd) v(supply) v(ramp_seconds) v(final_supply) v(xiref.vg) v(xiref.xstartup.inject)
