@@ -50,3 +50,32 @@ balanced state. Every bench that solves operating points of the whole circuit no
 ``benches/running_state.inc``, a ``.nodeset`` of inject at 0 V, the value it has in a running
 reference. It only sets where the iterations start. The point then converged to the balanced state
 (19.98 uA, 1.012 of VT ln 8), and the post-processing's band and jump checks stay as they were.
+
+The design review found one more (case T14): a sample of the breakdown bench at tt (seed 50030)
+solved to out_a at 102.9 uA with inject at 2.83 V, above the supply. The start-up's lag-lead
+resistor was res_xhigh_po, whose voltage term turns the body resistance negative above about
+1.3 kV, and the 1 Tohm shunt on every node lets the solver reach that. Only the trimmed bench
+refused such a point, and only by ptat.
+
+Fix, in two parts:
+
+- The resistor is three res_high_po segments of 0.35 by 370 um in series (1.1 Mohm, the value that
+  res_xhigh_po had), so no device of the start-up has such a term.
+- Every operating point that a bench reports or picks its code from is solved through
+  ``benches/checked_op.inc``, which writes every node voltage and ptat to ``points.raw``. The line
+  bench writes its supply sweep the same way. ``measure.post`` refuses the run if a node of the
+  circuit lies outside -0.1 V to vdd + 0.1 V of its own point, or ptat outside 1.016 plus or minus
+  3 %, and names the bench, the point, the node and its value. The tester's code pins and the
+  run-parameter sources are the bench's own and are not checked. A missing file or vector fails.
+  This holds for main, trimmed, line, trim, noise, loop, current, startup, breakdown and
+  sensitivity, and for the best-code decks of trim_search and startup_logic. Preset reports from
+  transients only.
+
+We could not bring the T14 point back on this revision. In a copy of the netlists and benches of
+commit d210dfe with res_xhigh_po put back, the breakdown bench at tt with seed 5 (samples 50001 to
+50030) solved every sample to the balanced state, with all mismatch groups on and with each group
+alone, with and without the nodeset of inject, and main did the same with the nodeset at 2.83 V
+(``signoff sim signoff/iref.toml breakdown --corner tt --at group=0,1,2,3,4,5,6,7 --samples 30
+--seed 5``). The refusals are therefore covered by the cases in ``tests/test_post.py`` (a node
+above vdd + 0.1 V, one below -0.1 V, ptat off the band, a point judged against its own supply in
+a sweep, and the passing case), whose inputs are in ``tests/cases/points_*.txt``.

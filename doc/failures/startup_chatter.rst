@@ -78,3 +78,8 @@ In the startup bench on commit 3c3a64b, with 10 mismatch samples at each of tt, 
 ff_hot and at the four crossings without mismatch, the gate crosses 0.35 V exactly twice in every
 run and the output passes 10 uA once. The slowest settles in 29.2 us (ff, 85 C, 1.71 V, high
 resistance, 1 us ramp), against 50 us.
+
+Later the network's resistor became three res_high_po segments of 0.35 by 370 um, 1.1 Mohm as
+before, because res_xhigh_po let an operating point end above the supply
+(:doc:`false_operating_points`). The startup bench now fails any run in which the gate does not
+cross 0.35 V exactly once up and once down.

@@ -9,13 +9,22 @@ which only the dead zone does (1 to 2.6 times). A running core sits at 0.5 to 0.
 segment of the string is shorted while the injector runs, for hysteresis.
 
 The comparator's vtap side is four times wider than its sense side, which gives it 36 mV of
-offset at -40 C toward injecting with both inputs at 0 V. Its output, the injector's gate, carries
-a lag-lead network to ground (1 pF through 1 Mohm), so the injector turns on once and releases once.
+offset at -40 C toward injecting with both inputs at 0 V. Its output, the injector's gate,
+carries a lag-lead network to ground (1 pF through 1.1 Mohm), so the injector turns on once and
+releases once. The resistor is three res_high_po segments of 0.35 by 370 um, not res_xhigh_po,
+whose voltage term let an operating point end above the supply
+(:doc:`../failures/false_operating_points`).
 
 The startup bench first finds the part's own code on operating points at 27 C and 1.8 V, then
-ramps the source in 1 us, 30 us and 1 ms with that code held, and measures both outputs from the
-instant that the source crosses 1.71 V. Every corner settles within 25 us and ends within 0.1 % of
-20 uA (``signoff sim signoff/iref.toml startup --corner CORNER --samples 0`` on commit 3c3a64b):
+solves the operating point at that code and the corner's supply and temperature, and ramps the
+source in 1 us, 30 us and 1 ms with the code held. Both outputs are measured from the instant that
+the source crosses 1.71 V. The final value is the mean of the last 10 us
+(:doc:`../failures/startup_final_ringing`), and the run fails if it lies more than 0.2 % from the
+operating point, or if the injector's gate does not cross 0.35 V exactly once up and once down.
+Every corner settles within 26 us, and each nominal final value lies within 1e-7 % of its
+operating point
+(``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --samples 10`` on commit
+41fd978):
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +32,26 @@ instant that the source crosses 1.71 V. Every corner settles within 25 us and en
    * - Corner
      - Settle, 1 us / 30 us / 1 ms ramp (us)
      - Final output (uA)
+     - Injector on, 1 us / 30 us / 1 ms ramp (us)
    * - tt
-     - 23.3 / 18.5 / 0
-     - 19.98
+     - 23.8 / 19.0 / 0
+     - 19.998
+     - 15.3 / 19.8 / 233
    * - ss_cold
-     - 24.7 / 19.2 / 0
-     - 20.01
+     - 25.3 / 20.0 / 0
+     - 19.983
+     - 17.4 / 18.9 / 172
    * - ff_hot
-     - 23.0 / 18.4 / 0
-     - 19.98
+     - 23.9 / 19.3 / 0
+     - 19.901
+     - 14.5 / 22.4 / 305
 
-With 10 mismatch samples a corner the slowest settles in 26.2 us (ss_cold, 1 us ramp), and the
-smallest final output is 19.90 uA. In every one of these 69 runs, and at the four crossings of
-:doc:`crossings`, the injector's gate crosses 0.35 V exactly twice.
+With 10 mismatch samples a corner, on the 1 us and 1 ms ramps, the slowest settles in 26.2 us
+(ss_cold, 1 us ramp) and the smallest final output is 19.73 uA (ss_cold, sample 1, code 63). The
+injector's gate crosses 0.35 V exactly twice in every one of these 69 runs. One operating point,
+ss_cold sample 8, is finished by the power-on transient and lies 0.12 % from its ramp's final value
+(:doc:`../failures/startup_op_at_ramp_start`). The four crossings of :doc:`crossings` were last run
+on commit 3c3a64b, with the gate crossing twice in each.
 
 The settle time is set by the amplifier. Its compensation holds x at vdd through the ramp, and the
 tail current that pulls x down comes up through the tail's low-pass, so x reaches its working level
