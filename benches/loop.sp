@@ -38,11 +38,14 @@ set worst_phase = 1000
 set worst_gain = 1000
 foreach trial 0 32 63
 
-  * VOLTAGE INJECTION
+  * OPERATING POINT
   alterparam probe_v = 1
   alterparam probe_i = 0
   reset
   alter vselect dc = $trial
+  .include checked_op.inc
+
+  * VOLTAGE INJECTION
   ac dec 50 10 1g
   let v_voltage = v(vg_amp)
   let i_voltage = i(vprobe)
