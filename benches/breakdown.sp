@@ -40,5 +40,26 @@ let out_a_pct = 100 * (i(va) / 20e-6 - 1)
 let b_minus_a_pct = 100 * (i(vb) - i(va)) / i(va)
 echo out_a_pct = $&out_a_pct
 echo b_minus_a_pct = $&b_minus_a_pct
+
+* MIRROR THRESHOLDS
+* Each mirror device's threshold in both mirrors, for scripts/mirror_shares.py. Code 32 turns on
+* finger 5 alone, so the other fingers' draws do not reach the outputs.
+set numdgt = 10
+foreach device xmbase_1 xmbase_2 xmbase_part_1 xmbase_part_2 xmf5_1 xmf5_2 xmh_1 xmh_2 xmh_3 xmh_4 xmc xsto
+  set vector = "@m.xiref.xmirror_a.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+  let threshold = $vector
+  echo vth_a_$device = $&threshold
+  set vector = "@m.xiref.xmirror_b.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+  let threshold = $vector
+  echo vth_b_$device = $&threshold
+end
+foreach device xsbase xsf5 xsh
+  set vector = "@m.xiref.xmirror_a.{$device}.msky130_fd_pr__pfet_01v8[vth]"
+  let threshold = $vector
+  echo vth_a_$device = $&threshold
+  set vector = "@m.xiref.xmirror_b.{$device}.msky130_fd_pr__pfet_01v8[vth]"
+  let threshold = $vector
+  echo vth_b_$device = $&threshold
+end
 .endc
 .end
