@@ -1,33 +1,37 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
-from fractions import Fraction
 from pathlib import Path
 
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+sys.path.insert(0, str(HERE))
 import make_core  # noqa: E402
+from wiring import Network  # noqa: E402
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # LAYERS
-POLY = (66, 20)
-POLYRES = (66, 13)
-RPM = (86, 20)
-NPC = (95, 20)
-PSDM = (94, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
+LAYER = {
+    "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20), "psdm": (94, 20),
+    "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+CUT_RULE = {  # size, space, enclosure kept on every side
+    "mcon": (0.17, 0.19, 0.06),
+    "via1": (0.15, 0.17, 0.09),
+    "via2": (0.2, 0.2, 0.1),
+    "via3": (0.2, 0.2, 0.1),
+    "via4": (0.8, 0.8, 0.32),
+}
+BELOW = {"via1": "met1", "via2": "met2", "via3": "met3", "via4": "met4"}
 
 # PNP ARRAY
 PNP_SIZE = 6.7
@@ -36,347 +40,540 @@ PNP_CENTRE = 3.35
 BASE_RING = (0.945, 1.305)  # li rings of the kit cell, edges from the cell boundary
 COLLECTOR_RING = (0.13, 0.625)
 FRAME_HOLE = (1.305, 5.395)  # met1 kept off the emitter
-RING_ROLES = ("q1", "q2", "q2", "dummy")  # from the centre 2 by 2 outwards; Q3 replaces four dummies
-ARRAY = 2 * len(RING_ROLES)
-Q3_COLUMNS = range(ARRAY // 2 - 2, ARRAY // 2 + 2)  # the middle four of the top row
+EMITTER = (1.825, 4.875)  # the kit cell's emitter met1
+COLUMNS = 10  # a dummy column outside each Q3 pair
+ROWS = 8
+ARRAY_BOTTOM = 15.0
+Q3_SITES = ((3, 1), (4, 1), (3, 8), (4, 8))  # (row, column), two units on each side
 
 # RESISTOR ROW
 W = make_core.SEGMENT_W
 L = make_core.SEGMENT_L
+SEGMENT_OHMS = 2420  # one segment at 27 C, heads included
 HEAD = 2.08  # poly beyond the POLYRES marker at each end
 SEGMENT_SPACE = 0.48
 PITCH = W + SEGMENT_SPACE
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
-STUB_WIDTH = 0.4
-DUMMIES = 1  # at each end of the row
+HEAD_LOW, HEAD_HIGH = L / 2 - 0.025, L / 2 + 2.02  # head met1, from the row's centre line
+HEAD_MIDDLE = (HEAD_LOW + HEAD_HIGH) / 2
+HALF = W / 2 - 0.02  # half the width of head metal
+BAND = HEAD_HIGH - HEAD_LOW
 
-# BUS LANE
-LANE_NETS = ["c", "a", "e2", "vss", "b"]  # c leftmost, so that Q3's met3 reaches it without crossing
-LANE_PITCH = 1.5
-LANE_WIDTH = 0.6
+# Centre group, 17 places with a dummy in the middle. Each string of R1 and R3 has its centroid
+# on the middle place, and the two strings of a pair are mirror images.
+GROUP = ["R1A", "R1A", "R1B", "R1B", "R1B", "R3A", "R3B", "R3B", None,
+         "R3A", "R3A", "R3B", "R1A", "R1A", "R1A", "R1B", "R1B"]
+GROUP_CHAINS = {  # places in series order, and the head where the string starts
+    "R1A": ([0, 1, 12, 13, 14], "bottom"),
+    "R1B": ([16, 15, 4, 3, 2], "bottom"),
+    "R3A": ([5, 9, 10], "top"),
+    "R3B": ([11, 7, 6], "top"),
+}
+WING = make_core.R2  # places on each side of the group, half of each R2 leg
+
+# Bottom channel, one met3 track a slot, nearest the row first
+SLOTS = ["R1A", "R1B", "R3A", "R3B", "b", "a", "R2A", "R2B"]
+SLOT_WIDTH = {"R1A": 2.0, "R1B": 2.0, "R3A": 2.0, "R3B": 2.0, "b": 2.0, "a": 1.5, "R2A": 1.2, "R2B": 1.2}
+SLOT_SPACE = 0.5
+SLOT_START = -(HEAD_HIGH + 0.7)
+
+# Metal and via resistance allowed in each path, 0.1 % of its resistor, and between the legs of a pair
+LIMITS = {"R1 loop": 6.0, "R2A": 97.0, "R2B": 97.0, "R3A": 7.0, "R3B": 7.0, "Q3 emitter": 1.0}
+MATCH = {("R2A", "R2B"): 9.7, ("R3A", "R3B"): 0.7}
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+def opposite(end):
+    return "bottom" if end == "top" else "top"
 
 
-def cuts(cell, layer, size, x0, y0, x1, y1, pitch):
-    """A centred grid of square cuts inside the box."""
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
-    bottom = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+def side(end):
+    return 1 if end == "top" else -1
 
 
-def via1(cell, x, y):
-    box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+class Core:
+    """The drawing and its wiring network."""
+
+    def __init__(self):
+        self.library = gdstk.Library("iref_core", unit=1e-6, precision=1e-9)
+        self.top = gdstk.Cell("iref_core")
+        self.library.add(self.top)
+        self.network = Network()
+        self.places = {}  # row place: (string, index in the string), or None for a dummy
+        self.units = {}  # (row, column): role
+        self.ports = {}  # port: (layer, x, y)
+
+    # PRIMITIVES
+
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        (cell or self.top).add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+    def cut_array(self, layer, x0, y0, x1, y1, lower=None, upper=None, cell=None):
+        """Cuts of `layer` filling a box with their enclosure kept inside it; the count joins lower
+        to upper in the network."""
+        size, space, margin = CUT_RULE[layer]
+        pitch = size + space
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        counts = []
+        for low, high in ((x0, x1), (y0, y1)):
+            room = high - low - 2 * margin - 0.01
+            counts.append(int((room - size) / pitch + 1e-9) + 1 if room >= size else 0)
+        nx, ny = counts
+        if nx * ny == 0:
+            raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+        left = math.ceil((x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2) / 0.005 - 1e-6) * 0.005
+        bottom = math.ceil((y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2) / 0.005 - 1e-6) * 0.005
+        for i in range(nx):
+            for j in range(ny):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size, cell)
+        if lower is not None:
+            self.network.cuts(layer, lower, upper, nx * ny)
+        return nx * ny
+
+    def label(self, layer, text, x, y):
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+        self.ports[text] = (layer, x, y)
+
+    # RESISTOR ROW
+
+    def segment_cell(self):
+        """One res_high_po segment, poly from x = 0 to W, the POLYRES marker from y = -L/2 to L/2."""
+        cell = gdstk.Cell(f"res_high_po_w{W:g}_l{L:g}".replace(".", "p"))
+        end = L / 2 + HEAD
+        self.box("poly", 0, -end, W, end, cell)
+        self.box("polyres", 0, -L / 2, W, L / 2, cell)
+        self.box("npc", -0.095, -end - 0.095, W + 0.095, end + 0.095, cell)
+        for sign in (1, -1):
+            near, far = sign * L / 2, sign * (L / 2 + 2.0)
+            slots = int((W - 2 * 0.265 - 0.19) / 0.71 + 1e-6) + 1
+            left = (W - (slots - 1) * 0.71 - 0.19) / 2
+            for k in range(slots):
+                self.box("licon", left + k * 0.71, near, left + k * 0.71 + 0.19, far, cell)
+            self.box("li1", 0, sign * (L / 2 - 0.08), W, sign * end, cell)
+            self.mcon_count = self.cut_array("mcon", 0, min(near, far) - 0.05, W, max(near, far) + 0.05, cell=cell)
+            self.box("met1", 0.02, sign * (L / 2 - 0.025), W - 0.02, sign * (L / 2 + 2.02), cell)
+        return cell
+
+    def x_of(self, place):
+        return (place - len(self.places) // 2) * PITCH
+
+    def head_box(self, place, end):
+        x = self.x_of(place)
+        return (x - HALF, min(side(end) * HEAD_LOW, side(end) * HEAD_HIGH),
+                x + HALF, max(side(end) * HEAD_LOW, side(end) * HEAD_HIGH))
+
+    def head_node(self, layer, place, end):
+        return (layer, place, end)
+
+    def bridge(self, first, second, end):
+        """Adjacent heads joined on met1."""
+        x0, y0, _, y1 = self.head_box(first, end)
+        x1 = self.head_box(second, end)[2]
+        self.box("met1", x0, y0, x1, y1)
+        self.network.strap("met1", ("met1", first, end), ("met1", second, end), abs(self.x_of(second) - self.x_of(first)),
+                           BAND)
+
+    def lift(self, place, end, layers):
+        """A stack of head-sized pads over one head, up to the last of `layers`."""
+        x0, y0, x1, y1 = self.head_box(place, end)
+        for cut, upper in layers:
+            self.box(upper, x0, y0, x1, y1)
+            self.cut_array(cut, x0, y0, x1, y1, (BELOW[cut], place, end), (upper, place, end))
+
+    def jump(self, first, second, end):
+        """Heads joined on met2 across the heads between them, inside the head band."""
+        for place in (first, second):
+            self.lift(place, end, [("via1", "met2")])
+        x0, y0, _, y1 = self.head_box(min(first, second), end)
+        x1 = self.head_box(max(first, second), end)[2]
+        self.box("met2", x0, y0, x1, y1)
+        self.network.strap("met2", ("met2", first, end), ("met2", second, end),
+                           abs(self.x_of(second) - self.x_of(first)), BAND)
+
+    def slot_y(self, name):
+        index = SLOTS.index(name)
+        top = SLOT_START - sum(SLOT_WIDTH[slot] + SLOT_SPACE for slot in SLOTS[:index])
+        return top - SLOT_WIDTH[name], top
+
+    def riser(self, place, slot):
+        """A met2 riser from a lower head down to its slot's track."""
+        self.lift(place, "bottom", [("via1", "met2")])
+        x0, _, x1, _ = self.head_box(place, "bottom")
+        low, high = self.slot_y(slot)
+        self.box("met2", x0, low, x1, -HEAD_LOW)
+        self.cut_array("via2", x0, low, x1, high, ("riser", place), ("slot", slot, place))
+        self.network.strap("met2", ("met2", place, "bottom"), ("riser", place), -HEAD_MIDDLE - (low + high) / 2,
+                           2 * HALF)
+        return ("slot", slot, place)
+
+    def track(self, slot, taps):
+        """One met3 track along a slot through its taps, each (x, node)."""
+        low, high = self.slot_y(slot)
+        taps = sorted(taps, key=lambda tap: tap[0])
+        self.box("met3", taps[0][0] - HALF, low, taps[-1][0] + HALF, high)
+        for (x0, first), (x1, second) in zip(taps, taps[1:]):
+            self.network.strap("met3", first, second, x1 - x0, high - low)
+
+    # PNP ARRAY
+
+    def pnp_cells(self):
+        raw = gdstk.read_rawcells(str(KIT_GDS))[PNP_CELL]
+        self.library.add(raw)
+        cells = {}
+        for kind in ("active", "dummy"):
+            cell = gdstk.Cell(f"pnp_{kind}")
+            cell.add(gdstk.Reference(raw))
+            outer, inner = COLLECTOR_RING[0], PNP_SIZE - COLLECTOR_RING[0]
+            low, high = FRAME_HOLE
+            self.box("met1", outer, outer, inner, low, cell)
+            self.box("met1", outer, high, inner, inner, cell)
+            self.box("met1", outer, low, low, high, cell)
+            self.box("met1", high, low, inner, high, cell)
+
+            # A dummy's emitter joins the frame through a bridge, not a filled frame, because metal
+            # 3 um wide or more brings the wide-metal spacing rule (met1.3a) to the frame's corners.
+            if kind == "dummy":
+                self.box("met1", low - 0.1, PNP_CENTRE - 0.35, 1.9, PNP_CENTRE + 0.35, cell)
+
+            # ring contacts
+            for outside, inside in (BASE_RING, COLLECTOR_RING):
+                middle = (outside + inside) / 2
+                far = PNP_SIZE - middle
+                for k in range(6):
+                    along = 1.6 + k * 0.7
+                    for x, y in ((along, middle), (along, far), (middle, along), (far, along)):
+                        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, cell)
+
+            # emitter to a met2 pad
+            if kind == "active":
+                low, high = EMITTER
+                self.box("met2", low, low, high, high, cell)
+                self.emitter_cuts = self.cut_array("via1", low, low, high, high, cell=cell)
+            cells[kind] = cell
+            self.library.add(cell)
+        return cells
+
+    def unit_centre(self, row, column):
+        return (column - (COLUMNS - 1) / 2) * PNP_PITCH, ARRAY_BOTTOM + PNP_CENTRE + row * PNP_PITCH
+
+    def unit_roles(self):
+        roles = {}
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                ring = max(abs(2 * row - ROWS + 1), abs(2 * column - COLUMNS + 1)) // 2
+                roles[row, column] = {0: "q1", 1: "q2", 2: "q2"}.get(ring, "dummy")
+        for site in Q3_SITES:
+            roles[site] = "q3"
+        return roles
+
+    def emitter_stack(self, row, column, layers):
+        """Pads over one emitter up to the last of `layers`, each as wide as the emitter."""
+        x, y = self.unit_centre(row, column)
+        half = (EMITTER[1] - EMITTER[0]) / 2
+        self.network.cuts("via1", ("emitter", row, column), ("met2", row, column), self.emitter_cuts)
+        for cut, upper in layers:
+            self.box(upper, x - half, y - half, x + half, y + half)
+            self.cut_array(cut, x - half, y - half, x + half, y + half, (BELOW[cut], row, column), (upper, row, column))
+
+    # DRAWING
+
+    def draw(self):
+        segment = self.segment_cell()
+        self.library.add(segment)
+        units = self.pnp_cells()
+        self.draw_array(units)
+        self.draw_row(segment)
+        self.draw_wiring()
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        self.size = (x1 - x0, y1 - y0)
+        return self
+
+    def draw_array(self, units):
+        self.units = self.unit_roles()
+        for (row, column), role in self.units.items():
+            x, y = self.unit_centre(row, column)
+            kind = "dummy" if role == "dummy" else "active"
+            self.top.add(gdstk.Reference(units[kind], (x - PNP_CENTRE, y - PNP_CENTRE)))
+        left = self.unit_centre(0, 0)[0] - PNP_CENTRE
+        right = self.unit_centre(0, COLUMNS - 1)[0] + PNP_CENTRE
+        top = self.unit_centre(ROWS - 1, 0)[1] + PNP_CENTRE
+        self.array_box = (left, ARRAY_BOTTOM, right, top)
+        ring = COLLECTOR_RING[0]
+        gap = PNP_PITCH - PNP_SIZE
+
+        # met1 between the unit frames, all vss, and implant between the units so that neighbouring
+        # PSDM frames merge
+        for column in range(COLUMNS - 1):
+            edge = left + column * PNP_PITCH + PNP_SIZE
+            self.box("met1", edge - ring, ARRAY_BOTTOM + ring, edge + gap + ring, top - ring)
+            self.box("psdm", edge, ARRAY_BOTTOM, edge + gap, top)
+        for row in range(ROWS - 1):
+            edge = ARRAY_BOTTOM + row * PNP_PITCH + PNP_SIZE
+            self.box("met1", left + ring, edge - ring, right - ring, edge + gap + ring)
+            self.box("psdm", left, edge, right, edge + gap)
+
+        # vss: a met2 strip over the bottom row, on via arrays along every frame band beneath it
+        self.vss_strip = (ARRAY_BOTTOM + ring, ARRAY_BOTTOM + PNP_SIZE - ring)
+        self.box("met2", left + ring, *self.vss_strip[:1], right - ring, self.vss_strip[1])
+        for column in range(COLUMNS):
+            x = left + column * PNP_PITCH
+            for low, high in ((ring, FRAME_HOLE[0]), (FRAME_HOLE[1], PNP_SIZE - ring)):
+                self.cut_array("via1", x + ring, ARRAY_BOTTOM + low, x + PNP_SIZE - ring, ARRAY_BOTTOM + high)
+        self.label("met2", "vss", 0.0, ARRAY_BOTTOM + PNP_CENTRE)
+
+        # Q2: a met3 stripe along each row, joined by a met3 column at each side
+        roles = self.units
+        outer = self.unit_centre(0, 2)[0] - 3.885  # the column's outer edge, over the e2 head
+        for row in range(ROWS):
+            columns = [column for column in range(COLUMNS) if roles[row, column] == "q2"]
+            for column in columns:
+                self.emitter_stack(row, column, [("via2", "met3")])
+            runs, run = [], []
+            for column in columns:
+                if run and column != run[-1] + 1:
+                    runs.append(run)
+                    run = []
+                run.append(column)
+            if run:
+                runs.append(run)
+            y = self.unit_centre(row, 0)[1]
+            for run in runs:
+                x0 = self.unit_centre(row, run[0])[0]
+                x1 = self.unit_centre(row, run[-1])[0]
+                x0 = outer if run[0] == 2 else x0 - 1.6
+                x1 = -outer if run[-1] == COLUMNS - 3 else x1 + 1.6
+                self.box("met3", x0, y - 1.5, x1, y + 1.5)
+                for column in run[:-1]:
+                    self.network.strap("met3", ("met3", row, column), ("met3", row, column + 1), PNP_PITCH, 3.0)
+        q2_rows = sorted({row for (row, column), role in roles.items() if role == "q2"})
+        self.q2_rows = q2_rows
+
+        # Q1: a met2 plate joining the four emitters, the a port at its centre
+        centre_x, centre_y = 0.0, (self.unit_centre(ROWS // 2 - 1, 0)[1] + self.unit_centre(ROWS // 2, 0)[1]) / 2
+        self.array_centre = (centre_x, centre_y)
+        self.box("met2", -5.2, centre_y - 5.2, 5.2, centre_y + 5.2)
+        for (row, column), role in roles.items():
+            if role == "q1":
+                self.network.cuts("via1", ("emitter", row, column), ("met2", row, column), self.emitter_cuts)
+                self.network.strap("met2", ("met2", row, column), "a", PNP_PITCH / math.sqrt(2), 5.2)
+        self.box("met3", -2.5, centre_y - 2.5, 2.5, centre_y + 2.5)
+        self.cut_array("via2", -2.5, centre_y - 2.5, 2.5, centre_y + 2.5, "a", ("met3", "a"))
+        self.label("met2", "a", 0.0, centre_y)
+
+        # Q3: pads up to met5 at each unit
+        for row, column in Q3_SITES:
+            self.emitter_stack(row, column, [("via2", "met3"), ("via3", "met4")])
+            x, y = self.unit_centre(row, column)
+            self.box("met4", x - 2.0, y - 2.0, x + 2.0, y + 2.0)
+            self.cut_array("via4", x - 2.0, y - 2.0, x + 2.0, y + 2.0, ("met4", row, column), ("met5", row, column))
+
+    def draw_row(self, segment):
+        wing = ["A" if k % 4 in (0, 3) else "B" for k in range(WING)]
+        order = [None] + [f"R2{letter}" for letter in wing] + GROUP + \
+                [f"R2{'B' if letter == 'A' else 'A'}" for letter in wing] + [None]
+        self.places = {place: name for place, name in enumerate(order)}
+        self.group_start = 1 + WING
+        end = L / 2 + HEAD
+        for place in self.places:
+            self.top.add(gdstk.Reference(segment, (self.x_of(place) - W / 2, 0)))
+        left = self.x_of(0) - W / 2
+        right = self.x_of(len(order) - 1) + W / 2
+        self.box("rpm", left - 0.2, -end - 0.2, right + 0.2, end + 0.2)
+        self.box("psdm", left - 0.2, -end - 0.2, right + 0.2, end + 0.2)
+        self.row_box = (left, -end, right, end)
+
+        # series order of every string, and its start
+        self.chains = {}
+        for name in ("R2A", "R2B"):
+            self.chains[name] = ([place for place, string in self.places.items() if string == name], "bottom")
+        for name, (group_places, start) in GROUP_CHAINS.items():
+            self.chains[name] = ([self.group_start + place for place in group_places], start)
+        for name, (places, start) in self.chains.items():
+            end = start
+            for index, place in enumerate(places):
+                self.network.body(("T", place, end), ("T", place, opposite(end)), SEGMENT_OHMS, name)
+                for head in (end, opposite(end)):
+                    self.network.cuts("mcon", ("T", place, head), ("met1", place, head), self.mcon_count)
+                end = opposite(end)
+
+    def draw_wiring(self):
+        network = self.network
+        group = self.group_start
+        slot_taps = {slot: [] for slot in SLOTS}
+
+        # series joins
+        for name, (places, start) in self.chains.items():
+            end = start
+            for index, (first, second) in enumerate(zip(places, places[1:])):
+                end = opposite(end)
+                if abs(second - first) == 1:
+                    self.bridge(first, second, end)
+                elif name.startswith("R2") and (first < group) == (second < group):
+                    self.jump(first, second, end)
+                else:
+                    slot = name
+                    for place in (first, second):
+                        slot_taps[slot].append((self.x_of(place), self.riser(place, slot)))
+            self.chains[name] = (places, start)
+
+        # ends of each string: (place, head)
+        ends = {}
+        for name, (places, start) in self.chains.items():
+            ends[name] = ((places[0], start), (places[-1], start if len(places) % 2 == 0 else opposite(start)))
+
+        # b: R1's tops, R3B's end and R2B's top on one track, the port in the middle
+        for place, head in (ends["R1A"][0], ends["R1B"][0], ends["R3B"][1], ends["R2B"][0]):
+            assert head == "bottom"
+            slot_taps["b"].append((self.x_of(place), self.riser(place, "b")))
+        slot_taps["b"].append((0.0, "b"))
+        self.label("met3", "b", 0.0, sum(self.slot_y("b")) / 2)
+
+        # a: R3A's end and R2A's top, up to Q1 on a met4 column over the middle dummy
+        for place, head in (ends["R3A"][1], ends["R2A"][0]):
+            assert head == "bottom"
+            slot_taps["a"].append((self.x_of(place), self.riser(place, "a")))
+        slot_taps["a"].append((0.0, ("slot", "a", "column")))
+        low, high = self.slot_y("a")
+        _, centre_y = self.array_centre
+        self.box("met4", -3.0, low, 3.0, centre_y + 2.5)
+        self.cut_array("via3", -3.0, low, 3.0, high, ("slot", "a", "column"), ("met4", "a", "bottom"))
+        self.cut_array("via3", -2.5, centre_y - 2.5, 2.5, centre_y + 2.5, ("met3", "a"), ("met4", "a", "top"))
+        network.strap("met4", ("met4", "a", "bottom"), ("met4", "a", "top"), centre_y - (low + high) / 2, 6.0)
+
+        for slot, taps in slot_taps.items():
+            self.track(slot, taps)
+
+        # c: a met5 bar over the upper heads, the port in its middle, columns up to Q3 at each side
+        bar_low, bar_high = HEAD_MIDDLE - 1.6, HEAD_MIDDLE + 1.6
+        q3_x = abs(self.unit_centre(*Q3_SITES[0])[0])
+        self.box("met5", -q3_x - 2.0, bar_low, q3_x + 2.0, bar_high)
+        self.label("met5", "c", 0.0, HEAD_MIDDLE)
+        for place, head in (ends["R3A"][0], ends["R3B"][0]):
+            assert head == "top"
+            self.lift(place, head, [("via1", "met2"), ("via2", "met3"), ("via3", "met4")])
+            x = self.x_of(place)
+            self.box("met4", x - 2.0, bar_low, x + 2.0, bar_high)
+            self.cut_array("via4", x - 2.0, bar_low, x + 2.0, bar_high, ("met4", place, head), ("met5", "c", place))
+            network.strap("met5", "c", ("met5", "c", place), abs(x), bar_high - bar_low)
+        rows = sorted({row for row, _ in Q3_SITES})
+        for sign in (-1, 1):
+            x = sign * q3_x
+            corner = ("met5", "c", sign)
+            network.strap("met5", "c", corner, q3_x, bar_high - bar_low)
+            top_y = self.unit_centre(rows[-1], 0)[1] + 2.0
+            self.box("met5", x - 2.0, bar_low, x + 2.0, top_y)
+            previous, previous_y = corner, HEAD_MIDDLE
+            for row in rows:
+                column = next(c for r, c in Q3_SITES if r == row and (c > COLUMNS / 2) == (sign > 0))
+                y = self.unit_centre(row, column)[1]
+                network.strap("met5", previous, ("met5", row, column), y - previous_y, 4.0)
+                previous, previous_y = ("met5", row, column), y
+
+        # e2: R1's ends up to the Q2 columns on met3
+        self.e2_heads = []
+        for place, head in (ends["R1A"][1], ends["R1B"][1]):
+            assert head == "top"
+            self.lift(place, head, [("via1", "met2"), ("via2", "met3")])
+            self.e2_heads.append(place)
+            x = self.x_of(place)
+            sign = 1 if x > 0 else -1
+            column = 2 if sign < 0 else COLUMNS - 3
+            inner = self.unit_centre(0, column)[0] - sign * 1.5
+            outer = x + sign * HALF
+            top_y = self.unit_centre(self.q2_rows[-1], 0)[1] + 1.5
+            self.box("met3", outer, HEAD_LOW, inner, top_y)
+            previous, previous_y = ("met3", place, head), HEAD_MIDDLE
+            for row in self.q2_rows:
+                y = self.unit_centre(row, column)[1]
+                network.strap("met3", previous, ("met3", row, column), y - previous_y, abs(inner - outer))
+                previous, previous_y = ("met3", row, column), y
+
+        # vss: R2's ends and both end dummies to the strip under the array, on met3 over the upper heads
+        last = len(self.places) - 1
+        assert ends["R2A"][1] == (last - 2, "bottom") and ends["R2B"][1] == (last - 1, "bottom")
+        self.bridge(last - 2, last - 1, "bottom")
+        self.bridge(last - 1, last, "bottom")
+        array_left, _, array_right, _ = self.array_box
+        for place in (0, last):
+            x = self.x_of(place)
+            sign = 1 if x > 0 else -1
+            x0, _, x1, _ = self.head_box(place, "top")
+            self.box("met1", x0, -HEAD_HIGH, x1, HEAD_HIGH)
+            self.lift(place, "top", [("via1", "met2"), ("via2", "met3")])
+            corner = (array_right - 0.2) if sign > 0 else (array_left + 0.2)
+            inner = corner - sign * 4.0
+            self.box("met3", x + sign * HALF, HEAD_LOW, inner, HEAD_HIGH + 2.5)
+            self.box("met3", corner, HEAD_LOW, inner, self.vss_strip[1])
+            self.cut_array("via2", corner, self.vss_strip[0], inner, self.vss_strip[1], ("met3", "vss", sign),
+                           ("met2", "vss", sign))
+            network.strap("met3", ("met3", place, "top"), ("met3", "vss", sign), abs((corner + inner) / 2 - x),
+                          HEAD_HIGH + 2.5 - HEAD_LOW)
+            network.strap("met2", ("met2", "vss", sign), "vss", abs((corner + inner) / 2),
+                          self.vss_strip[1] - self.vss_strip[0])
+        network.strap("met1", ("met1", last, "bottom"), ("met1", last, "top"), 2 * HEAD_MIDDLE, 2 * HALF)
+
+        # middle dummy: both heads to the array's met1 frames
+        middle = self.group_start + GROUP.index(None)
+        x0, _, x1, _ = self.head_box(middle, "top")
+        self.box("met1", x0, -HEAD_HIGH, x1, ARRAY_BOTTOM + 0.6)
+
+        # ta: the junction of R2A at the start-up tap
+        places, _ = self.chains["R2A"]
+        tap = make_core.R2 - make_core.R2_TAP
+        first, second = places[tap - 1], places[tap]
+        head = "top" if tap % 2 else "bottom"
+        self.label("met1", "ta", (self.x_of(first) + self.x_of(second)) / 2, side(head) * HEAD_MIDDLE)
+
+    # FIGURES
+
+    def paths(self):
+        """Metal and via resistance of each path, in ohm."""
+        network = self.network
+        q2 = {("emitter", row, column): 1.0 for (row, column), role in self.units.items() if role == "q2"}
+        q3 = {("emitter", row, column): 1.0 for row, column in Q3_SITES}
+        figures = {}
+        figures["R1 loop"] = network.drop({"b": 1.0}, {node: 1.0 / len(q2) for node in q2}, {"R1A", "R1B"}, "b", q2)
+        for leg in ("A", "B"):
+            figures[f"R2{leg}"] = network.drop({"a": 1.0, "b": 1.0}, {"vss": 2.0}, {"R2A", "R2B"}, leg.lower(), "vss")
+            figures[f"R3{leg}"] = network.drop({"c": 2.0}, {"a": 1.0, "b": 1.0}, {"R3A", "R3B"}, "c", leg.lower())
+        figures["Q3 emitter"] = network.drop({"c": 1.0}, {node: 1.0 / len(q3) for node in q3}, set(), "c", q3)
+        return figures
+
+    def centroids(self):
+        """x of each string's segments and y too for the PNP groups, averaged."""
+        found = {}
+        for place, name in self.places.items():
+            found.setdefault(name or "dummy segment", []).append((self.x_of(place), 0.0))
+        for site, role in self.units.items():
+            found.setdefault(role, []).append(self.unit_centre(*site))
+        return {name: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+                for name, points in found.items()}
+
+    def write(self, output):
+        Path(output).parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(output)
 
 
-def via2(cell, x, y):
-    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-
-
-# SEGMENT
-
-def segment_cell():
-    """One res_high_po segment, poly from x = 0 to W, the POLYRES marker from y = -L/2 to L/2."""
-    cell = gdstk.Cell(f"res_high_po_w{W:g}_l{L:g}".replace(".", "p"))
-    end = L / 2 + HEAD
-    box(cell, POLY, 0, -end, W, end)
-    box(cell, POLYRES, 0, -L / 2, W, L / 2)
-    box(cell, NPC, -0.095, -end - 0.095, W + 0.095, end + 0.095)
-    for sign in (1, -1):
-        near, far = sign * L / 2, sign * (L / 2 + 2.0)
-        slots = int((W - 2 * 0.265 - 0.19) / 0.71 + 1e-6) + 1
-        left = (W - (slots - 1) * 0.71 - 0.19) / 2
-        for k in range(slots):
-            box(cell, LICON, left + k * 0.71, near, left + k * 0.71 + 0.19, far)
-        box(cell, LI, 0, sign * (L / 2 - 0.08), W, sign * end)
-        cuts(cell, MCON, 0.17, 0.08, min(near, far) + 0.01, W - 0.08, max(near, far) - 0.02, 0.36)
-        box(cell, MET1, 0.02, sign * (L / 2 - 0.025), W - 0.02, sign * (L / 2 + 2.02))
-    return cell
-
-
-# PNP UNITS
-
-def pnp_cells(library):
-    raw = gdstk.read_rawcells(str(KIT_GDS))[PNP_CELL]
-    library.add(raw)
-    cells = {}
-    for kind in ("active", "dummy"):
-        cell = gdstk.Cell(f"pnp_{kind}")
-        cell.add(gdstk.Reference(raw))
-        outer, inner = COLLECTOR_RING[0], PNP_SIZE - COLLECTOR_RING[0]
-        low, high = FRAME_HOLE
-        box(cell, MET1, outer, outer, inner, low)
-        box(cell, MET1, outer, high, inner, inner)
-        box(cell, MET1, outer, low, low, high)
-        box(cell, MET1, high, low, inner, high)
-
-        # A dummy's emitter joins the frame through a bridge, not a filled frame, because metal
-        # 3 um wide or more brings the wide-metal spacing rule (met1.3a) to the frame's corners.
-        if kind == "dummy":
-            box(cell, MET1, low - 0.1, PNP_CENTRE - 0.35, 1.9, PNP_CENTRE + 0.35)
-
-        # ring contacts
-        for outside, inside in (BASE_RING, COLLECTOR_RING):
-            middle = (outside + inside) / 2
-            far = PNP_SIZE - middle
-            for k in range(6):
-                along = 1.6 + k * 0.7
-                for x, y in ((along, middle), (along, far), (middle, along), (far, along)):
-                    box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-
-        # emitter to met2
-        if kind == "active":
-            box(cell, MET2, 1.85, 1.85, 4.85, 4.85)
-            for x in (2.75, 3.95):
-                for y in (2.75, 3.95):
-                    via1(cell, x, y)
-        cells[kind] = cell
-        library.add(cell)
-    return cells
-
-
-def ring_of(row, column):
-    """0 for the centre 2 by 2, 1 for the ring around it, and so on outwards."""
-    return max(abs(2 * row - ARRAY + 1), abs(2 * column - ARRAY + 1)) // 2
-
-
-def pnp_roles():
-    """{(row, column): role}, Q1 and Q2 sharing the array's centre."""
-    roles = {}
-    for row in range(ARRAY):
-        for column in range(ARRAY):
-            roles[row, column] = RING_ROLES[ring_of(row, column)]
-    for column in Q3_COLUMNS:
-        roles[ARRAY - 1, column] = "q3"
-    return roles
-
-
-# SEGMENT ORDER
-
-def strings():
-    """[(name, segments, start net, end net, {junction index: net})], as make_core writes them."""
-    found = [(f"R1{chr(ord('A') + k)}", make_core.R1_SERIES, "b", "e2", {}) for k in range(make_core.R1_PARALLEL)]
-    tap = make_core.R2 - make_core.R2_TAP
-    found += [("R2A", make_core.R2, "a", "vss", {tap: "ta"}), ("R2B", make_core.R2, "b", "vss", {})]
-    found += [("R3A", make_core.R3, "c", "a", {}), ("R3B", make_core.R3, "c", "b", {})]
-    return found
-
-
-def row_order(found):
-    """Segments spread evenly over the row, the sequence mirrored about its middle."""
-    rank = {name: k for k, (name, *_) in enumerate(found)}
-    spread, middle = [], []
-    for name, count, *_ in found:
-        for k in range(count):
-            place = Fraction(2 * k + 1, 2 * count)
-            if place == Fraction(1, 2):
-                middle.append((count, name, k))
-            else:
-                tie = rank[name] if place < Fraction(1, 2) else -rank[name]
-                spread.append((place, tie, name, k))
-    spread.sort()
-    left = [(name, k) for place, _, name, k in spread if place < Fraction(1, 2)]
-    right = [(name, k) for place, _, name, k in spread if place > Fraction(1, 2)]
-
-    # shortest strings nearest the middle
-    centre = []
-    for count, name, k in sorted(middle):
-        centre = centre + [(name, k)] if len(centre) % 2 else [(name, k)] + centre
-    body = left + centre + right
-    return [None] * DUMMIES + body + [None] * DUMMIES
-
-
-# DRAWING
-
-def draw(output):
-    library = gdstk.Library("iref_core", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("iref_core")
-    library.add(top)
-    segment = segment_cell()
-    library.add(segment)
-    units = pnp_cells(library)
-
-    # PNP array, centred on y = 0
-    middle = ARRAY // 2
-    array_base = -((ARRAY - 1) * PNP_PITCH + PNP_SIZE) / 2
-    roles = pnp_roles()
-
-    def centre(row, column):
-        return (column * PNP_PITCH + PNP_CENTRE, array_base + row * PNP_PITCH + PNP_CENTRE)
-
-    def strap(start, finish):
-        """A met2 strap 1 um wide from one unit's centre to another's."""
-        (x0, y0), (x1, y1) = centre(*start), centre(*finish)
-        box(top, MET2, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-
-    def ring(low, high):
-        """A met2 ring through the centres of the units from (low, low) to (high, high)."""
-        strap((low, low), (low, high))
-        strap((high, low), (high, high))
-        strap((low, low), (high, low))
-        strap((low, high), (high, high))
-
-    for (row, column), role in roles.items():
-        x, y = centre(row, column)
-        kind = "dummy" if role == "dummy" else "active"
-        top.add(gdstk.Reference(units[kind], (x - PNP_CENTRE, y - PNP_CENTRE)))
-    array_right = (ARRAY - 1) * PNP_PITCH + PNP_SIZE
-
-    # met1 between the unit frames, all vss
-    for k in range(ARRAY - 1):
-        gap = k * PNP_PITCH + PNP_SIZE - COLLECTOR_RING[0]
-        box(top, MET1, gap, array_base + COLLECTOR_RING[0], gap + PNP_PITCH - PNP_SIZE + 2 * COLLECTOR_RING[0],
-            array_base + array_right - COLLECTOR_RING[0])
-        box(top, MET1, COLLECTOR_RING[0], array_base + gap, array_right - COLLECTOR_RING[0],
-            array_base + gap + PNP_PITCH - PNP_SIZE + 2 * COLLECTOR_RING[0])
-
-    # implant between the units, so that neighbouring PSDM frames merge
-    for k in range(ARRAY - 1):
-        gap = k * PNP_PITCH + PNP_SIZE
-        box(top, PSDM, gap, array_base, gap + PNP_PITCH - PNP_SIZE, array_base + array_right)
-        box(top, PSDM, 0, array_base + gap, array_right, array_base + gap + PNP_PITCH - PNP_SIZE)
-
-    # a: a met2 ring through the four Q1 emitters
-    ring(middle - 1, middle)
-
-    # e2: two met2 rings through the 32 Q2 emitters, linked twice on each side
-    ring(middle - 2, middle + 1)
-    ring(middle - 3, middle + 2)
-    for k in (middle - 1, middle):
-        for inner, outer in ((middle - 2, middle - 3), (middle + 1, middle + 2)):
-            strap((k, inner), (k, outer))
-            strap((inner, k), (outer, k))
-
-    # c: a met2 line through the four Q3 emitters
-    q3_low = min(Q3_COLUMNS)
-    strap((ARRAY - 1, q3_low), (ARRAY - 1, max(Q3_COLUMNS)))
-
-    # bus lane
-    lane_left = array_right + 1.5
-    lane = {net: lane_left + k * LANE_PITCH for k, net in enumerate(LANE_NETS)}
-    reach = {net: [] for net in LANE_NETS}  # y where each lane line must reach
-
-    # a: Q1 over both Q2 rings on met3, then met2 to the lane
-    q1_x, q1_y = centre(middle, middle)
-    out_x, _ = centre(middle, ARRAY - 1)
-    via2(top, q1_x, q1_y)
-    box(top, MET3, q1_x - 0.3, q1_y - 0.3, out_x + 0.3, q1_y + 0.3)
-    via2(top, out_x, q1_y)
-    box(top, MET2, out_x - 0.3, q1_y - 0.3, lane["a"] + 0.4, q1_y + 0.3)
-    via2(top, lane["a"], q1_y)
-    reach["a"].append(q1_y)
-
-    # c: the Q3 line on met2 along the top row to the leftmost lane line
-    q3_x, q3_y = centre(ARRAY - 1, q3_low)
-    box(top, MET2, q3_x, q3_y - 0.5, lane["c"] + 0.4, q3_y + 0.5)
-    via2(top, lane["c"], q3_y)
-    reach["c"].append(q3_y)
-
-    # e2: the outer ring's right side on to the lane, above Q1's exit
-    ring_x, ring_y = centre(middle + 1, middle + 2)
-    box(top, MET2, ring_x, ring_y - 0.5, lane["e2"] + 0.4, ring_y + 0.5)
-    via2(top, lane["e2"], ring_y)
-    reach["e2"].append(ring_y)
-
-    # vss: from the met1 of a dummy in the right column, below Q1's exit
-    vss_x, vss_y = centre(middle - 2, ARRAY - 1)
-    via1(top, vss_x, vss_y)
-    box(top, MET2, vss_x - 0.3, vss_y - 0.3, lane["vss"] + 0.4, vss_y + 0.3)
-    via2(top, lane["vss"], vss_y)
-    reach["vss"].append(vss_y)
-
-    # resistor row
-    found = strings()
-    order = row_order(found)
-    row_left = lane[LANE_NETS[-1]] + 2.0
-    middle_x = [row_left + k * PITCH + W / 2 for k in range(len(order))]
-    for k in range(len(order)):
-        top.add(gdstk.Reference(segment, (row_left + k * PITCH, 0)))
-    end = L / 2 + HEAD
-    row_right = row_left + (len(order) - 1) * PITCH + W
-    box(top, RPM, row_left - 0.2, -end - 0.2, row_right + 0.2, end + 0.2)
-    box(top, PSDM, row_left - 0.2, -end - 0.2, row_right + 0.2, end + 0.2)
-
-    # terminals: (channel, x, net); channel +1 is the upper heads, -1 the lower
-    terminals = []
-    junctions = []  # (channel, string, x0, x1, net)
-    place = {(name, k): p for p, item in enumerate(order) if item for name, k in [item]}
-    for name, count, start, finish, taps in found:
-        xs = [middle_x[place[name, k]] for k in range(count)]
-        terminals.append((1, xs[0], start))
-        terminals.append((1 if count % 2 == 0 else -1, xs[-1], finish))
-        for k in range(count - 1):
-            channel = -1 if k % 2 == 0 else 1
-            junctions.append((channel, name, xs[k], xs[k + 1], taps.get(k + 1)))
-    for p, item in enumerate(order):
-        if item is None:
-            terminals += [(1, middle_x[p], "vss"), (-1, middle_x[p], "vss")]
-
-    # tracks: one per string, then one per bus net, in each channel
-    names = [name for name, *_ in found]
-    for channel in (1, -1):
-        buses = [net for net in LANE_NETS if any(c == channel and n == net for c, _, n in terminals)]
-        first = end + 0.6
-        track_y = {}
-        for k, key in enumerate(names + buses):
-            track_y[key] = channel * (first + k * TRACK_PITCH + TRACK_WIDTH / 2)
-
-        def stub(x, y):
-            box(top, MET1, x - STUB_WIDTH / 2, channel * (L / 2 + 1.5), x + STUB_WIDTH / 2, y + channel * 0.25)
-            via1(top, x, y)
-
-        for c, name, x0, x1, net in junctions:
-            if c != channel:
-                continue
-            y = track_y[name]
-            box(top, MET2, x0 - 0.25, y - TRACK_WIDTH / 2, x1 + 0.25, y + TRACK_WIDTH / 2)
-            stub(x0, y)
-            stub(x1, y)
-            if net:
-                label(top, MET2, net, (x0 + x1) / 2, y)
-        for net in buses:
-            y = track_y[net]
-            xs = [x for c, x, n in terminals if c == channel and n == net]
-            box(top, MET2, lane[net] - 0.4, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
-            via2(top, lane[net], y)
-            reach[net].append(y)
-            for x in xs:
-                stub(x, y)
-
-    # lane lines and port labels
-    for net, ys in reach.items():
-        box(top, MET3, lane[net] - LANE_WIDTH / 2, min(ys) - 0.3, lane[net] + LANE_WIDTH / 2, max(ys) + 0.3)
-        if net != "e2":
-            label(top, MET3, net, lane[net], (min(ys) + max(ys)) / 2)
-
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    return x1 - x0, y1 - y0
+def report(core):
+    lines = [f"iref_core: {core.size[0]:.2f} x {core.size[1]:.2f} um"]
+    figures = core.paths()
+    for name, ohms in figures.items():
+        lines.append(f"{name:12s} {ohms:7.3f} ohm of metal and vias (limit {LIMITS[name]:g})")
+    for (first, second), limit in MATCH.items():
+        lines.append(f"{first} - {second} {figures[first] - figures[second]:+7.3f} ohm (limit {limit:g} either way)")
+    return lines
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("output", nargs="?", default="build/layout/iref_core.gds")
     args = parser.parse_args()
-    width, height = draw(args.output)
-    print(f"iref_core: {width:.2f} x {height:.2f} um")
+    core = Core().draw()
+    core.write(args.output)
+    print("\n".join(report(core)))
