@@ -60,8 +60,7 @@ BAND = HEAD_HIGH - HEAD_LOW
 
 # Centre group, 17 places with a dummy in the middle. Each string of R1 and R3 has its centroid
 # on the middle place, and the two strings of a pair are mirror images.
-GROUP = ["R1A", "R1A", "R1B", "R1B", "R1B", "R3A", "R3B", "R3B", None,
-         "R3A", "R3A", "R3B", "R1A", "R1A", "R1A", "R1B", "R1B"]
+GROUP_SIZE = 17
 GROUP_CHAINS = {  # places in series order, and the head where the string starts
     "R1A": ([0, 1, 12, 13, 14], "bottom"),
     "R1B": ([16, 15, 4, 3, 2], "bottom"),
@@ -75,6 +74,7 @@ SLOTS = ["R1A", "R1B", "R3A", "R3B", "b", "a", "R2A", "R2B"]
 SLOT_WIDTH = {"R1A": 2.0, "R1B": 2.0, "R3A": 2.0, "R3B": 2.0, "b": 2.0, "a": 1.5, "R2A": 1.2, "R2B": 1.2}
 SLOT_SPACE = 0.5
 SLOT_START = -(HEAD_HIGH + 0.7)
+A_COLUMN = 5.0  # half the width of the met4 column from the a track up to Q1
 
 # Metal and via resistance allowed in each path, 0.1 % of its resistor, and between the legs of a pair
 LIMITS = {"R1 loop": 6.0, "R2A": 97.0, "R2B": 97.0, "R3A": 7.0, "R3B": 7.0, "Q3 emitter": 1.0}
@@ -375,7 +375,11 @@ class Core:
 
     def draw_row(self, segment):
         wing = ["A" if k % 4 in (0, 3) else "B" for k in range(WING)]
-        order = [None] + [f"R2{letter}" for letter in wing] + GROUP + \
+        group = [None] * GROUP_SIZE
+        for name, (places, _) in GROUP_CHAINS.items():
+            for place in places:
+                group[place] = name
+        order = [None] + [f"R2{letter}" for letter in wing] + group + \
                 [f"R2{'B' if letter == 'A' else 'A'}" for letter in wing] + [None]
         self.places = {place: name for place, name in enumerate(order)}
         self.group_start = 1 + WING
@@ -417,6 +421,7 @@ class Core:
                 elif name.startswith("R2") and (first < group) == (second < group):
                     self.jump(first, second, end)
                 else:
+                    assert end == "bottom", f"{name} joins {first} and {second} across the channel from its upper heads"
                     slot = name
                     for place in (first, second):
                         slot_taps[slot].append((self.x_of(place), self.riser(place, slot)))
@@ -441,10 +446,11 @@ class Core:
         slot_taps["a"].append((0.0, ("slot", "a", "column")))
         low, high = self.slot_y("a")
         _, centre_y = self.array_centre
-        self.box("met4", -3.0, low, 3.0, centre_y + 2.5)
-        self.cut_array("via3", -3.0, low, 3.0, high, ("slot", "a", "column"), ("met4", "a", "bottom"))
+        self.box("met4", -A_COLUMN, low, A_COLUMN, centre_y + 2.5)
+        self.cut_array("via3", -A_COLUMN, low, A_COLUMN, high, ("slot", "a", "column"), ("met4", "a", "bottom"))
         self.cut_array("via3", -2.5, centre_y - 2.5, 2.5, centre_y + 2.5, ("met3", "a"), ("met4", "a", "top"))
-        network.strap("met4", ("met4", "a", "bottom"), ("met4", "a", "top"), centre_y - (low + high) / 2, 6.0)
+        network.strap("met4", ("met4", "a", "bottom"), ("met4", "a", "top"), centre_y - (low + high) / 2,
+                      2 * A_COLUMN)
 
         for slot, taps in slot_taps.items():
             self.track(slot, taps)
@@ -519,7 +525,8 @@ class Core:
         network.strap("met1", ("met1", last, "bottom"), ("met1", last, "top"), 2 * HEAD_MIDDLE, 2 * HALF)
 
         # middle dummy: both heads to the array's met1 frames
-        middle = self.group_start + GROUP.index(None)
+        middle = self.group_start + GROUP_SIZE // 2
+        assert self.places[middle] is None
         x0, _, x1, _ = self.head_box(middle, "top")
         self.box("met1", x0, -HEAD_HIGH, x1, ARRAY_BOTTOM + 0.6)
 
@@ -541,6 +548,7 @@ class Core:
         figures["R1 loop"] = network.drop({"b": 1.0}, {node: 1.0 / len(q2) for node in q2}, {"R1A", "R1B"}, "b", q2)
         for leg in ("A", "B"):
             figures[f"R2{leg}"] = network.drop({"a": 1.0, "b": 1.0}, {"vss": 2.0}, {"R2A", "R2B"}, leg.lower(), "vss")
+        for leg in ("A", "B"):
             figures[f"R3{leg}"] = network.drop({"c": 2.0}, {"a": 1.0, "b": 1.0}, {"R3A", "R3B"}, "c", leg.lower())
         figures["Q3 emitter"] = network.drop({"c": 1.0}, {node: 1.0 / len(q3) for node in q3}, set(), "c", q3)
         return figures
@@ -560,13 +568,26 @@ class Core:
         self.library.write_gds(output)
 
 
-def report(core):
-    lines = [f"iref_core: {core.size[0]:.2f} x {core.size[1]:.2f} um"]
-    figures = core.paths()
-    for name, ohms in figures.items():
-        lines.append(f"{name:12s} {ohms:7.3f} ohm of metal and vias (limit {LIMITS[name]:g})")
+def violations(figures):
+    """Paths over their limit and pairs that do not match, as lines of text."""
+    found = []
+    for name, limit in LIMITS.items():
+        if name not in figures:
+            found.append(f"{name}: no figure")
+        elif not figures[name] <= limit:
+            found.append(f"{name}: {figures[name]:.3f} ohm, over {limit:g}")
     for (first, second), limit in MATCH.items():
-        lines.append(f"{first} - {second} {figures[first] - figures[second]:+7.3f} ohm (limit {limit:g} either way)")
+        if first in figures and second in figures and not abs(figures[first] - figures[second]) <= limit:
+            found.append(f"{first} and {second} differ by {abs(figures[first] - figures[second]):.3f} ohm, over {limit:g}")
+    return found
+
+
+def report(core, figures):
+    lines = [f"iref_core: {core.size[0]:.2f} x {core.size[1]:.2f} um", "metal and vias in each path (ohm):"]
+    for name, ohms in figures.items():
+        lines.append(f"  {name:12s} {ohms:7.3f}  limit {LIMITS[name]:g}")
+    for (first, second), limit in MATCH.items():
+        lines.append(f"  {first} - {second}  {figures[first] - figures[second]:+7.3f}  limit {limit:g} either way")
     return lines
 
 
@@ -576,4 +597,8 @@ if __name__ == "__main__":
     args = parser.parse_args()
     core = Core().draw()
     core.write(args.output)
-    print("\n".join(report(core)))
+    figures = core.paths()
+    print("\n".join(report(core, figures)))
+    broken = violations(figures)
+    if broken:
+        sys.exit("wiring rule broken: " + "; ".join(broken))
