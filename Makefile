@@ -4,7 +4,7 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl layout core test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main signoff clean
 
 all: tables check-netlists rtl layout
 
@@ -52,9 +52,20 @@ main: rtl
 signoff: all
 	signoff run signoff/iref.toml -j $(JOBS)
 
+layout-figure: layout
+	$(PYTHON) layout/plot_core.py build/layout/iref_core.gds doc/figures/iref_core_layout.png
+
 # the drawn core alone: DRC, LVS, extraction, its bench and its fault
 core: layout
 	signoff run signoff/iref_core.toml -j $(JOBS)
+
+# Outside CI: the core bench over temperature on the resistance-and-capacitance extraction, then on
+# the capacitance-only one that sign-off uses. Each RC point takes several minutes of ngspice.
+CORE_TEMPS = -40,-15,10,35,60,85
+
+core-rc: layout
+	signoff sim layout/iref_core_rc.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_rc -j $(JOBS)
+	signoff sim signoff/iref_core.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_c -j $(JOBS)
 
 clean:
 	rm -rf build
