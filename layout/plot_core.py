@@ -64,7 +64,7 @@ def legend(layout, cell, layers):
         top = box.bottom * units - 6.0 - (index // columns) * 10.0
         cell.shapes(layer).insert(db.Box(int(x / units), int((top - 6) / units), int((x + 8) / units), int(top / units)))
         text = db.Text(name, db.Trans(int((x + 10) / units), int((top - 5.5) / units)))
-        text.size = int(5.0 / units)
+        text.size = int(6.0 / units)
         cell.shapes(text_layer).insert(text)
     return text_layer
 
