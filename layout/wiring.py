@@ -1,4 +1,6 @@
 import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import spsolve
 
 # SHEETS AND CUTS
 # The kit's typical wiring figures (res_typical__cap_typical.spice): ohm a square, ohm a cut
@@ -69,7 +71,7 @@ class Network:
             raise ValueError("injected currents do not sum to zero")
 
         index = {node: k for k, node in enumerate(sorted(reach - {reference}, key=str))}
-        conductance = np.zeros((len(index), len(index)))
+        rows, columns, values = [], [], []
         for a, b, ohms in edges:
             if a not in reach or a == b:
                 continue
@@ -78,14 +80,19 @@ class Network:
             g = 1.0 / ohms
             for node, other in ((a, b), (b, a)):
                 if node in index:
-                    conductance[index[node], index[node]] += g
+                    rows.append(index[node])
+                    columns.append(index[node])
+                    values.append(g)
                     if other in index:
-                        conductance[index[node], index[other]] -= g
+                        rows.append(index[node])
+                        columns.append(index[other])
+                        values.append(-g)
+        conductance = coo_matrix((values, (rows, columns)), shape=(len(index), len(index))).tocsc()
         current = np.zeros(len(index))
         for node, amps in injected.items():
             if node in index:
                 current[index[node]] += amps
-        voltage = np.linalg.solve(conductance, current)
+        voltage = np.atleast_1d(spsolve(conductance, current))
         result = {node: voltage[k] for node, k in index.items()}
         result[reference] = 0.0
         return {node: result[root(node)] for node in set(parent) | set(result) | set(injections) if root(node) in result}

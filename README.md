@@ -80,6 +80,8 @@ The drawn core alone, with its DRC, LVS, extraction, bench and planted fault
     make core
 
 `make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
+`make core-rc`, outside CI, runs the drawn core's bench over temperature on a
+resistance-and-capacitance extraction against the capacitance-only one (`doc/notes/layout.rst`).
 
 The project needs `signoff`, the sign-off tool installed on these machines. It runs the benches
 under `benches/` at the corners of `signoff/iref.limits.toml` and holds each figure to the
