@@ -39,7 +39,7 @@ build/rtl/iref_trim_cosim.vvp: rtl/iref_trim_cosim.sv rtl/iref_trim.sv
 # drawn core, from the same constants as its netlist
 layout: build/layout/iref_core.gds
 
-build/layout/iref_core.gds: layout/draw_core.py scripts/make_core.py
+build/layout/iref_core.gds: layout/draw_core.py layout/wiring.py scripts/make_core.py
 	$(PYTHON) layout/draw_core.py $@
 
 test: rtl
