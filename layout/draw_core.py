@@ -168,16 +168,13 @@ class Core:
         return (x - HALF, min(side(end) * HEAD_LOW, side(end) * HEAD_HIGH),
                 x + HALF, max(side(end) * HEAD_LOW, side(end) * HEAD_HIGH))
 
-    def head_node(self, layer, place, end):
-        return (layer, place, end)
-
     def bridge(self, first, second, end):
         """Adjacent heads joined on met1."""
         x0, y0, _, y1 = self.head_box(first, end)
         x1 = self.head_box(second, end)[2]
         self.box("met1", x0, y0, x1, y1)
-        self.network.strap("met1", ("met1", first, end), ("met1", second, end), abs(self.x_of(second) - self.x_of(first)),
-                           BAND)
+        self.network.strap("met1", ("met1", first, end), ("met1", second, end),
+                           abs(self.x_of(second) - self.x_of(first)), BAND)
 
     def lift(self, place, end, layers):
         """A stack of head-sized pads over one head, up to the last of `layers`."""
@@ -320,7 +317,7 @@ class Core:
 
         # vss: a met2 strip over the bottom row, on via arrays along every frame band beneath it
         self.vss_strip = (ARRAY_BOTTOM + ring, ARRAY_BOTTOM + PNP_SIZE - ring)
-        self.box("met2", left + ring, *self.vss_strip[:1], right - ring, self.vss_strip[1])
+        self.box("met2", left + ring, self.vss_strip[0], right - ring, self.vss_strip[1])
         for column in range(COLUMNS):
             x = left + column * PNP_PITCH
             for low, high in ((ring, FRAME_HOLE[0]), (FRAME_HOLE[1], PNP_SIZE - ring)):
@@ -400,7 +397,7 @@ class Core:
             self.chains[name] = ([self.group_start + place for place in group_places], start)
         for name, (places, start) in self.chains.items():
             end = start
-            for index, place in enumerate(places):
+            for place in places:
                 self.network.body(("T", place, end), ("T", place, opposite(end)), SEGMENT_OHMS, name)
                 for head in (end, opposite(end)):
                     self.network.cuts("mcon", ("T", place, head), ("met1", place, head), self.mcon_count)
@@ -414,7 +411,7 @@ class Core:
         # series joins
         for name, (places, start) in self.chains.items():
             end = start
-            for index, (first, second) in enumerate(zip(places, places[1:])):
+            for first, second in zip(places, places[1:]):
                 end = opposite(end)
                 if abs(second - first) == 1:
                     self.bridge(first, second, end)
@@ -425,7 +422,6 @@ class Core:
                     slot = name
                     for place in (first, second):
                         slot_taps[slot].append((self.x_of(place), self.riser(place, slot)))
-            self.chains[name] = (places, start)
 
         # ends of each string: (place, head)
         ends = {}
@@ -482,11 +478,9 @@ class Core:
                 previous, previous_y = ("met5", row, column), y
 
         # e2: R1's ends up to the Q2 columns on met3
-        self.e2_heads = []
         for place, head in (ends["R1A"][1], ends["R1B"][1]):
             assert head == "top"
             self.lift(place, head, [("via1", "met2"), ("via2", "met3")])
-            self.e2_heads.append(place)
             x = self.x_of(place)
             sign = 1 if x > 0 else -1
             column = 2 if sign < 0 else COLUMNS - 3
@@ -577,8 +571,10 @@ def violations(figures):
         elif not figures[name] <= limit:
             found.append(f"{name}: {figures[name]:.3f} ohm, over {limit:g}")
     for (first, second), limit in MATCH.items():
-        if first in figures and second in figures and not abs(figures[first] - figures[second]) <= limit:
-            found.append(f"{first} and {second} differ by {abs(figures[first] - figures[second]):.3f} ohm, over {limit:g}")
+        if first in figures and second in figures:
+            difference = abs(figures[first] - figures[second])
+            if not difference <= limit:
+                found.append(f"{first} and {second} differ by {difference:.3f} ohm, over {limit:g}")
     return found
 
 

@@ -62,7 +62,8 @@ def legend(layout, cell, layers):
     for index, ((name, _, _), layer) in enumerate(zip(ROLES, layers)):
         x = box.left * units + (index % columns) * step
         top = box.bottom * units - 6.0 - (index // columns) * 10.0
-        cell.shapes(layer).insert(db.Box(int(x / units), int((top - 6) / units), int((x + 8) / units), int(top / units)))
+        swatch = db.DBox(x, top - 6, x + 8, top)
+        cell.shapes(layer).insert(swatch.to_itype(units))
         text = db.Text(name, db.Trans(int((x + 10) / units), int((top - 5.5) / units)))
         text.size = int(6.0 / units)
         cell.shapes(text_layer).insert(text)

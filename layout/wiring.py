@@ -95,7 +95,8 @@ class Network:
         voltage = np.atleast_1d(spsolve(conductance, current))
         result = {node: voltage[k] for node, k in index.items()}
         result[reference] = 0.0
-        return {node: result[root(node)] for node in set(parent) | set(result) | set(injections) if root(node) in result}
+        nodes = set(parent) | set(result) | set(injections)
+        return {node: result[root(node)] for node in nodes if root(node) in result}
 
     def drop(self, sources, sinks, owners, start, end):
         """Metal and via resistance between two points, with the bodies of `owners` carrying one
