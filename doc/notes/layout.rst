@@ -2,25 +2,29 @@ Core layout
 ===========
 
 The core is drawn by ``layout/draw_core.py`` with gdstk, and ``make layout`` writes it to
-``build/layout/iref_core.gds`` (``make all`` does too). The script imports the segment counts,
-SEGMENT_W and SEGMENT_L from ``scripts/make_core.py``, so the drawing follows the netlist when the
-core is retuned. Only straight straps are drawn, and no router is used.
+``build/layout/iref_core.gds`` (``make all`` does too). The script takes the segment counts, the
+tap and the segment size from ``scripts/make_core.py``, so the drawing follows the netlist. It
+draws straight straps only, and every strap and via array that it draws also goes into a
+resistor network, from which it prints the metal and via resistance of each path and stops if a
+path breaks its rule (see Wiring).
 
-The block is a PNP array on the left, a lane of vertical met3 lines in the middle, and one row of
-res_high_po segments on the right. With R2 at 40 segments a leg, its bounding box is 391.3 by
-55.7 um (21,793 um2). The DRC, LVS and wiring figures below were taken with R2 at 33 segments.
-The sign-off run checks the present layout.
+The block is a 10 by 8 PNP array sitting over the middle of one row of 99 res_high_po segments.
+R1 and the R3 legs form a group of 17 places at the centre of the row, right under the array,
+and the R2 legs fill the row on both sides. A channel of met3 tracks runs under the row. The
+bounding box is 329.6 by 100.8 um (33,229 um2). The first drawing was 391 by 56 um; the array
+over the row costs area, but it puts R1's top, R1's bottom and Q1 within 40 um of each other.
 
 .. image:: ../figures/iref_core_layout.png
 
-The figure is made from the GDS by KLayout::
-
-    klayout -zz -r layout/plot_core.py -rd gds=build/layout/iref_core.gds -rd png=doc/figures/iref_core_layout.png
+The figure comes from ``make layout-figure`` (``layout/plot_core.py``, KLayout), which shades
+each unit and segment body by its role over the outlines of met1 to met5.
 
 Ports
 -----
 
-Every port is labelled in the top cell, on the metal that carries it.
+Every port is labelled in the top cell. The label is where a source feeds the node and where the
+amplifier or the start-up senses it in an extraction, so each sits where the wiring carries least
+of the other branches' currents.
 
 .. list-table::
    :header-rows: 1
@@ -29,89 +33,181 @@ Every port is labelled in the top cell, on the metal that carries it.
      - Layer
      - Where
    * - a
-     - met3
-     - lane line of node a (Q1 emitters, R2A, R3A)
+     - met2
+     - centre of the plate that joins Q1's four emitters
    * - b
      - met3
-     - lane line of node b (R1, R2B, R3B)
+     - middle of the b track, halfway between the tops of R1's two strings
    * - c
-     - met3
-     - lane line of node c (Q3 emitters, R3A, R3B)
+     - met5
+     - middle of the bar over the group's upper heads, halfway between the R3 legs
    * - ta
-     - met2
-     - the R2A junction track at the start-up tap
+     - met1
+     - the join of R2A at 19 segments above ground
    * - vss
-     - met3
-     - lane line of the ground (bases, collectors, R2 ends, dummies)
+     - met2
+     - middle of the strip over the array's bottom row
 
 The substrate is vss, reached through the PNP collector rings. There is no second ground.
 
 PNP array
 ---------
 
-The array is 8 by 8 units of the kit's ``sky130_fd_pr__rf_pnp_05v5_W3p40L3p40`` at 7.0 um
-pitch, 55.7 um square, placed as cell references. Q1 is the 2 by 2 block in the centre and the 32
-Q2 units fill the rest of the inner 6 by 6, so both share one centroid. In the outer ring, Q3 takes
-the middle four units of the top row, and the other 24 units are dummies with emitter, base and
-collector on vss.
+The array holds 80 units of the kit's ``sky130_fd_pr__rf_pnp_05v5_W3p40L3p40`` at 7.0 um pitch
+(69.7 by 55.7 um). The inner 8 by 8 is the first drawing's array: Q1 is the centre 2 by 2 and the
+32 Q2 units fill the rest of the inner 6 by 6, so both have their centroid at the array's centre.
+Q3 takes the two middle units of the left and right columns of that 8 by 8, and a dummy column
+on each side keeps a dummy outside every Q3 unit. Q3's centroid is the array's centre too. The
+other 40 units are dummies with emitter, base and collector on vss.
 
-- Each unit gets mcon on its base and collector rings and a met1 frame over both. The frames are
-  joined on met1 across the gaps, so the whole array's met1 is vss apart from the emitters.
-- The Q1 emitters are joined by a met2 ring through their centres. Q1 leaves it on met3 over both
-  Q2 rings and drops to met2 in the dummy column on the right.
-- The Q2 emitters are joined by two concentric met2 rings through their centres, linked twice on
-  each side. The outer ring's right side runs on to the lane as e2.
-- The Q3 emitters are joined by a met2 line along the top row, which runs on to the leftmost lane
-  line.
-- PSDM is filled in the 0.3 um gaps between units (see ``doc/failures/pnp_implant_spacing.rst``).
+- Base and collector rings carry mcon and a met1 frame, and the frames are joined across the
+  gaps, so the array's met1 is vss apart from the emitters.
+- A met2 strip over the bottom row reaches the frames through 1200 via1 cuts, and the vss port
+  and the vss tracks land on it.
+- Every active emitter has 81 via1 cuts to a met2 pad. Q1's four pads sit on one met2 plate.
+- Each Q2 pad has 49 via2 cuts to a met3 stripe along its row. A 5.4 um met3 column at each side
+  joins the stripes and runs down to R1's e2 end.
+- Each Q3 unit stacks pads up to met5 (49 via2, 49 via3, 4 via4 cuts).
+- PSDM fills the 0.3 um gaps between units (``doc/failures/pnp_implant_spacing.rst``).
 
 Resistor row
 ------------
 
-The row holds 96 segments (82 when R2 was 33) and one dummy at each end, at 3.33 um pitch (0.48 um between poly
-edges). Each segment is drawn from the kit's layers:
+Each segment is poly 2.85 um wide with its POLYRES marker exactly SEGMENT_L long, heads of
+2.08 um with four 0.19 by 2.0 um licon slots and 48 mcon cuts under a met1 head, and NPC around
+it. One RPM and PSDM rectangle covers the row. Magic names the device
+``sky130_fd_pr__res_high_po_2p85`` with l equal to the marker's length.
 
-- poly 2.85 um wide, with the POLYRES marker (66/13) exactly SEGMENT_L long
-- heads of 2.08 um at each end, each with four 0.19 by 2.0 um licon slots, li, mcon and met1
-- NPC 0.095 um around the poly, and one RPM and PSDM rectangle 0.2 um around the row
-
-Magic recognises the body as xhrpoly (RPM, POLYRES, poly, PSDM and NPC, less the heads) and reports
-l as the body length plus 0.16 um. The body stops 0.08 um inside each end of the marker, so the
-extracted l equals the marker's length, SEGMENT_L, and w is the poly width. Magic names the device
-``sky130_fd_pr__res_high_po_2p85``, the kit's model of that width.
-
-The order along the row spreads every string evenly. Segment k of a string of n sits near
-(k + 1/2)/n of the row, and equal places are broken in one fixed order of strings on the left half
-and in the reverse order on the right half. The sequence is then mirrored about its middle, and
-each string's centroid lies within 0.3 pitch of the row's centre:
+The group holds R1A, R1B, R3A and R3B on places 0 to 16, with a dummy on place 8, the row's
+centre:
 
 .. list-table::
    :header-rows: 1
 
+   * - Place
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
    * - String
-     - Segments
-     - Centroid offset (pitch)
-   * - R2A, R2B
-     - 40 each
-     - 0, 0
-   * - R1A, R1B
-     - 5 each
-     - -0.3, +0.3
-   * - R3A, R3B
-     - 3 each
-     - -0.17, +0.17
+     - 1A
+     - 1A
+     - 1B
+     - 1B
+     - 1B
+     - 3A
+     - 3B
+     - 3B
+     - D
+     - 3A
+     - 3A
+     - 3B
+     - 1A
+     - 1A
+     - 1A
+     - 1B
+     - 1B
 
-Series connections alternate between the upper and lower heads. Each string has its own met2 track
-in each channel, so its junctions never cross another string's. The nets a, b, c, e2 and vss have
-bus tracks in each channel where they have heads, and every bus track ends on its own met3 lane
-line. The junction at ta carries the port label, and the matching junction of R2B (tb) has none.
+Every string in the group has its centroid on place 8, and R1B and R3B are the mirror images of
+R1A and R3A. A string of five or three segments can only centre on a place, not between two,
+which is why the middle place is a dummy. Of all mirror-symmetric orders with those centroids,
+this one has the shortest joins.
 
-Results
--------
+Each side of the group holds 20 segments of each R2 leg, in groups of four (ABBA on the left,
+BAAB on the right), so R2A and R2B also share the row's centre. Both legs start at the left end
+(a and b), cross under the group and end at the right end (vss). The row ends in a dummy segment
+on each side. Dummies have both heads on vss through a met1 strap over their body.
 
-All from the ``signoff run signoff/iref_core.toml`` of the clean-clone CI run of commit fff464c
-(2026-12-26), on the core with four Q1 units, which ended SIGNOFF PASS. The wiring capacitance is
-from the same check run by hand on commit 86e6b3e, since the layout did not change between them:
+Joins:
+
+- Neighbouring heads of one string are joined on met1 over the whole head.
+- In the R2 wings, heads three places apart are joined on a met2 strap in the head band, over the
+  other leg's met1 join. Both legs have 19 of each kind, split alike between upper and lower
+  heads.
+- In the group, and where the R2 legs cross it, a met2 riser (48 via1 and 14 to 28 via2 cuts)
+  takes the head down to its own met3 track. The tracks are, from the row outwards: R1A, R1B,
+  R3A, R3B, b, a, R2A crossing, R2B crossing.
+
+No join runs on li1.
+
+Wiring
+------
+
+The nets run on:
+
+- a: the Q1 plate, a 10 um met4 column over the middle dummy down to the a track, and the a
+  track to R3A's end and R2A's top.
+- b: one met3 track joining R1's two tops, R3B's end and R2B's top.
+- c: a met5 bar over the group's upper heads, stacked down to both R3 starts, with a 4 um met5
+  column at each side up to the Q3 units.
+- e2: R1's lower ends stacked up to met3, the two met3 columns and the stripes of the Q2 rows.
+- vss: a met3 track over each wing's upper heads from the end dummy to a corner of the array,
+  and the strip over the array's bottom row. R2's ends reach it through the right dummy.
+
+The script counts each strap as sheet resistance times length over width, centre to centre, and
+each via array as the kit's cut resistance over the number of cuts. It then solves the network
+with the segment bodies of one path (2.42 kohm each) and takes the drop at the ports less the
+drop with every metal join shorted. R2's two legs are solved together, so their shared return is
+counted with both currents, and so are R3's. R1's loop runs from the b port to the 32 Q2
+emitters, averaged. Figures of ``python3 layout/draw_core.py`` on commit d896a2f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Metal and vias (ohm)
+     - Rule (ohm)
+   * - R1's loop, b port to the Q2 emitters
+     - 3.01
+     - 6
+   * - R2A, a port to vss port
+     - 52.49
+     - 97
+   * - R2B, b port to vss port
+     - 50.55
+     - 97
+   * - R3A, c port to a port
+     - 4.82
+     - 7
+   * - R3B, c port to b port
+     - 4.43
+     - 7
+   * - Q3, c port to its four emitters
+     - 0.29
+     - 1
+
+R2A and R2B differ by 1.94 ohm and R3A and R3B by 0.39 ohm, against 9.7 and 0.7 ohm (a tenth of
+the rule) in the test. The difference is the a column, which carries R3A's and R2A's currents up
+to Q1 and has no twin on the b side.
+
+The figures leave out three things. The li1 between the licon slots and the mcon array of a head
+is not counted. Each path is solved with its own currents only, so the drop that another branch's
+current makes in a shared piece (R2B's current in the b track, for example) is not in it. The
+figures are for 27 C, and the metal's temperature coefficient is left to the extraction below.
+
+``tests/test_layout.py`` holds every path to its rule and the pairs to their match, checks the
+solver on networks with a known answer, and asserts what LVS can't see: Q1, Q2 and Q3 share a
+centroid, and so do R2A and R2B, R1A and R1B, R3A and R3B, with R1 and R3 on R2's centroid. It
+also checks the device counts against ``scripts/make_core.py``, the dummies outside Q3 and the
+port places.
+
+Checks
+------
+
+From ``signoff run signoff/iref_core.toml -j 2`` on commit d896a2f, which ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -127,17 +223,16 @@ from the same check run by hand on commit 86e6b3e, since the layout did not chan
      - 0 errors
    * - LVS against ``ip/iref_core.spice``
      - Magic extraction, netgen
-     - match, 136 devices (40 PNPs, 96 segments) and 5 ports, dummies dropped
+     - match, 179 devices drawn (80 PNPs, 99 segments), dummies dropped
    * - Wiring capacitance
      - Magic, capacitance only
-     - 609.4 fF
+     - 614.6 fF
    * - Planted fault ``open_q2_emitter``
-     - lvs
-     - caught
+     - LVS
+     - caught: four PNPs whose emitters reach no port
 
-The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at 119/26.83 of
-it, as the source strips do, and sweeps that current. ``core_balance`` is the current where a
-equals b, which is the branch current that the loop settles to. Limits are 9 to 14 uA.
+The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at
+119/26.83 of it, and reports the current at which a equals b. Limits are 9 to 14 uA.
 
 .. list-table::
    :header-rows: 1
@@ -146,26 +241,97 @@ equals b, which is the branch current that the loop settles to. Limits are 9 to 
      - Balance (uA)
      - Node a at balance (mV)
    * - tt
-     - 10.97
+     - 10.973
      - 700.8
    * - ss_cold
-     - 9.67
+     - 9.669
      - 816.8
    * - ff_hot
-     - 12.77
+     - 12.768
      - 595.0
 
-Every whole-circuit bench of ``signoff/iref.toml`` runs on this extraction, through the core's
-``layout`` key.
+Every whole-circuit bench of ``signoff/iref.toml`` runs on the capacitance-only extraction,
+through the core's ``layout`` key.
+
+Resistance over temperature
+---------------------------
+
+The sign-off extraction has no resistance, so ``make core-rc`` runs the core bench at tt from -40
+to 85 C on a resistance-and-capacitance extraction (``layout/iref_core_rc.toml``, a copy of the
+core's configuration with ``parasitics = "rc"``, kept out of ``signoff/`` so that CI does not run
+it) and then on the capacitance-only one. The commands are::
+
+    signoff sim layout/iref_core_rc.toml core --corner tt --at temp=-40,-15,10,35,60,85 -j 2
+    signoff sim signoff/iref_core.toml core --corner tt --at temp=-40,-15,10,35,60,85 -j 2
+
+On commit 442dacf (drawing as on d896a2f), at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - RC (uA)
+     - C only (uA)
+     - RC against C only
+     - First drawing, RC against C only
+   * - -40
+     - 10.901
+     - 10.946
+     - -0.411 %
+     - -2.403 %
+   * - -15
+     - 10.918
+     - 10.961
+     - -0.392 %
+     - -2.482 %
+   * - 10
+     - 10.930
+     - 10.971
+     - -0.374 %
+     - -2.552 %
+   * - 35
+     - 10.934
+     - 10.973
+     - -0.355 %
+     - -2.625 %
+   * - 60
+     - 10.928
+     - 10.965
+     - -0.337 %
+     - -2.672 %
+   * - 85
+     - 10.912
+     - 10.948
+     - -0.329 %
+     - -2.731 %
+
+The last column is the same pair of commands on commit 4687939, the first drawing. The RC
+branch's span against the capacitance-only one is 0.082 % over 125 C, 6.6 ppm/C (26 ppm/C on the
+first drawing). Both figures miss the bar of 0.3 % and 2 ppm/C as extracted. Each RC point took
+about nine minutes of ngspice on this drawing.
+
+The shift does not come from the drawn wiring. Solving the extracted resistor network the way
+the script solves its own gives the script's figure for every path plus about 2.6 ohm at every
+resistor head and about 24 ohm at every PNP emitter (R2A 261 ohm against 52, R3A 20.5 against
+4.8, Q3 6.3 against 0.3). Those are the contacts inside the devices' own terminals: Magic charges
+each head's licon slots at 152 ohm for every 0.17 um square of contact, and each emitter's
+diffusion contacts likewise, while the kit's models already hold them in the head resistance of
+res_high_po and in the PNP's re (5.38 ohm), rb and rc. A copy of the RC netlist with every
+resistor that touches a device terminal set to 1 mohm balances at 10.945 uA at -40 C and
+10.947 uA at 85 C, -0.009 % from the capacitance-only core at both ends. That copy also drops the
+first strap from each terminal (the met1 joins among them), so a little of the drawn wiring goes
+with the contacts. The script puts the whole drawn wiring at 0.05 to 0.07 % of each resistor.
+The runs are in ``doc/failures/rc_extraction_device_contacts.rst``.
+
+The extracted wires carry no temperature coefficient, so this record cannot show the metal's
+3.2e-3 against the body's 0.514e-3. At the script's 0.05 % of R1 and 0.066 % of R3, that
+difference is worth about 1.4 and 1.8 ppm/C on the resistor's value, not simulated.
 
 Not done
 --------
 
-- The row is one line of 98 segments, so the block is 7.0 times as long as it is tall. Folding it
-  into two rows would give roughly 230 by 75 um, at the cost of a junction between rows for every
-  string.
 - There is no guard ring or substrate tap along the resistor row. Its substrate is tied only
-  through the PNP collectors, up to 290 um away.
-- One dummy segment at each end, and no dummy rows above or below the segments.
+  through the PNP collectors.
+- One dummy segment at each end of the row, and none above or below it.
 - Antenna and density rules were not run, and no LEF is written.
-- The core bench has no mismatch samples, and wire resistance is not extracted.
+- The core bench has no mismatch samples.
