@@ -13,8 +13,7 @@ head, which Magic charges at 152 ohm for every 0.17 um square of contact (``cont
 the kit's Magic technology file). The second is the emitter's diffusion contacts in the kit's PNP
 cell. The kit's models already hold both: res_high_po's head resistance is part of the segment,
 and the W3p40L3p40 card has re = 5.38, rb = 73.32 and rc = 100 ohm. So the extraction counts them
-twice, and as fixed resistors, which is also why the error shrinks toward 85 C while the bodies'
-resistance grows.
+twice.
 
 Runs, all at tt with the core bench:
 
@@ -25,8 +24,9 @@ Runs, all at tt with the core bench:
 - The schematic with a resistor added at each head or each emitter, to see which moves what:
   2.6 ohm at every head, -0.228 % at -40 and 85 C; 24 ohm at each Q1 emitter, +0.155 and
   +0.100 %; at each Q2 emitter, 0.000 and -0.046 %; at each Q3 emitter, -0.183 and -0.192 %.
-  These do not add up to the record's trend with temperature, so the bases and collectors, which
-  the extraction also charges (10 to 68 ohm from a ring terminal to the vss port), take part too.
+  These do not add up to the record's trend with temperature. The bases and collectors, which
+  the extraction also charges (10 to 68 ohm from a ring terminal to the vss port), were not run
+  apart.
 
 These ran outside the project's configurations, on copies in a scratch folder, and are not a make
 target.
