@@ -207,7 +207,8 @@ port places.
 Checks
 ------
 
-From ``signoff run signoff/iref_core.toml -j 2`` on commit d896a2f, which ended SIGNOFF PASS:
+From ``signoff run signoff/iref_core.toml -j 2`` on commit f77c263 (the drawing of d896a2f), which
+ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
