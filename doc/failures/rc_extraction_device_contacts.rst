@@ -3,15 +3,14 @@ RC extraction charges the devices' own contacts
 
 Seen: on the redrawn core, whose wiring the layout script puts at 0.05 to 0.07 % of each
 resistor, ``make core-rc`` still gave a branch 0.411 % low at -40 C and 0.329 % low at 85 C
-against the capacitance-only extraction (commit 442dacf), which misses the bar of 0.3 % and
-2 ppm/C.
+against the capacitance-only extraction (commits d896a2f and 442dacf, one drawing), which misses
+the bar of 0.3 % and 2 ppm/C.
 
 Cause: Magic's resistance extraction puts resistors inside the devices' terminals. Solved like the
 script's own network, the extracted one gives every path the script's figure plus about 2.6 ohm
 at each resistor head and about 24 ohm at each PNP emitter. The first is the licon slots of the
-head, which Magic charges at 152 ohm for every 0.17 um square of contact (``contact pc,xpc`` in
-the kit's Magic technology file). The second is the emitter's diffusion contacts in the kit's PNP
-cell. The kit's models already hold both: res_high_po's head resistance is part of the segment,
+head, which the kit's Magic technology file charges 152 ohm a cut (``contact pc,xpc``). The second
+is the emitter's diffusion contacts in the kit's PNP cell, at 585 ohm a cut (``contact pdc``). The kit's models already hold both: res_high_po's head resistance is part of the segment,
 and the W3p40L3p40 card has re = 5.38, rb = 73.32 and rc = 100 ohm. So the extraction counts them
 twice.
 

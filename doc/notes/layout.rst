@@ -4,15 +4,16 @@ Core layout
 The core is drawn by ``layout/draw_core.py`` with gdstk, and ``make layout`` writes it to
 ``build/layout/iref_core.gds`` (``make all`` does too). The script takes the segment counts, the
 tap and the segment size from ``scripts/make_core.py``, so the drawing follows the netlist. It
-draws straight straps only, and every strap and via array that it draws also goes into a
-resistor network, from which it prints the metal and via resistance of each path and stops if a
-path breaks its rule (see Wiring).
+draws straight straps only. The straps and via arrays of every current path also go into a
+resistor network, from which the script prints the metal and via resistance of each path, and it
+stops if a path breaks its rule (see Wiring).
 
 The block is a 10 by 8 PNP array sitting over the middle of one row of 99 res_high_po segments.
 R1 and the R3 legs form a group of 17 places at the centre of the row, right under the array,
 and the R2 legs fill the row on both sides. A channel of met3 tracks runs under the row. The
-bounding box is 329.6 by 100.8 um (33,229 um2). The first drawing was 391 by 56 um; the array
-over the row costs area, but it puts R1's top, R1's bottom and Q1 within 40 um of each other.
+bounding box is 329.6 by 100.8 um (33,229 um2), against 391 by 56 um for the first drawing. The
+array over the row costs area, but it puts R1 and the R3 legs right under Q1, Q2 and Q3, so
+their joins to the PNPs are short.
 
 .. image:: ../figures/iref_core_layout.png
 
@@ -153,7 +154,7 @@ The nets run on:
 - b: one met3 track joining R1's two tops, R3B's end and R2B's top.
 - c: a met5 bar over the group's upper heads, stacked down to both R3 starts, with a 4 um met5
   column at each side up to the Q3 units.
-- e2: R1's lower ends stacked up to met3, the two met3 columns and the stripes of the Q2 rows.
+- e2: R1's e2 ends (upper heads) stacked up to met3, the two met3 columns and the stripes of the Q2 rows.
 - vss: a met3 track over each wing's upper heads from the end dummy to a corner of the array,
   and the strip over the array's bottom row. R2's ends reach it through the right dummy.
 
@@ -190,8 +191,8 @@ emitters, averaged. Figures of ``python3 layout/draw_core.py`` on commit d896a2f
      - 1
 
 R2A and R2B differ by 1.94 ohm and R3A and R3B by 0.39 ohm, against 9.7 and 0.7 ohm (a tenth of
-the rule) in the test. The difference is the a column, which carries R3A's and R2A's currents up
-to Q1 and has no twin on the b side.
+the rule) in the test. R3's difference is mostly the a column, which carries R3A's current up to
+Q1 and has no twin on the b side. R2's is mostly the a track, which is narrower than the b track.
 
 The figures leave out three things. The li1 between the licon slots and the mcon array of a head
 is not counted. Each path is solved with its own currents only, so the drop that another branch's
@@ -265,7 +266,8 @@ it) and then on the capacitance-only one. The commands are::
     signoff sim layout/iref_core_rc.toml core --corner tt --at temp=-40,-15,10,35,60,85 -j 2
     signoff sim signoff/iref_core.toml core --corner tt --at temp=-40,-15,10,35,60,85 -j 2
 
-On commit 442dacf (drawing as on d896a2f), at tt:
+The RC run was on commit d896a2f and the capacitance-only one on 442dacf, which draws the same
+core, both at tt:
 
 .. list-table::
    :header-rows: 1
@@ -314,10 +316,10 @@ about nine minutes of ngspice on this drawing.
 The shift does not come from the drawn wiring. Solving the extracted resistor network the way
 the script solves its own gives the script's figure for every path plus about 2.6 ohm at every
 resistor head and about 24 ohm at every PNP emitter (R2A 261 ohm against 52, R3A 20.5 against
-4.8, Q3 6.3 against 0.3). Those are the contacts inside the devices' own terminals: Magic charges
-each head's licon slots at 152 ohm for every 0.17 um square of contact, and each emitter's
-diffusion contacts likewise, while the kit's models already hold them in the head resistance of
-res_high_po and in the PNP's re (5.38 ohm), rb and rc. A copy of the RC netlist with every
+4.8, Q3 6.3 against 0.3). Those sit at the devices' own terminals, in their contacts (the kit's
+Magic technology charges 152 ohm a cut of licon on the resistor's poly and 585 ohm a cut on p
+diffusion), while the kit's models already hold them in the head resistance of res_high_po and
+in the PNP's re (5.38 ohm), rb and rc. A copy of the RC netlist with every
 resistor that touches a device terminal set to 1 mohm balances at 10.945 uA at -40 C and
 10.947 uA at 85 C, -0.009 % from the capacitance-only core at both ends. That copy also drops the
 first strap from each terminal (the met1 joins among them), so a little of the drawn wiring goes
@@ -336,3 +338,5 @@ Not done
 - One dummy segment at each end of the row, and none above or below it.
 - Antenna and density rules were not run, and no LEF is written.
 - The core bench has no mismatch samples.
+- The RC record misses its bar of 0.3 % and 2 ppm/C as extracted, for the reason given above.
+- The whole circuit (``signoff/iref.toml``) was not run on this drawing.
