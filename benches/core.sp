@@ -1,8 +1,8 @@
 iref core: the drawn core alone, fed by ideal sources in the sources' ratio, balanced where a equals b
 .include ../ip/iref_core.spice
 
-* Q3 takes 119 strips against 26.83 for each branch source (scripts/make_sources.py)
-.param q3_ratio = {119 / 26.83}
+* Q3 takes 238 stacks against 53.66 for each branch source (scripts/make_sources.py)
+.param q3_ratio = {238 / 53.66}
 
 * SOURCES
 Iset 0 set 13u
