@@ -46,9 +46,10 @@ def mirror():
     lines += [
         "",
         "* CASCODE",
-        "* Wide for a VDSAT near 0.12 V and 2 um long for its gain, so that at 1.71 V with the output at 1.0 V",
-        "* the stack, the cascode and the switches fit in 0.71 V and the output moves 0.1 % or less",
-        device("MC", "no", "vcas", "ns", "vdd", PFET, 256, 2),
+        "* Wide for a VDSAT near 0.12 V and 1.5 um long for its gain, so that at 1.71 V with the output at 1.0 V",
+        "* the stack, the cascode and the switches fit in 0.71 V and the output moves 0.1 % or less. At 256/2 um",
+        "* its gate slowed vcas so much at power-up that the start-up released twice.",
+        device("MC", "no", "vcas", "ns", "vdd", PFET, 192, 1.5),
         "",
         "* STEERING",
         "* Wide, so that the switch in the output's path drops about 15 mV",

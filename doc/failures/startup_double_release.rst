@@ -1,0 +1,24 @@
+Start-up released twice once the cascodes grew
+==============================================
+
+Seen: in the whole sign-off run of the enlarged sources, the start-up bench refused 4 of 9 nominal
+runs and 20 of 60 mismatch runs at tt and ss_cold (ramps of 1 and 30 us), because the injector's
+gate crossed 0.35 V four times instead of twice. The outputs still settled, in 31.7 us at tt.
+Run: ``signoff run signoff/iref.toml -j 8`` on commit 5f0e2f6's predecessor, the merge of the
+redrawn core.
+
+Cause: the mirror cascodes had grown to 256/2 um and the sources' cascodes to 128/1 and 560/1 um,
+about 1800 um2 of gate on vcas against 110 um2 before. The cascode bias pulls vcas down with a
+2.5 uA copy of vg, so at power-up vcas lagged vg by several microseconds (1.59 V at 9 us at tt,
+with vg at 1.14 V). The replica in the start-up has no cascode and conducted, while the core
+sources sat behind cascodes that were still off. The tap ta stayed near 0 V, the comparator saw a
+running core and released, and when vcas came down the core conducted into its dead zone and the
+injector turned on again.
+
+Fix: the mirror cascode is 192/1.5 um and the sources' cascodes 64/0.5 and 280/0.5 um (the same
+W/L, about 780 um2 on vcas in all), and the cascode bias's output branch takes twice the reference
+(XN2 and XMD doubled, so vcas stays where it was). Every run of the start-up rows then has one
+turn-on and one release: 60 mismatch runs at tt, ss_cold and ff_hot, settling in 29.9 us at worst
+(``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-3 --samples
+10``). The supply current rose by 2.3 uA to 186.4 uA at tt. Making the start-up's replica a stack
+like the sources did not help: it kept the double release at tt and ss_cold.
