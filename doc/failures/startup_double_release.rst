@@ -4,8 +4,7 @@ Start-up released twice once the cascodes grew
 Seen: in the whole sign-off run of the enlarged sources, the start-up bench refused 4 of 9 nominal
 runs and 20 of 60 mismatch runs at tt and ss_cold (ramps of 1 and 30 us), because the injector's
 gate crossed 0.35 V four times instead of twice. The outputs still settled, in 31.7 us at tt.
-Run: ``signoff run signoff/iref.toml -j 8`` on commit 5f0e2f6's predecessor, the merge of the
-redrawn core.
+Run: ``signoff run signoff/iref.toml -j 8`` on commit 66fb46d, the merge of the redrawn core.
 
 Cause: the mirror cascodes had grown to 256/2 um and the sources' cascodes to 128/1 and 560/1 um,
 about 1800 um2 of gate on vcas against 110 um2 before. The cascode bias pulls vcas down with a
