@@ -4,7 +4,9 @@ Design review cases
 The plan was reviewed before the first circuit, and a second review of the plan and the
 specification followed. A third review read the first circuit, and a fourth the plan with the
 amplifier at the core's nodes (cases T1 to T11). Both worked by reading and arithmetic, so every case below was then run on
-the circuit. Cases T6 and T7 come from the third review, which read the first whole circuit and
+the circuit. A fifth review read the circuit with the drawn core and ran single benches, a 100-sample
+mismatch run and a resistance extraction, and one more review read its revision of the plan (cases
+T12 to T22). Cases T6 and T7 come from the third review, which read the first whole circuit and
 its benches. The table keeps each case with its severity, the fix, the run that covers it and where
 it stands. "Open" cases are listed in ``signoff/pending``.
 
@@ -207,3 +209,107 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - ``startup_logic`` at tt, ss_cold and ff_hot, see :doc:`notes/startup_register`;
        ``main``, ``trim`` and ``startup`` at tt with the new helper
      - fixed, both outputs within 1 % of final 1.2 us after the load at worst (ff_hot)
+   * - T12
+     - Output B against output A is 0.26 % (1 sigma) from the 302 um2 lvt mirror base, twice the
+       budget, and CI's 20 seeds read it low.
+     - high
+     - Every matched source on vg (mirror bases, core sources A and B, Q3 bias) is built of stacks
+       of two 0.84/9 um strips in series, at four times the area for the same current: bases of
+       1237 um2, core sources of 811 um2. The loop is compensated again for 62.6 to 70.9 pF on vg.
+     - 100 samples of the ``breakdown`` bench with ``scripts/mirror_shares.py``
+       (:doc:`notes/mismatch`), ``accuracy_mismatch``, the 100-sample trimmed run at ss_cold
+     - met. B - A is 0.220 % (1 sigma, 100 samples) on the old mirrors and 0.144 % on the stacked
+       bases. The 0.119 % of the earlier note is a set of 20 samples in which the two bases'
+       draws correlate at 0.72.
+   * - T13
+     - Wire resistance adds 4 % to R1 and R3, with metal's coefficient, and the sign-off extraction
+       is capacitance only.
+     - high
+     - Core redrawn: R1 and the R3 legs as one common-centroid group at the centre of the row under
+       the PNP array, joins on met1 and met2, nodes on met3 to met5 with via arrays. The layout
+       script prints each path's wiring from its own geometry: 3.0 ohm in R1's loop, 52.5 and
+       50.6 ohm in the R2 legs, 4.8 and 4.4 ohm in the R3 legs, 0.29 ohm in Q3's emitter path.
+     - ``tests/test_layout.py`` (paths within 0.1 % of each resistor, centroids), ``make core-rc``
+       (:doc:`notes/layout`)
+     - wiring fixed. The RC extraction still reads the branch 0.33 to 0.41 % low and 6.6 ppm/C of
+       drift against 0.3 % and 2 ppm/C, because it charges the devices' own contacts, which the
+       kit's models already hold (:doc:`failures/rc_extraction_device_contacts`). Open, listed in
+       ``signoff/pending``.
+   * - T14
+     - res_xhigh_po in the start-up gives a false operating point above the supply with the 1 Tohm
+       shunt, and only the trimmed bench refuses such a point.
+     - medium
+     - XRI is three res_high_po segments of 0.35 by 370 um (1.1 Mohm). Every bench that reports
+       from operating points of the whole circuit writes them to ``points.raw``, and
+       ``measure.post`` refuses a node outside -0.1 V to vdd + 0.1 V or a core off VT ln 8 across
+       R1, naming the bench, point, node and value.
+     - ``tests/test_post.py`` refusal cases; every bench's ``checked_points`` figure
+     - fixed. The false point could not be reproduced on this revision (30 breakdown samples of
+       seed 5 with res_xhigh_po put back all solved balanced), so the refusal is covered by the
+       tests. The check also refuses the planted swapped-nodes fault's unbalanced point, which
+       signoff then counts as no catch (listed in ``signoff/pending``).
+   * - T15
+     - The start-up rows can't see a final value a few percent off.
+     - medium
+     - The startup bench solves the operating point at the same code, supply and temperature
+       before the ramp, and the post fails when a final output (the mean of the last 10 us) is
+       more than 0.2 % from it, or when the injector does not turn on and off exactly once.
+     - startup rows; ``tests/test_post.py`` cases 1 % off (fails) and 0.1 % off (passes)
+     - met. The once-only check found a double release after the cascodes grew
+       (:doc:`failures/startup_double_release`), now fixed.
+   * - T16
+     - At ff_hot the Q3 bias strips keep 28 mV above VDSAT and the amplifier's tail 33 mV.
+     - medium
+     - Input pair reshaped at equal area to 40 x 100/2 um a side (88 mV less VGS at ff_hot). The
+       sources' cascodes run at half the mirror cascode's current density. The line bench prints
+       every source's, cascode's and the tail's VDS - VDSAT.
+     - ``line`` at ss_cold and ff_hot
+     - met, see the README for the margins of the final run
+   * - T17
+     - The wire loads between the core and the other blocks were gone from the top level.
+     - low
+     - Estimates on a and b (20 fF) and on ta and c (10 fF) in ``ip/iref_top.spice``.
+     - loop and startup rows
+     - fixed
+   * - T18
+     - Smaller points: margins at ff_hot, the box of the samples, code_select's floor(), one via
+       grounding the array, Q3 on the array's edge, placement that LVS can't see, the layout PNG.
+     - low
+     - code_select reads the code against a unit source that source stepping scales alike. The
+       array's frames reach vss through 1200 via1 cuts. Q3 is two units on each side of a 10 by 8
+       array with a dummy column outside. The layout test asserts the centroids. The PNG colours
+       units and segments by role with a legend.
+     - ``main`` and ``trim`` (unchanged figures), ``tests/test_layout.py``, ``loop`` at codes 0,
+       32 and 63
+     - fixed. The samples' box is in :doc:`notes/mismatch`.
+   * - T19
+     - 100 mV above VDSAT can't hold in the mirrors at 1.71 V with the output at 1.0 V.
+     - high
+     - Mirror cascode 192/1.5 um (VDSAT near 0.12 V), steering switches 32/0.35 um, the cascode
+       bias diode 0.8 um wide so that vcas gives the cascode the room the stack does not need.
+     - accuracy rows at 0.2 and 1.0 V, the line bench's margins
+     - met, the nominal die moves 0.012 to 0.071 % from 0.2 to 1.0 V at 1.71 V over the three
+       processes at -40 and 85 C (:doc:`failures/mirror_compression_stacked`)
+   * - T20
+     - The accuracy sum used a fixed term below the measured one.
+     - high
+     - Compression and the box at the extreme corners held down (T19, the stacked sources), B - A
+       at 0.15 %.
+     - accuracy rows, the 100-sample trimmed run at ss_cold, 1.71 V, 1.0 V out
+       (:doc:`notes/mismatch`)
+     - met, see the note
+   * - T21
+     - The loop with the enlarged sources on vg falls under 45 degrees.
+     - high
+     - Output diode of 64 strips (27 uA), compensation of 10 fingers and RZ of 36 um, the zero on
+       the output pole. The loop bench breaks the loop at codes 0, 32 and 63 and prints vg's
+       capacitance from its AC run.
+     - ``loop`` at every corner
+     - met, see the README
+   * - T22
+     - The wiring rule missed joins, R2 and Q3's emitter path.
+     - medium
+     - Joins on met1 over full contact arrays, the amplifier's inputs at Q1's emitter plate and
+       midway between R1's tops, every path of R1, R2, R3 and Q3 held to its limit.
+     - ``tests/test_layout.py``
+     - met

@@ -33,9 +33,10 @@ def sample_number(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="the bench's folder of runs, for example build/signoff/iref/spec/breakdown")
+    parser.add_argument("--runs", default="*sample_*", help="the sample folders to read, for example '*group_0.0*'")
     parser.add_argument("--first", type=int, default=20, help="also print the spread of samples 1 to this")
     args = parser.parse_args()
-    logs = sorted(args.folder.glob("*sample_*/run.log"), key=sample_number)
+    logs = sorted(args.folder.glob(f"{args.runs}/run.log"), key=sample_number)
     if len(logs) < 3:
         raise SystemExit(f"{args.folder}: {len(logs)} sample runs, too few to fit")
     runs = [read_run(path) for path in logs]

@@ -14,4 +14,8 @@ output pole by half, the compensation at x has 10 fingers instead of 8, and RZ i
 of 30 for the zero on the new output pole. RZ alone at 60 um gave 56 to 63 degrees but 10.9 dB of
 gain margin at ss_cold, because the first stage's mirror pole then sits under the gain crossover.
 With 12 fingers and RZ of 30 um the margins were 64 degrees and 14.6 dB, but the start-up settled
-in 37.4 us against 34.1 us, so 10 fingers were kept.
+in 37.4 us against 34.1 us at ss_cold, so 10 fingers were kept. These trials ran on the working tree
+of commit 7226395 before it was made, with the pair still at 100/8 um (``loop`` and ``startup
+--at ramp=1e-6`` at tt, ss_cold and ff_hot). On commit ba9465c, with the reshaped pair, the
+sign-off run gives 62.1 to 68.5 degrees and 12.9 to 20.6 dB over the three corners at codes 0, 32
+and 63, and the start-up settles in 29.9 us at worst over mismatch.

@@ -15,9 +15,14 @@ running core and released, and when vcas came down the core conducted into its d
 injector turned on again.
 
 Fix: the mirror cascode is 192/1.5 um and the sources' cascodes 64/0.5 and 280/0.5 um (the same
-W/L, about 780 um2 on vcas in all), and the cascode bias's output branch takes twice the reference
-(XN2 and XMD doubled, so vcas stays where it was). Every run of the start-up rows then has one
-turn-on and one release: 60 mismatch runs at tt, ss_cold and ff_hot, settling in 29.9 us at worst
-(``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-3 --samples
-10``). The supply current rose by 2.3 uA to 186.4 uA at tt. Making the start-up's replica a stack
-like the sources did not help: it kept the double release at tt and ss_cold.
+W/L, about 780 um2 on vcas in all), and the cascode bias's output branch takes four times the
+reference (XN2 and XMD four times, so vcas stays where it was). With twice the reference the rows'
+corners released once, but the crossing of slow devices at -40 C with a 1.89 V supply
+(``crossings/crossings.toml``, ss_cold_high_supply) still released twice: there vcas starts higher
+and the injector's gate dipped to 0.28 V. With four times it dips to 0.54 V at worst, against the
+0.35 V at which the injector turns off (``signoff sim crossings/crossings.toml startup --samples 0
+--at ramp=1e-6,3e-5``). Every run of the start-up rows then has one turn-on and one release: 60
+mismatch runs at tt, ss_cold and ff_hot, settling in 29.7 us at worst (``signoff sim
+signoff/iref.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-3 --samples 10``). The
+supply current rose by 7.1 uA to 191.2 uA at tt. Making the start-up's replica a stack like the
+sources did not help: it kept the double release at tt and ss_cold.

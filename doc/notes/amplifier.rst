@@ -47,11 +47,11 @@ Sizes
      - one load string
      - a quarter of a side's current at the load's VSG, so x rests at the diode node
    * - N7, N8 (output mirror)
-     - nfet_01v8, 2 and 9 x 10/2 um
-     - 4.5 times the second stage, the diode's current
+     - nfet_01v8, 2 and 13 x 10/2 um
+     - 6.5 times the second stage, the diode's current
    * - M6 (output diode)
-     - 44 lvt strips 0.84/9 um
-     - 18.5 uA, the output pole (gm6 over the capacitance on vg) above the crossover
+     - 64 lvt strips 0.84/9 um
+     - 27 uA, the output pole (gm6 over the 62 to 71 pF on vg) above the crossover
    * - MR, CR, NR (bias)
      - 9 lvt strips, cascode 3/1 um, nfet_01v8 2 x 20/4 um
      - 3.7 uA reference, strips like the sources' so the ratios hold at every corner
@@ -62,8 +62,8 @@ Sizes
      - res_high_po 0.35/130 um twice, nfet_01v8 20/20 um
      - low-pass near 60 kHz on the tail's gate (see :doc:`../failures/amp_tail_common_mode`)
    * - MC, RZ (compensation)
-     - 8 x pfet_01v8_lvt 100/10 um, res_high_po 1.41/30 um
-     - about 60 pF from x to vdd, zero near 300 kHz
+     - 10 x pfet_01v8_lvt 100/10 um, res_high_po 1.41/36 um
+     - about 75 pF from x to vdd, the zero on the output pole
    * - MZ, NZ, NS (low-input clamp)
      - one strip, nfet_01v8 2/2 um, nfet_01v8 0.5/8 um
      - pulls vg down while node a is below about 0.4 V (see :doc:`../failures/amp_dead_zone`)
@@ -75,32 +75,34 @@ The loads are lvt. The kit's pfet_01v8 needs 1.42 V of VSG for gm/ID 5 at tt, mo
 Capacitance on vg
 -----------------
 
-Measured by an AC probe between the amplifier output and vg, with the whole circuit in place, at
-10 kHz. The split by block comes from the strips' gate capacitance (43 fF each at tt), and the
-mirrors' share is the rest.
+The loop bench measures it at each code it breaks the loop at, from the probe's current into the
+gates at 10 kHz. With the mirror bases, the core sources and the Q3 bias at four times their area
+(stacks of two strips), vg carries 61.5 to 71.5 pF, against 33 to 41 pF before. Code 0 carries the
+most, because the off fingers' channels are fully inverted under their gates.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Corner
      - Code 0 (pF)
+     - Code 32 (pF)
      - Code 63 (pF)
-   * - core sources and Q3 bias (173 strips)
-     - 7.4
-     - 7.4
-   * - both output mirrors
-     - 32.3
-     - 24.9
-   * - amplifier bias, cascode bias, start-up copy, wire
-     - 0.9
-     - 0.9
-   * - total at tt (ss_cold, ff_hot)
-     - 40.5 (40.0, 40.9)
-     - 33.1 (32.4, 33.5)
+   * - tt
+     - 70.6
+     - 66.8
+     - 63.1
+   * - ss_cold
+     - 69.2
+     - 65.3
+     - 61.5
+   * - ff_hot
+     - 71.5
+     - 67.7
+     - 64.0
 
-The amplifier's own diode adds 1.9 pF on its side of the probe. The totals were measured with 170
-strips on the core sources and Q3 bias. The present 173 strips add 0.13 pF at 43 fF a strip, which
-the table's first row includes and its totals do not.
+These come from the sign-off run of ``signoff/iref.toml`` on commit ba9465c. The output pole fell
+by about a third with this capacitance and the phase margin to 48.8 degrees at ff_hot, so the output
+diode, the compensation and RZ were changed (:doc:`../failures/loop_margin_vg_capacitance`).
 
 Headroom
 --------
@@ -222,6 +224,39 @@ operating points of the Headroom table.
 
 The tail sits at 0.250 V (ss_cold) and 0.204 V (ff_hot), the pair's drains at 0.358 V and 0.349 V,
 and the diode node of the loads at 0.705 V and 1.075 V.
+
+Loop with the enlarged sources
+------------------------------
+
+From the sign-off run of ``signoff/iref.toml`` on commit ba9465c (output diode of 64 strips, 10
+compensation fingers, RZ of 36 um, the reshaped pair). The loop bench breaks the loop at codes 0,
+32 and 63 and reports the worst of the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, code 0 / 32 / 63
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin (deg)
+     - 64.9 / 65.6 / 66.3
+     - 67.0 / 67.8 / 68.5
+     - 62.1 / 62.8 / 63.4
+   * - gain margin (dB)
+     - 17.6 / 17.2 / 16.8
+     - 13.7 / 13.3 / 12.9
+     - 20.6 / 20.2 / 19.7
+   * - unity-gain frequency (kHz)
+     - 96 / 97 / 98
+     - 138 / 140 / 142
+     - 80 / 80 / 81
+
+The phase margin meets the design aim of 60 degrees at every corner and code. The gain margin
+misses the aim of 15 dB at ss_cold by 2.1 dB (the row's bar is 10 dB): the first stage's mirror
+pole sits a little above the crossover there. Twelve compensation fingers with RZ of 30 um gave
+14.6 dB, but the start-up then settled 3 us later, so ten were kept
+(:doc:`../failures/loop_margin_vg_capacitance`).
 
 Results
 -------

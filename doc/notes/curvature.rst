@@ -86,3 +86,60 @@ four units, so that VEB1 - VEB3 at a given Q3 bias stays as it was. The sweep th
 Q3 at 4.4 times a branch (119 strips), with 21.9 ppm/C for ideal sources and a branch of 11.0 uA.
 On the whole circuit with the drawn core the trimmed bench gives 26.3 ppm/C at tt (``signoff sim
 signoff/iref.toml trimmed --corner tt``, commit 86e6b3e).
+
+Stacked sources
+---------------
+
+With every matched source on vg built of stacks of two strips (mirror bases, core sources and the
+Q3 bias alike, 238 stacks against 53.66 for each core source), the ratios on vg are counts of one
+unit again, and the box fell although R1, R2, R3 and the Q3 ratio stayed. The sweep for ideal
+sources still puts the lowest box at R3 = 3 and a ratio near 4.43 (``python3
+scripts/curvature_sweep.py --r3 2 3 4 --ratio 4.2 4.43 4.66``, run on commit 7226395):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R3 (segments)
+     - Q3 ratio 4.20
+     - 4.43
+     - 4.66
+   * - 2
+     - 127.8 (18.3)
+     - 100.2 (16.3)
+     - 73.1 (14.3)
+   * - 3
+     - 37.9 (21.2)
+     - 19.8 (19.7)
+     - 31.2 (18.3)
+   * - 4
+     - 35.2 (26.8)
+     - 29.1 (25.9)
+     - 41.4 (24.9)
+
+Each cell is the box in ppm/C, with the box after the best tilt in brackets. On the whole circuit
+the Q3 bias was then swept by 5 % each way with the trimmed bench at the three corners, 1.71 V and
+1.0 V out (``signoff sim signoff/iref.toml trimmed --corner tt,ss_cold,ff_hot --samples 0 --at
+vdd=1.71 --at vout=1.0``, on the same commit with Q3_STACKS changed by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q3 stacks
+     - tt (ppm/C)
+     - ss_cold (ppm/C)
+     - ff_hot (ppm/C)
+   * - 226
+     - 38.9
+     - 36.2
+     - 40.7
+   * - 238
+     - 21.7
+     - 19.5
+     - 23.6
+   * - 250
+     - 30.9
+     - 32.6
+     - 30.2
+
+238 stays. It meets the aim of 30 ppm/C or less at the extreme corners, with the trim at 27 C
+leaving the residue one-sided as before. The stretch of 15 ppm/C is still missed.

@@ -167,3 +167,165 @@ the two figures come from different draws of the same mirrors. The gap is wider 
 normal spread would explain (about 16 % on a sigma), and we have not found its cause. Other runs of
 the same mirrors gave 0.21 % (schematic core, 40 runs at tt) and 0.14 % (this extraction, 40 runs at
 tt of the trimmed bench).
+
+Output B against output A
+-------------------------
+
+Both outputs take vg, so output B against A comes from the two mirrors alone. We measure it on the
+breakdown bench with every group on (group 0), which prints the threshold of every mirror device in
+both mirrors as well as the outputs. ``scripts/mirror_shares.py`` fits B - A, sample by sample, to
+the threshold differences of each device between the two mirrors. A device's share is its fitted
+sensitivity times the spread of its own draw, and the fit leaves less than 0.004 % unexplained in
+every run below. The runs::
+
+    signoff sim signoff/iref.toml breakdown --corner tt --samples 100 --at group=0
+    python3 scripts/mirror_shares.py build/signoff/iref/spec/breakdown
+
+On the mirrors of the drawn circuit (one base of 40.92 strips, 309 um2 of lvt gate, commit 4687939),
+100 samples give B - A of 0.220 % (1 sigma). The base makes 0.222 % of it at 0.273 %/mV, the cascode
+0.034 %, the part strip 0.035 % and finger 5 (on at code 32) 0.026 %. The switches and the half
+finger give less than 0.002 % each. Samples 1 to 20 of the same run give 0.163 %. The threshold
+prints were added to a copy of the bench for these runs on 4687939 and 86e6b3e; the bench now has
+them.
+
+The 0.119 % of the four-Q1 core above and the 0.281 % of the core before it are two sets of 20
+samples of the same mirrors, and they differ by the spread of 20 samples. The same command with
+``--samples 20`` on commit 86e6b3e, with the threshold prints added, gives 0.119 % again, and in
+that set the draws of the two bases correlate at 0.72, against 0.11 over the 100 samples above.
+For independent draws a correlation that large in 20 samples has a chance well under 1 %, but it is
+what the set holds, and it alone takes B - A from 0.22 % to 0.12 %. Every spread used for sizing
+is now taken from 100 samples or more.
+
+The base was then rebuilt at four times its area in the stacked form of every matched source on vg
+(81.84 stacks of two 0.84/9 um strips in series, 1237 um2). On commit ba9465c, with the redrawn
+core, 100 samples give B - A of 0.144 % (1 sigma), and samples 1 to 20 give 0.133 %. The same run
+on commit 7226395, before the core was redrawn and the cascodes changed, also gave 0.144 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Draw, mV (1 sigma)
+     - Sensitivity, %/mV
+     - Share, % (1 sigma)
+   * - base, upper strips of the stacks
+     - 0.394
+     - 0.223
+     - 0.124
+   * - base, lower strips of the stacks
+     - 0.483
+     - 0.071
+     - 0.049
+   * - finger 5, both devices
+     - 0.48 and 0.54
+     - 0.042 and 0.013
+     - 0.030
+   * - base part stack
+     - 2.9 and 3.6
+     - 0.002 and 0.001
+     - 0.010
+   * - cascode, switches, half finger
+     -
+     -
+     - below 0.004 each
+
+The upper strip of each stack, which is saturated, carries three quarters of the base's
+sensitivity and the lower strip, which runs in its linear region, one quarter. A stack of four
+times the area therefore does not halve the base's share, as four times the area of one device
+would, but takes it from 0.222 % to 0.133 %.
+
+Stacked sources
+---------------
+
+Every matched source on vg as stacks of two strips at four times the area (mirror bases, core
+sources and the Q3 bias), the input pair at 40 x 100/2 um a side and the redrawn core's
+extraction. Run on commit ba9465c with 100 samples a group::
+
+    signoff sim signoff/iref.toml breakdown --corner tt --samples 100 --at group=0,1,2,3,4,5,6,7
+    python3 scripts/mirror_shares.py build/signoff/iref/spec/breakdown --runs '*group_0.0*'
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Output A, sigma (%)
+     - Share
+     - B - A, sigma (%)
+   * - pfet_01v8_lvt (sources, mirrors, amplifier loads)
+     - 0.258
+     - 46 %
+     - 0.144
+   * - nfet_01v8 (input pair, tail)
+     - 0.201
+     - 28 %
+     - 0
+   * - resistor bodies
+     - 0.141
+     - 14 %
+     - 0
+   * - resistor heads
+     - 0.105
+     - 8 %
+     - 0
+   * - PNPs
+     - 0.091
+     - 6 %
+     - 0
+   * - pfet_01v8 (switches), gate oxide
+     - below 0.001
+     - 0
+     - below 0.001
+   * - all groups
+     - 0.381
+     -
+     - 0.144
+
+The untrimmed spread fell from 0.535 % (20 samples) to 0.381 % (100 samples), and the lvt share from
+82 % to 46 %, so the core sources no longer set it alone. The sum of the group variances is within
+1 % of the total's.
+
+100 samples at ss_cold, 1.71 V, 1.0 V out
+-----------------------------------------
+
+The accuracy rows hold 20 samples a corner. Once, outside CI, the trimmed bench ran 100 samples at
+the point where the nominal die reads worst, ss_cold with the supply at 1.71 V and both outputs at
+1.0 V, on commit ba9465c::
+
+    signoff sim signoff/iref.toml trimmed --corner ss_cold --at vdd=1.71 --at vout=1.0 --samples 100
+
+Every sample holds ±1.5 %. The worst reads 1.020 % (sample 51), the mean 0.612 % and the spread
+0.141 % (1 sigma). The nominal die reads 0.676 % at the same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 100 samples
+     - Mean
+     - Sigma
+     - Range
+   * - error after trim (%)
+     - 0.612
+     - 0.141
+     - 0.370 to 1.020
+   * - box after trim (ppm/C)
+     - 26.8
+     - 6.9
+     - 19.1 to 56.8
+   * - B - A at the trimmed code (%)
+     - 0.00
+     - 0.176
+     - -0.449 to 0.420
+   * - code (trims to 20 uA less and more 45 nA)
+     -
+     - 0.95
+     - 57 to 63
+   * - error before trim (%)
+     - 12.4
+     - 0.37
+     - 11.4 to 13.4
+
+The five worst samples read 0.96 to 1.02 %, with boxes of 26 to 54 ppm/C and B - A of 0.26 to
+0.45 % in either sign. B - A here is 0.176 % (1 sigma), against 0.144 % at code 32 and tt on the
+breakdown bench, because at codes near 60 fingers 2 to 5 are on and add their own draws. One
+sample trims to code 63 on its upper trim, so at ss_cold the range is nearly used up, as the
+crossings note says for slow devices with high resistance.

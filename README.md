@@ -97,7 +97,7 @@ scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GN
 | Block | File | Ports |
 |---|---|---|
 | core: Q1 (4 units), Q2 (32 units), Q3 (4 units), R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py), drawn by layout/draw_core.py | a b ta c vss |
-| core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice | vdd vss vg vcas a b c |
+| core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice (typed out by scripts/make_sources.py) | vdd vss vg vcas a b c |
 | error amplifier, NMOS pair at the core nodes | ip/iref_amp.spice (typed out by scripts/make_amp.py) | vdd vss inp inn out vg vcas |
 | start-up injector | ip/iref_startup.spice | vdd vss vg sense |
 | cascode bias | ip/iref_cascode_bias.spice | vdd vss vg vcas |
@@ -112,6 +112,13 @@ inputs are the switch gates: code and half are low for a finger that is on, and 
 the output to the test pin. Kit inverters (sky130_fd_sc_hd__inv_2) in the top level turn the logic's
 code into those gates.
 
+Every matched source on vg (the mirror bases, core sources A and B and the Q3 bias) is built of one
+unit, a stack of two pfet_01v8_lvt strips of 0.84/9 um in series, so that every ratio among them is
+a count of units and keeps its value over temperature and process. The stack has four times a
+strip's gate area for its current, which brings output B against output A to 0.144 % (1 sigma,
+100 samples, `doc/notes/mismatch.rst`). The amplifier's bias strips, its output diode and the
+start-up's replica are single strips, whose ratios to the sources set no output.
+
 ## Benches
 
 Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search.
@@ -121,14 +128,14 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | main | error_pct, untrimmed_pct | best code on operating points at the corner's supply and temperature, both outputs into their diode loads |
 | trimmed | error_pct, untrimmed_pct, box_ppm, b_minus_a_pct | trim at 27 C and 1.8 V with the outputs at 0.6 V, to 20 uA less and more the trim's 45 nA error, then one operating point every 25 C from -40 to 85 C at the row's supply and output voltage; refuses an output that jumps by more than 1 % between neighbouring temperatures |
 | core | balance_ua | the drawn core alone (signoff/iref_core.toml), fed by ideal sources in the sources' ratio |
-| breakdown | out_a_pct, b_minus_a_pct | design-review run: untrimmed spread with one device group's mismatch on (`--at group=0..7`) |
+| breakdown | out_a_pct, b_minus_a_pct, vth_a_DEVICE, vth_b_DEVICE | design-review run: untrimmed spread with one device group's mismatch on (`--at group=0..7`), and every mirror device's threshold in both mirrors for `scripts/mirror_shares.py` |
 | line | regulation_pct_per_v, margin_DEVICE_low_v, margin_DEVICE_high_v | trim at 27 C, then the supply from 1.71 to 1.89 V; VDS - VDSAT at both ends of the sweep for core sources A and B, the Q3 bias strips, each mirror's base, their cascodes and the amplifier's tail |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, final_off_pct, injector_on_us, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V; fails if a final value (the mean of the last 10 us) is more than 0.2 % from the operating point at the same code, supply and temperature, or if the injector's gate does not cross 0.35 V exactly once up and once down |
 | trim | span_pct, step_max_pct | output A at all 64 codes |
 | trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
 | current | idd_ua | supply current averaged late in a transient |
-| loop | phase_margin_deg, gain_margin_db | Tian's method at vg with the whole circuit as load |
+| loop | phase_margin_deg, gain_margin_db, vg_cap_pf_code_N | Tian's method at vg with the whole circuit as load, at codes 0, 32 and 63, the worst margins as the figures; the capacitance on vg at 10 kHz at each code |
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
 | startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
 | amp_offset, amp_noise | offset_mv, density_nv | the amplifier alone, closed around a bench source and resistor: input offset (with `--samples`) and input noise at 10 kHz; design-review runs |
