@@ -107,3 +107,53 @@ one code further than with one Q1 unit. The trim is centred on the specification
 (ss_cold at 60 and ff_hot at 4), and the crossings sit one to two codes off that centre, so centring
 on them instead would take a code of room from ss_cold. The crossings stay in ``signoff/pending``
 until the model's yield run counts the parts that end at code 0 or 63.
+
+Stacked sources
+---------------
+
+We ran main, trim, loop and startup again on commit c9d5493 (every matched source on vg in stacks
+of two strips, the reshaped input pair, the new compensation and cascodes, the redrawn core's
+extraction), on 2026-12-26::
+
+    signoff sim crossings/crossings.toml main loop trim --samples 0
+    signoff sim crossings/crossings.toml startup --samples 0 --at ramp=1e-6,3e-5,1e-3
+
+The search and the core bench were not run this time. The core bench can't run from this
+configuration, because its corners set a supply that the core does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Best code at the crossing (main), error
+     - Trim span, largest step (%)
+     - Loop PM (deg), GM (dB)
+     - Start-up settle, 1 us / 30 us / 1 ms (us)
+   * - ff, 85 C, 1.71 V, res low
+     - 5, 0.26 %
+     - 15.51, 0.493
+     - 62.1, 19.8
+     - 33.2 / 26.6 / 0
+   * - ff, 85 C, 1.71 V, res high
+     - 63, 0.07 %
+     - 15.50, 0.492
+     - 64.4, 18.6
+     - 36.9 / 30.0 / 0
+   * - ss, -40 C, 1.71 V, res low
+     - 3, 0.06 %
+     - 15.59, 0.495
+     - 65.1, 14.5
+     - 23.8 / 18.4 / 0
+   * - ss, -40 C, 1.89 V, res high
+     - 61, 0.19 %
+     - 15.58, 0.495
+     - 66.9, 12.9
+     - 26.6 / 23.4 / 0
+
+Every block works at every crossing. The first run of this round found a double release of the
+injector at ss, -40 C and 1.89 V, from the cascodes' gates on vcas, which the cascode bias then
+fixed (:doc:`../failures/startup_double_release`). Now every start-up run has one turn-on and one
+release, the injector's gate dipping to 0.54 V at worst while on against its 0.35 V threshold, and
+ends within 0.6 % of 20 uA. Fast transistors with high resistance still need the last code at
+85 C. The crossings stay in ``signoff/pending`` until the model's yield run counts the parts that
+end at code 0 or 63.
