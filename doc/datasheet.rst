@@ -71,7 +71,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit e35b217, on 2026-12-26, with the
+Figures from the CI run of ``.ci/run`` on a clean clone of commit b1646ce, on 2026-12-26, with the
 drawn core's extraction (capacitance only) and every other block a schematic, worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
 85 C, low resistance) unless a corner is named.
@@ -85,35 +85,47 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - Status
    * - Output after trim at 27 C, -40 to 85 C, supply, output voltage
      - within 1.5 %
-     - 1.07 % (ss_cold, 1.71 V, 1.0 V)
+     - 0.68 % (ss_cold, 1.89 V, 1.0 V)
      - met
    * - Output after trim, with mismatch, 20 samples a corner
      - within 1.5 %
-     - 1.25 % (tt, 1.71 V, sample 16)
+     - 1.15 % (ff_hot, 1.89 V, sample 3)
      - met
+   * - Output after trim, with mismatch, 100 samples at ss_cold, 1.71 V, 1.0 V
+     - within 1.5 %
+     - 1.02 %, spread 0.14 % (1 sigma); commit ba9465c, outside CI
+     - met
+   * - Output B against output A, 100 samples at tt
+     - none
+     - 0.144 % (1 sigma); commit ba9465c, outside CI
+     -
    * - Output before trim, -40 to 85 C, supply, output voltage
      - none
-     - 16.0 %
+     - 15.8 %
      -
    * - Box temperature coefficient, tt
      - 40 ppm/C
-     - 26.6 ppm/C
+     - 22.6 ppm/C
      - met
+   * - Box temperature coefficient of trimmed parts, 100 samples at ss_cold
+     - none (the row holds the nominal part)
+     - 26.8 ppm/C mean, 6.9 ppm/C (1 sigma), 56.8 ppm/C at worst; commit ba9465c, outside CI
+     -
    * - Line regulation, ss_cold
      - 0.5 %/V
-     - 0.17 %/V
+     - 0.05 %/V
      - met
    * - Output noise at 10 kHz, tt
      - 15 pA/rtHz
-     - 14.24 pA/rtHz
+     - 13.68 pA/rtHz
      - met
    * - Start-up, both outputs within 1 % after the supply crosses 1.71 V
      - 50 us
-     - 24.9 us (25.8 us with mismatch)
+     - 29.2 us (29.7 us with mismatch)
      - met
    * - Trim range, half, relative to its centre
      - 15 % or more
-     - 15.1 %
+     - 15.5 %
      - met
    * - Trim step, largest
      - 0.5 %
@@ -125,11 +137,11 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_ho
      - met
    * - Supply current, tt, outputs included
      - 200 uA
-     - 174.2 uA
+     - 191.2 uA
      - met
    * - Loop phase margin and gain margin
      - 45 deg, 10 dB
-     - 57.2 deg (ff_hot), 13.8 dB (ss_cold)
+     - 62.1 deg (ff_hot), 12.9 dB (ss_cold), at codes 0, 32 and 63
      - met
 
 Trim procedure

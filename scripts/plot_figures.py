@@ -24,7 +24,7 @@ def trimmed(spec, output):
         for side, style in (("low", "-"), ("high", "--")):
             path = spec / "trimmed" / f"{corner}_vdd_1.71_vout_0.2" / f"trimmed_{side}.raw"
             plot = read_raw(path)[-1]
-            axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "i(va)"))), style,
+            axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "out_a"))), style,
                       label=f"{corner}, trimmed {side}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output A (uA)")

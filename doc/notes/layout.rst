@@ -234,7 +234,8 @@ ended SIGNOFF PASS:
      - caught: four PNPs whose emitters reach no port
 
 The bench ``benches/core.sp`` feeds a and b from ideal sources of one current and c at
-119/26.83 of it, and reports the current at which a equals b. Limits are 9 to 14 uA.
+238/53.66 of it (the Q3 bias's stacks against a core source's, the 4.435 of the strips before),
+and reports the current at which a equals b. Limits are 9 to 14 uA.
 
 .. list-table::
    :header-rows: 1

@@ -164,7 +164,8 @@ The PNP term fell from 0.175 % to 0.072 %, a little more than the factor of two 
 give. Output B against A reads 0.119 % here against 0.281 % on the previous core, although the
 mirrors did not change. Adding 36 devices to the core changes which draw each later device gets, so
 the two figures come from different draws of the same mirrors. The gap is wider than 20 samples of a
-normal spread would explain (about 16 % on a sigma), and we have not found its cause. Other runs of
+normal spread would explain (about 16 % on a sigma). Its cause is in the section on output B
+against output A below. Other runs of
 the same mirrors gave 0.21 % (schematic core, 40 runs at tt) and 0.14 % (this extraction, 40 runs at
 tt of the trimmed bench).
 

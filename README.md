@@ -23,45 +23,63 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit e35b217, on 2026-12-26, 8
-cores, 500 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit b1646ce, on 2026-12-26, 8
+cores, 487 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
-open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN, with the planted swapped-nodes fault
-caught. Every transistor row is met. Q1 is four PNP units against 32, because a single Q1 unit left
-one mismatch sample in 20 at 1.85 % (`doc/failures/q1_single_unit_mismatch.rst`). The rows whose
-benches are not built yet are listed in `signoff/pending`.
+open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN. Every transistor row is met. The
+planted swapped-nodes fault is now refused by main's operating-point check instead of failing its
+row with a value, which signoff does not count as a catch, so it is listed in `signoff/pending`
+with that reason. The rows whose benches are not built yet are listed there too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.011837 | % | tt | 0.011837 | 0.011837 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.085942 | % | ss_cold | 0.011837 | 0.085942 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.49426 | % | tt | 0.49426 | 15.579 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 1.0715 | % | ss_cold vdd=1.71 vout=1.0 | 0.308 | 1.0715 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.2485 | % | tt vdd=1.71 sample 16 | 0.2105 | 1.2485 | met on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.7885 | % | tt vdd=1.71 vout=0.2 | 0.787 | 15.977 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 2.617 | % | tt vdd=1.71 sample 1 | 0.2875 | 17.134 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 26.602 | ppm/C | tt | 26.602 | 26.602 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 26.602 | ppm/C | tt | 26.602 | 26.602 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.17062 | %/V | ss_cold vout=1.0 | 0.036371 | 0.17062 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 14.238 | pA/rtHz | tt | 14.238 | 14.238 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 24.927 | us | ss_cold ramp=1e-06 | 0 | 24.927 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.901 | uA | ff_hot ramp=1e-06 | 19.901 | 19.998 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 25.817 | us | ss_cold ramp=1e-06 sample 1 | 0 | 25.817 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.806 | uA | ss_cold ramp=1e-06 sample 1 | 19.806 | 20.047 | met on the schematic |
-| Half of the trim range, relative to its centre | at least 15 | 15.101 | % | ff_hot | 15.101 | 15.515 | met on the schematic |
-| Largest step of one code, relative to the range's centre | at most 0.5 | 0.49549 | % | ss_cold | 0.48257 | 0.49549 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.099428 | % | tt | 0.099428 | 0.099428 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.25944 | % | ff_hot | 0.099428 | 0.25944 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.58856 | % | tt | 0.58856 | 15.597 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.678 | % | ss_cold vdd=1.89 vout=1.0 | 0.384 | 0.678 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.147 | % | ff_hot vdd=1.89 sample 3 | 0.3775 | 1.147 | met on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.85 | % | tt vdd=1.71 vout=0.2 | 0.85 | 15.845 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 1.1915 | % | tt vdd=1.71 sample 1 | 0.419 | 17.267 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 22.553 | ppm/C | tt | 22.553 | 22.553 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 22.553 | ppm/C | tt | 22.553 | 22.553 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.050556 | %/V | ss_cold vout=0.2 | 0.034386 | 0.050556 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 13.682 | pA/rtHz | tt | 13.682 | 13.682 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 29.171 | us | ff_hot ramp=1e-06 | 0 | 29.171 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.938 | uA | ff_hot ramp=1e-06 | 19.938 | 19.98 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 29.736 | us | ff_hot ramp=1e-06 sample 4 | 0 | 29.736 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.888 | uA | ss_cold ramp=1e-06 sample 3 | 19.888 | 20.048 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 15.513 | % | ff_hot | 15.513 | 15.578 | met on the schematic |
+| Largest step of one code, relative to the range's centre | at most 0.5 | 0.4948 | % | ss_cold | 0.49286 | 0.4948 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.086207 | % | ss_cold | 0.012016 | 0.086207 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 174.16 | uA | tt | 174.16 | 174.16 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 57.207 | deg | ff_hot | 57.207 | 62.069 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 13.754 | dB | ss_cold | 13.754 | 16.478 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.25938 | % | ff_hot | 0.099608 | 0.25938 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 191.18 | uA | tt | 191.18 | 191.18 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 62.114 | deg | ff_hot | 62.114 | 67.038 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 12.928 | dB | ss_cold | 12.928 | 19.808 | met on the schematic |
 | Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
 | Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+Figures of the same design outside the rows, each from the run named:
+
+- Output B against output A: 0.144 % (1 sigma) over 100 samples of the breakdown bench at tt and
+  code 32, and 0.176 % at the trimmed codes near 60 of ss_cold (`doc/notes/mismatch.rst`).
+- 100 samples of the trimmed bench at ss_cold, 1.71 V, 1.0 V out: worst 1.020 %, spread 0.141 %
+  (1 sigma), every sample within 1.5 % (same note).
+- Output change from 0.2 to 1.0 V out at 1.71 V, nominal die: 0.012 to 0.071 % over tt, ss and ff
+  at -40 and 85 C (`doc/failures/mirror_compression_stacked.rst`).
+- VDS above VDSAT at ss_cold and ff_hot, line bench: core sources 180 and 191 mV, Q3 bias 178 and
+  188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 118 mV (this run at ss_cold, `signoff
+  sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on b1646ce at ff_hot).
+- Capacitance on vg: 61.5 to 71.5 pF at codes 63 to 0 (loop bench, this run).
+- Wiring of the drawn core: 3.0 ohm in R1's loop, 52.5 and 50.6 ohm in the R2 legs, 4.8 and 4.4 ohm
+  in the R3 legs, 0.29 ohm in Q3's emitter path (`python3 layout/draw_core.py`). The resistance
+  extraction reads the branch 0.33 to 0.41 % under the capacitance-only core, from the devices' own
+  contacts, which the kit's models already hold (`doc/notes/layout.rst`, listed in
+  `signoff/pending`).
 
 ## Running it
 
@@ -184,10 +202,9 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 ## CI
 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
-`make test`, then `signoff run` on `signoff/iref_core.toml` and `signoff/iref.toml` with
-`-j $(nproc)`, and prints `signoff/pending`. On a clean clone of e35b217 it took 500 s on 8 cores,
-against the 25 min that the project holds it to. The slowest benches were trimmed (133 runs, about
-209 s from its first run to its last) and startup (69 runs, about 198 s).
+`make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
+`*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
+b1646ce it took 487 s on 8 cores, against the 25 min that the project holds it to.
 
 ## Documents
 
