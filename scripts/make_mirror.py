@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Types out ip/iref_mirror.spice: the output source with its binary trim fingers."""
-from netlist import (NFET, PFET, STACK, SWITCH, SWITCH_L, SWITCH_W, UNIT_STACK_RATIO, device, part_strip, stacks,
+from netlist import (NFET, PFET, SWITCH, SWITCH_L, SWITCH_W, UNIT_STACK_RATIO, device, part_stack, stacks,
                      switch_width, write_netlist)
 
 UNIT_W = 0.84        # one finger device; two in series make one unit
 UNIT_L = 18.71      # two in series give 0.49 % of the range centre, with a half range of 15 % or more at ff_hot
-BASE_STACKS = 81     # 1237 um2 with the part stack, for 0.12 % (1 sigma) between outputs A and B. With the part
-BASE_PART = 0.84     # stack, set so that the codes that ss and high resistance and ff and low resistance need centre on 100000
+BASE_STACKS = 81     # 1237 um2 with the part stack, so that outputs A and B match to 0.14 % (1 sigma)
+BASE_PART = 0.84     # part stack, so that the codes that ss_cold and ff_hot need centre on 100000
 
 
 def unit(name, switch_gate, series, count=1):
@@ -30,7 +30,7 @@ def mirror():
         "* The base, behind an always-on switch like the fingers, so every source sits at the same VSD",
         *stacks("MBASE", "sbase", BASE_STACKS),
         "* A part stack, two long devices in series, sets the base between whole stacks",
-        *part_strip("MBASE", "sbase", BASE_PART, STACK),
+        *part_stack("MBASE", "sbase", BASE_PART),
         device("SBASE", "ns", "vss", "sbase", "vdd", SWITCH,
                switch_width(UNIT_STACK_RATIO * (BASE_STACKS + BASE_PART)), SWITCH_L),
     ]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out ip/iref_sources.spice: the cascoded core sources and the Q3 bias, built of stacked strips."""
-from netlist import (PFET, STACK, SWITCH, SWITCH_L, UNIT_STACK_RATIO, device, part_strip, stacks, switch_width,
+from netlist import (PFET, SWITCH, SWITCH_L, UNIT_STACK_RATIO, device, part_stack, stacks, switch_width,
                      write_netlist)
 
 CORE_STACKS = 53     # 11 uA a branch at gm/ID of about 5, 811 um2 for the offset between nodes a and b
@@ -14,7 +14,7 @@ def switch(name, drain, source, count):
 
 
 def core_source(name, drain):
-    return [*stacks(name, drain, CORE_STACKS), *part_strip(name, drain, CORE_PART, STACK)]
+    return [*stacks(name, drain, CORE_STACKS), *part_stack(name, drain, CORE_PART)]
 
 
 def sources():

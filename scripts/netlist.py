@@ -44,10 +44,10 @@ def stacks(name, drain, count):
             for k in range(STACK)]
 
 
-def part_strip(name, drain, share, series=1):
-    """`share` of the current of `series` strips in series, from two long strip-wide devices in series,
-    for setting a source between whole strips or stacks."""
-    length = round(SOURCE_L * series / share / 2, 2)
+def part_stack(name, drain, share):
+    """`share` of one stack's current from two long strip-wide devices in series, for setting a source
+    between whole stacks."""
+    length = round(SOURCE_L * STACK / share / 2, 2)
     middle = f"{name.lower()}_part"
     return [device(f"{name}_PART_1", middle, "vg", "vdd", "vdd", PFET, STRIP_W, length),
             device(f"{name}_PART_2", drain, "vg", middle, "vdd", PFET, STRIP_W, length)]
