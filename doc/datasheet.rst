@@ -172,8 +172,9 @@ Curves
 
 .. image:: figures/trimmed.png
 
-Output A after the trim, from -40 to 85 C at 1.71 V and 0.2 V, at three corners.
+Output A after the trim, from -40 to 85 C at 1.71 V and 0.2 V, at three corners (CI run of b1646ce,
+drawn by ``scripts/plot_figures.py``).
 
 .. image:: figures/startup.png
 
-Start-up from a 30 us supply ramp at the slow, cold and fast, hot corners.
+Start-up from a 30 us supply ramp at the slow, cold and fast, hot corners (same run).
