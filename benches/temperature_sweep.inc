@@ -18,7 +18,7 @@ foreach temperature -40 -15 10 35 60 85
   let point = $temperature + 100
   let output_a = abs(i(va))
   let output_b = abs(i(vb))
-  let ratio = (v(xiref.b) - v(xiref.xcore.e2)) / (8.617333e-5 * ($temperature + 273.15) * ln(8))
+  let ratio = ptat
   set shifted = ( $shifted "$&point" )
   set outputs_a = ( $outputs_a "$&output_a" )
   set outputs_b = ( $outputs_b "$&output_b" )
