@@ -71,7 +71,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit 39ef1bf, on 2026-12-26, with the
+Figures from the CI run of ``.ci/run`` on a clean clone of commit a84e09a, on 2026-12-26, with the
 drawn core's extraction (capacitance only) and every other block a schematic, worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
 85 C, low resistance) unless a corner is named.

@@ -23,8 +23,8 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit 39ef1bf, on 2026-12-26, 8
-cores, 485 s in all. The run of b1646ce (487 s) gave the same table. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit a84e09a, on 2026-12-26, 8
+cores, 510 s in all. The runs of b1646ce (487 s) and 39ef1bf (485 s) gave the same table. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
 open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN. Every transistor row is met. The
@@ -74,7 +74,7 @@ Figures of the same design outside the rows, each from the run named:
 - VDS above VDSAT at ss_cold and ff_hot, line bench: core sources 180 and 191 mV, Q3 bias 178 and
   188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 118 mV (this run at ss_cold, `signoff
   sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on b1646ce at ff_hot, whose circuit is
-  that of 39ef1bf).
+  that of a84e09a).
 - Capacitance on vg: 61.5 to 71.5 pF at codes 63 to 0 (loop bench, this run).
 - Wiring of the drawn core: 3.0 ohm in R1's loop, 52.5 and 50.6 ohm in the R2 legs, 4.8 and 4.4 ohm
   in the R3 legs, 0.29 ohm in Q3's emitter path (`python3 layout/draw_core.py`). The resistance
@@ -205,7 +205,7 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
 `*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
-39ef1bf it took 485 s on 8 cores, against the 25 min that the project holds it to.
+a84e09a it took 510 s on 8 cores, against the 25 min that the project holds it to.
 
 ## Documents
 
