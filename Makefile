@@ -4,7 +4,7 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main signoff yield clean
 
 all: tables check-netlists rtl layout
 
@@ -66,6 +66,15 @@ CORE_TEMPS = -40,-15,10,35,60,85
 core-rc: layout
 	signoff sim layout/iref_core_rc.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_rc -j $(JOBS)
 	signoff sim signoff/iref_core.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_c -j $(JOBS)
+
+# Outside CI: the model bench at the three corners, then 1000 dies a corner, each trimmed at 27 C as
+# the on-chip search does and held to 1.5 % from -40 to 85 C
+YIELD = build/yield/spec/model
+
+yield: layout
+	signoff sim signoff/iref.toml model --corner tt,ss_cold,ff_hot --out build/yield -j $(JOBS)
+	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(YIELD)/ss_cold/model.json $(YIELD)/ff_hot/model.json \
+		--figure doc/figures/yield.png | tee build/yield/dies.txt
 
 clean:
 	rm -rf build
