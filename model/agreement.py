@@ -10,7 +10,7 @@ from measure.post import check_points
 from measure.raw import MeasureError
 from measure.trim_search import corner_settings, setting
 
-from . import blocks
+from . import blocks, noise
 from .core import Core, Ratios
 from .devices import Pnp, Segment
 
@@ -121,7 +121,20 @@ def main():
               f"{1e6 * model_a:.5f} {1e6 * model_b:.5f} uA  {differences[0]:+.4f} {differences[1]:+.4f} %",
               file=sys.stderr)
 
+    # noise at the corner's own temperature, at the code nearest 20 uA there
+    temperature = settings["temp"]
+    noise_code = nearest_code(core, temperature)
+    point = core.solve(temperature)
+    densities = blocks.noise(settings, folder, temperature, point, core.ratios.vg(temperature, point["source"]),
+                             noise_code)
+    contributions, density = noise.output_noise(core, temperature, noise_code, OUTPUT, densities)
+    print("noise at 10 kHz (pA/rtHz): " + ", ".join(f"{name} {1e12 * value:.2f}"
+                                                      for name, value in contributions.items()), file=sys.stderr)
+
     print_figure("agreement_pct", worst)
+    print_figure("noise_pa", 1e12 * density)
+    print_figure("node_gain_pct_per_mv", -1e-3 * 100 * noise.transfers(core, temperature, noise_code, OUTPUT)["offset"]
+                 / core.outputs(temperature, noise_code, OUTPUT)[0])
     print_figure("code", code)
     print_figure("pnp_fit_uv", fit["pnp_residual_uv"])
     print_figure("segment_fit_ppm", fit["segment_residual_ppm"])

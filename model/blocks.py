@@ -254,3 +254,60 @@ def whole_circuit(settings, folder, code, output):
         ".end",
     ]
     return by_temperature(run(folder, "circuit", lines, raw="points"))
+
+
+# NOISE AT 10 KHZ
+
+def sense(name, source):
+    """.noise takes a voltage, so a current is read as volts across a noiseless 1 ohm transresistance."""
+    return f"Hsense_{name} sense_{name} 0 {source} 1"
+
+
+def noise_run(output, source):
+    """One .noise run; its spectral densities go to noise_OUTPUT.raw."""
+    return [f"noise v(sense_{output}) {source} lin 1 10k 10k 1",
+            f"write noise_{output}.raw onoise_spectrum inoise_spectrum"]
+
+
+def noise(settings, folder, celsius, point, vg, code):
+    """Noise densities at 10 kHz of the blocks on vg, each with vg held: the current of core sources
+    A and B, the Q3 bias and output A at the code, and the amplifier's input-referred voltage."""
+    lines = [
+        "model noise: blocks on vg with vg held, and the amplifier alone",
+        *includes(settings),
+        "Vsupply vdd 0 {vdd}",
+        f"Vg vg 0 dc {vg:.9g} ac 1",
+        "xbias vdd 0 vg vcas iref_cascode_bias",
+        "xsources vdd 0 vg vcas na nb nc iref_sources",
+        f"Va na 0 {point['va']:.9g}",
+        f"Vb nb 0 {point['vb']:.9g}",
+        f"Vc nc 0 {point['vc']:.9g}",
+        f"xmirror vdd 0 vg vcas {code_pins(code)} 0 0 out test iref_mirror",
+        "Vout out 0 0.6",
+        "Vtest test 0 0.6",
+        *(sense(name, f"V{name}") for name in ("a", "b", "c", "out")),
+        "",
+        "* AMPLIFIER, ITS OUTPUT AND BIAS HELD AT VG",
+        f"Vamp_g amp_g 0 {vg:.9g}",
+        "xbias_amp vdd 0 amp_g amp_cas iref_cascode_bias",
+        "xamp vdd 0 amp_p amp_n amp_g amp_g amp_cas iref_amp",
+        f"Vamp_n amp_n 0 {point['va']:.9g}",
+        f"Vamp_diff amp_p amp_n dc {point['va'] - point['vb']:.9g} ac 1",
+        sense("amp", "Vamp_g"),
+        ".control",
+        "set num_threads=1",
+        f"option temp = {celsius:g}",
+        "op",
+        *(line for name in ("a", "b", "c", "out") for line in noise_run(name, "vg")),
+        *noise_run("amp", "vamp_diff"),
+        ".endc",
+        ".end",
+    ]
+    for name in ("a", "b", "c", "out"):
+        (folder / f"noise_{name}.raw").unlink(missing_ok=True)
+    plot = run(folder, "noise", lines, raw="noise_amp")[-1]
+    densities = {"amplifier": float(np.abs(value(plot, "inoise_spectrum"))[0])}
+    for name in ("a", "b", "c", "out"):
+        plot = read_raw(folder / f"noise_{name}.raw")[-1]
+        densities[name] = float(np.abs(value(plot, "onoise_spectrum"))[0])
+    return densities
