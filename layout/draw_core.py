@@ -488,6 +488,9 @@ class Core:
             outer = x + sign * HALF
             top_y = self.unit_centre(self.q2_rows[-1], 0)[1] + 1.5
             self.box("met3", outer, HEAD_LOW, inner, top_y)
+            # e2 is labelled, though not a port, so that benches still find it under a layout fault
+            if sign < 0:
+                self.label("met3", "e2", (outer + inner) / 2, HEAD_MIDDLE)
             previous, previous_y = ("met3", place, head), HEAD_MIDDLE
             for row in self.q2_rows:
                 y = self.unit_centre(row, column)[1]
