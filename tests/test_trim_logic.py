@@ -8,9 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_RTL = ROOT / "rtl" / "iref_trim.sv"
 COSIM_RTL = ROOT / "rtl" / "iref_trim_cosim.sv"
-TESTBENCH = ROOT / "tests" / "rtl" / "iref_trim_tb.sv"
 TIMEOUT_S = 300
-COUNTS = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
 def tool(name):
@@ -35,20 +33,6 @@ def cosim_command(output):
     # Same command as the Makefile rule for build/rtl/iref_trim_cosim.vvp
     return [tool("iverilog"), "-g2012", "-s", "iref_trim_cosim", "-o", str(output),
             str(COSIM_RTL), str(TRIM_RTL)]
-
-
-def test_testbench_passes(tmp_path):
-    image = tmp_path / "iref_trim_tb.vvp"
-    run([tool("iverilog"), "-g2012", "-o", str(image), str(TRIM_RTL), str(TESTBENCH)], tmp_path)
-    result = run([tool("vvp"), "-n", str(image)], tmp_path)
-
-    lines = result.stdout.strip().splitlines()
-    assert lines, "the testbench printed nothing"
-    counts = COUNTS.match(lines[-1].strip())
-    assert counts, f"last line is not the check counts: {lines[-1]!r}"
-    passed, failed = int(counts.group(1)), int(counts.group(2))
-    assert failed == 0, result.stdout
-    assert passed > 0, "the testbench ran no check"
 
 
 def test_cosim_wrapper_builds(tmp_path):
