@@ -53,9 +53,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - A truncating search ends up to one step low.
      - high
      - Half-unit finger, off in output A during the search, on in normal mode.
-     - ``trim_search`` at every corner (code_distance, error_pct), logic testbench case 0.1 step
-       above 20 uA
-     - met, code distance 0 at every corner
+     - ``trim_search`` at every corner (code_distance, error_pct), logic testbench cases 0.1 step
+       above and below 20 uA at eight codes (:doc:`notes/logic`)
+     - met, code distance 0 at every corner; the logic bench ends on that code in every case
    * - R6
      - An injector into node a can't start an amplifier biased from vg.
      - high
@@ -193,7 +193,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        the half finger are unchanged.
      - ``trim_search`` fails when decision is between 0.3 and 0.7 of VDD at a sampling edge
        (``tests/test_trim_search.py``); the logic testbench checks that latch has been low for
-       half a clock at every sampling edge (``tests/rtl/iref_trim_tb.sv``)
+       half a clock at every sampling edge (``benches/iref_trim_tb.sv``, :doc:`notes/logic`)
      - fixed in the logic. The search ends on the best code at tt and ff_hot, and at 20.016 uA at
        ss_cold, where the best-code deck lands on a false operating point (see
        :doc:`failures/held_code_threshold_op`). The comparator's 25 nA block runs are not

@@ -1,0 +1,155 @@
+Trim logic testbenches
+======================
+
+The trim logic (``rtl/iref_trim.sv``) is checked in Icarus by two testbenches, which the ``logic``
+command bench of ``signoff/iref.toml`` compiles from the project's ``rtl/`` and runs in turn. It
+prints four figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - Meaning
+   * - failures
+     - ``benches/iref_trim_tb.sv``
+     - failed checks; the specification's row allows none
+   * - checks
+     - ``benches/iref_trim_tb.sv``
+     - checks that ran
+   * - unknown_outputs
+     - ``benches/iref_trim_reset_tb.sv``
+     - output bits found unknown, summed over every sample; the row allows none
+   * - reset_samples
+     - ``benches/iref_trim_reset_tb.sv``
+     - samples taken from the first reset on
+
+The bench exits non-zero, and the row has no value, when a testbench does not compile, ends with an
+error, runs past its time limit, prints no count or a garbled one, or ran no check or sample. Each
+testbench ends with an error of its own if it reaches its simulated time limit. The counts are read
+by ``measure/logic.py``, whose cases are in ``tests/test_logic.py``.
+
+Self-checking testbench
+-----------------------
+
+The logic runs against a model of output A and the comparator, and every output is compared with a
+pin-level reference (``benches/iref_trim_reference.sv``) just after each clock edge and each
+reset. The reference follows the architecture's trim and test mode, written as one step counter of
+four clocks a bit rather than the RTL's phase and trial registers.
+
+Output A is the die's centre current times 1 + 0.495 % x (finger weights + half finger - 32.5), so
+code 32 with the half finger on gives the centre. Each die is drawn from a fixed seed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Draw
+   * - centre
+     - 20 uA x (1 + uniform -16 to +22 %) x (1 + normal 0.38 %)
+   * - gain of every finger against the base
+     - normal 0.5 %
+   * - own weight error of a finger of n units (the half finger too)
+     - normal 1 % / sqrt(n)
+
+The corners move the untrimmed current from -12.2 to +17.3 %, so the draw runs a few percent past
+both ends and some dies need a code outside 0 to 63. The 256 dies have steps from 0.361 to
+0.596 % of their centre, a little wider than the 0.5 % that the trim row allows, so the logic is
+tried on worse dies than the row passes. Every step stays above 50 nA, twice the comparator's
+resolution, which the testbench checks for each die, so at most one decision of a search can fall
+inside the resolution.
+
+The comparator is transparent while latch is high, and its output is unknown then. When the latch
+closes it takes the sign of output A against 20.0 uA, provided the pin was released one clock or
+more after the last change of code or half and integrated for 7.5 us or more. Otherwise it stays
+unknown, which reaches the code at the sampling edge. Within 25 nA of the tester the answer
+alternates between 0 and 1, so runs repeat and both answers occur.
+
+Each search is checked for:
+
+- the trial codes, half, reset, latch, steer and done at every edge, against the reference
+- latch low, and closed for half a clock or more, at every edge that takes decision
+- done 24 clocks after the edge that takes start, within 130 us of start
+- the code that exact decisions lead to, when no decision fell inside the resolution
+- a code within one of the best code (output A with the half finger nearest 20.0 uA) in every case
+
+The cases:
+
+- start in normal mode, start held high through reset and through test-mode entry, and start
+  rising with test mode
+- the best code 0.1 step above and below 20 uA at codes 0, 1, 16, 31, 32, 33, 62 and 63, on equal
+  steps; the search must end on that code exactly, where a search without the half finger ends
+  one low
+- a trial code at -20, 0 and +20 nA from the tester at codes 1, 16, 31, 32, 48 and 63, each run
+  twice; the two searches must take opposite answers and end on that code and the one below
+- 256 dies over the corners and mismatch, of which 24 end at code 0 and 19 at code 63
+- load in normal mode and in test mode (clearing done), test mode dropped after a search (code and
+  done kept), start and load on one edge in either mode
+- a restart at every clock of a search from the second on, each restarted search then finished
+  or abandoned by dropping test mode, which must restore the code from before the first start
+- test mode dropped at every clock of a search, load at every clock of a search (ignored), and an
+  asynchronous reset at every clock, at 0.1, 2.4, 2.6 or 4.9 us after the falling edge
+- 4000 clocks of pins at random from a fixed seed (test mode, start, load, code_in, the die and
+  now and then an asynchronous reset), against the reference
+
+Reset test
+----------
+
+Five copies of the logic power up with every input unknown, low, high, or at one of two
+alternating patterns. rst_n then falls while every other input keeps its power-up level, and four
+clock edges follow in reset. The inputs are then driven to defined levels, rst_n rises, and the
+copies go through a load, a search, two restarts and a test mode drop. An asynchronous reset falls
+while the latch is open, and a last search runs to its end. Every output bit of every copy is
+sampled 1 ns after each edge of its clock and of rst_n, from its first reset on.
+
+The test sees outputs only. Icarus takes an unknown condition of an ``if`` as false, so a register
+left out of the reset that feeds only a condition does not show. Removing the reset of start_q from
+a copy of the RTL still gave 0 unknown outputs; the self-checking testbench does not catch it
+either, because a start held through reset then reads as no edge.
+
+Results
+-------
+
+``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit 6578aa1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0 of 65523 checks
+   * - unknown_outputs
+     - 0 in 1108 samples
+   * - sampling edges
+     - 2627
+   * - answers inside the resolution
+     - 81 low, 81 high
+
+Both rows, logic_bench and logic_reset, are met. The RTL needed no change.
+
+Planted fault
+-------------
+
+``tests/faults/search_clears_lower_bit.patch`` makes a decision of 1 clear the bit below the one
+under trial. It is a [[fault]] of ``signoff/iref.toml`` with ``fails = "spec:logic_bench"``. On
+that configuration ``signoff run --only faults`` first runs every row without the fault, which is
+the whole sign-off, so the fault was tried on a configuration that holds only the logic bench and
+this fault under the same limits file, written to ``build/logic_faults.toml`` and not kept:
+
+.. code-block:: toml
+
+   include = "signoff/iref.limits.toml"
+
+   [[bench]]
+   name = "logic"
+   command = "python3 -m measure.logic"
+   no_corners = "an RTL simulation of the trim logic around a model of output A, on which no corner bears"
+
+   [[fault]]
+   patch = "tests/faults/search_clears_lower_bit.patch"
+   fails = "spec:logic_bench"
+
+``signoff run build/logic_faults.toml --only faults -j 2`` on commit 6578aa1 passed the faults
+check. Without the fault logic_bench and logic_reset passed (every other row failed there for want
+of its bench), and with it logic_bench read 15831 failures, which signoff counted as caught.

@@ -98,6 +98,10 @@ The drawn core alone, with its DRC, LVS, extraction, bench and planted fault
 
     make core
 
+The trim logic's testbenches in Icarus (`doc/notes/logic.rst`):
+
+    make logic
+
 `make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
 `make core-rc`, outside CI, runs the drawn core's bench over temperature on a
 resistance-and-capacitance extraction against the capacitance-only one (`doc/notes/layout.rst`).
@@ -140,7 +144,8 @@ start-up's replica are single strips, whose ratios to the sources set no output.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search.
+Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search and
+the trim logic.
 
 | Bench | Prints | What it does |
 |---|---|---|
@@ -157,6 +162,7 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | loop | phase_margin_deg, gain_margin_db, vg_cap_pf_code_N | Tian's method at vg with the whole circuit as load, at codes 0, 32 and 63, the worst margins as the figures; the capacitance on vg at 10 kHz at each code |
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
 | startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
+| logic | failures, checks, unknown_outputs, reset_samples | Icarus runs of the trim logic: the self-checking testbench `benches/iref_trim_tb.sv` around a model of output A and the comparator, against the pin-level reference `benches/iref_trim_reference.sv`, and the reset test `benches/iref_trim_reset_tb.sv` (`doc/notes/logic.rst`); no corner bears on it |
 | amp_offset, amp_noise | offset_mv, density_nv | the amplifier alone, closed around a bench source and resistor: input offset (with `--samples`) and input noise at 10 kHz; design-review runs |
 
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
@@ -213,5 +219,5 @@ a84e09a it took 510 s on 8 cores, against the 25 min that the project holds it t
 trim procedure.
 
 `doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
-the design notes (tap gain, curvature, noise, start-up, amplifier), and `doc/failures/` one note for each
+the design notes (tap gain, curvature, noise, start-up, amplifier, trim logic testbenches), and `doc/failures/` one note for each
 design failure met, with its cause and fix.
