@@ -18,13 +18,13 @@ module iref_trim_reset_tb;
     12'b1010_1010_1010
   };
 
-  logic             clk;
-  logic             rst_n;
-  logic             test_mode;
-  logic             start;
-  logic [INPUTS-1:0] inputs [PARTS];
+  logic               clk;
+  logic               rst_n;
+  logic               test_mode;
+  logic               start;
+  logic [INPUTS-1:0]  inputs [PARTS];
   logic [OUTPUTS-1:0] outputs [PARTS];
-  logic             reset_seen [PARTS];
+  logic               reset_seen [PARTS];
 
   int samples = 0;
   int unknown_outputs = 0;   // output bits found unknown, summed over every part and sample
@@ -58,6 +58,7 @@ module iref_trim_reset_tb;
     initial reset_seen[part] = 1'b0;
     always @(negedge inputs[part][10]) reset_seen[part] = 1'b1;
 
+    // Just after every edge of the part's clock and reset
     always @(inputs[part][11] or inputs[part][10]) begin
       #1;
       sample(part);
@@ -66,7 +67,6 @@ module iref_trim_reset_tb;
 
   // SAMPLING
   // Icarus 13 gets $isunknown of a concatenation wrong, so each bit is tested on its own.
-  // Just after every edge of each part's clock and reset
   task automatic sample(input int part);
     if (reset_seen[part]) begin
       samples++;

@@ -98,8 +98,8 @@ Reset test
 Five copies of the logic power up with every input unknown, low, high, or at one of two
 alternating patterns. rst_n then falls while every other input keeps its power-up level, and four
 clock edges follow in reset. The inputs are then driven to defined levels, rst_n rises, and the
-copies go through a load, a search, two restarts and a test mode drop. An asynchronous reset falls
-while the latch is open, and a last search runs to its end. Every output bit of every copy is
+copies go through a load, a search, and a second search that is restarted and then dropped with
+test mode. An asynchronous reset falls while the latch is open, and a last search runs to its end. Every output bit of every copy is
 sampled 1 ns after each edge of its clock and of rst_n, from its first reset on.
 
 The test sees outputs only. Icarus takes an unknown condition of an ``if`` as false, so a register
