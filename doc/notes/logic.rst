@@ -110,7 +110,7 @@ either, because a start held through reset then reads as no edge.
 Results
 -------
 
-``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit 6578aa1:
+``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit 9bbc6f7:
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,6 @@ this fault under the same limits file, written to ``build/logic_faults.toml`` an
    patch = "tests/faults/search_clears_lower_bit.patch"
    fails = "spec:logic_bench"
 
-``signoff run build/logic_faults.toml --only faults -j 2`` on commit 6578aa1 passed the faults
+``signoff run build/logic_faults.toml --only faults -j 2`` on commit 9bbc6f7 passed the faults
 check. Without the fault logic_bench and logic_reset passed (every other row failed there for want
 of its bench), and with it logic_bench read 15831 failures, which signoff counted as caught.
