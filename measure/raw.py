@@ -144,9 +144,12 @@ class _Reader:
                 if plot is not None:
                     self.fail(f"'{key}' inside the header of plot '{plot['name']}'")
                 pending[key] = value
+                pending.setdefault("line", self.line_number)
             elif key in ("command", "option"):
                 target = plot if plot is not None else pending
                 target[key + "s"].append(value)
+                if plot is None:
+                    pending.setdefault("line", self.line_number)
             elif key == "plotname":
                 if plot is not None:
                     self.fail(f"plot '{plot['name']}' has no data before the next plot")
@@ -182,6 +185,10 @@ class _Reader:
 
         if plot is not None:
             raise MeasureError(f"{self.path}: truncated, plot '{plot['name']}' ends before its data")
+        if "line" in pending:
+            raise MeasureError(
+                f"{self.path}: truncated, the header from line {pending['line']} ends before its Plotname"
+            )
         if not plots:
             raise MeasureError(f"{self.path}: holds no plot")
         return plots

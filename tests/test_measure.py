@@ -220,6 +220,38 @@ def test_extra_point_raises(divider_run, tmp_path):
         read_raw(path)
 
 
+def test_zero_points_raise(divider_run, tmp_path):
+    # both files from divider.cir with "No. Points: 9" set to 0 and the values cut, as an interrupted run leaves them
+    binary = (divider_run / "divider_bin.raw").read_bytes()
+    text = (divider_run / "divider_ascii.raw").read_text()
+    (tmp_path / "zero_bin.raw").write_bytes(binary[:binary.index(b"Binary:\n") + 8].replace(b"No. Points: 9", b"No. Points: 0"))
+    (tmp_path / "zero_ascii.raw").write_text(text[:text.index("Values:\n") + 8].replace("No. Points: 9", "No. Points: 0"))
+    for name in ("zero_bin.raw", "zero_ascii.raw"):
+        with pytest.raises(MeasureError, match=f"{name}: line 8: .* declares no points"):
+            read_raw(tmp_path / name)
+
+
+# Damage cut or added to divider_bin.raw, each of which spicelib 1.6.4 reads without an error
+DAMAGE = [
+    ("second_plot_cut", lambda data: data + data[:data.index(b"Binary:")], "truncated, plot .* ends before its data"),
+    ("header_after_last_plot", lambda data: data + b"Title: x\nDate: y\n", "truncated, the header from line 14"),
+    ("bytes_after_data", lambda data: data + bytes(16), "line 14: unknown header line"),
+    ("points_understated", lambda data: data.replace(b"No. Points: 9", b"No. Points: 8"), "line 14: .*garbled header"),
+    ("variable_missing", lambda data: data.replace(b"No. Variables: 4", b"No. Variables: 5"), "line 13: bad variable line 'Binary:'"),
+    ("variable_index", lambda data: data.replace(b"\t3\ti(v1)", b"\t7\ti(v1)"), "line 12: bad variable line"),
+    ("date_garbled", lambda data: data.replace(b"Date:", b"D\xe1te:"), "line 2: .*garbled header"),
+    ("flags_garbled", lambda data: data.replace(b"Flags: real", b"Flags: rXal"), "line 5: unknown flag 'rxal'"),
+]
+
+
+@pytest.mark.parametrize("name, damage, message", DAMAGE, ids=[case[0] for case in DAMAGE])
+def test_damaged_file_raises(divider_run, tmp_path, name, damage, message):
+    path = tmp_path / f"{name}.raw"
+    path.write_bytes(damage((divider_run / "divider_bin.raw").read_bytes()))
+    with pytest.raises(MeasureError, match=f"{name}.raw: {message}"):
+        read_raw(path)
+
+
 # BOX TEMPERATURE COEFFICIENT
 
 TEMPERATURE = np.linspace(-40.0, 85.0, 126)
