@@ -75,10 +75,16 @@ core-rc: layout
 # the on-chip search does and held to 1.5 % from -40 to 85 C
 YIELD = build/yield/spec/model
 
+CROSSINGS = build/yield_crossings/spec/model
+
 yield: layout
 	signoff sim signoff/iref.toml model --corner tt,ss_cold,ff_hot --out build/yield -j $(JOBS)
 	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(YIELD)/ss_cold/model.json $(YIELD)/ff_hot/model.json \
 		--figure doc/figures/yield.png | tee build/yield/dies.txt
+	signoff sim crossings/crossings.toml model --corner ff_hot_res_high,ss_cold_res_low --out build/yield_crossings \
+		-j $(JOBS)
+	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(CROSSINGS)/ff_hot_res_high/model.json \
+		$(CROSSINGS)/ss_cold_res_low/model.json | tee build/yield_crossings/dies.txt
 
 clean:
 	rm -rf build
