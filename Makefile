@@ -4,7 +4,7 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main signoff clean
+.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main flow signoff clean
 
 all: tables check-netlists rtl layout
 
@@ -48,6 +48,10 @@ test: rtl
 # the whole circuit at the typical corner
 main: rtl
 	signoff sim signoff/iref.toml main --corner tt
+
+# the trim logic through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) -m measure.flow --out build/flow
 
 signoff: all
 	signoff run signoff/iref.toml -j $(JOBS)
