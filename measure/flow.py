@@ -52,6 +52,8 @@ def drc_count(text):
 
 
 def route_metrics(text):
+    # The router writes the antenna count again after each repair. json keeps the last, which is
+    # the final check.
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:

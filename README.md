@@ -98,6 +98,9 @@ The drawn core alone, with its DRC, LVS, extraction, bench and planted fault
 
     make core
 
+`make flow` takes the trim logic through the OpenROAD flow in `build/flow` and prints its
+violations and slacks, as the `flow` bench does.
+
 `make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
 `make core-rc`, outside CI, runs the drawn core's bench over temperature on a
 resistance-and-capacitance extraction against the capacitance-only one (`doc/notes/layout.rst`).
@@ -109,7 +112,8 @@ and every part that is not built yet, are listed with their reasons in `signoff/
 prints.
 
 Tools: ngspice 45 with XSPICE d_cosim and Icarus support, Icarus Verilog 13, Python 3 with numpy,
-scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GNU make.
+scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GNU make, and
+OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD, Yosys (read_slang built in) and KLayout.
 
 ## Blocks
 
@@ -158,6 +162,7 @@ Every bench is a plain ngspice deck under `benches/`, or a Python command for th
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
 | startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
 | amp_offset, amp_noise | offset_mv, density_nv | the amplifier alone, closed around a bench source and resistor: input offset (with `--samples`) and input noise at 10 kHz; design-review runs |
+| flow | violations, setup_slack_ns, hold_slack_ns | the trim logic through the kit's OpenROAD flow to a finished block (`flow/config.mk`, `flow/iref_trim.sdc`), then OpenSTA on the routed design with the flow's extracted parasitics at the slow and fast Liberty corners, 5 % derate; command bench with no_corners (`doc/notes/flow.rst`) |
 
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
 outputs follow code_in through 500 ohm as after a load, because d_cosim runs in transient analysis
@@ -213,5 +218,5 @@ a84e09a it took 510 s on 8 cores, against the 25 min that the project holds it t
 trim procedure.
 
 `doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
-the design notes (tap gain, curvature, noise, start-up, amplifier), and `doc/failures/` one note for each
+the design notes (tap gain, curvature, noise, start-up, amplifier, the logic's flow), and `doc/failures/` one note for each
 design failure met, with its cause and fix.
