@@ -4,7 +4,7 @@ JOBS ?= 8
 
 GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
-.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main logic signoff yield clean
+.PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main logic flow signoff yield clean
 
 all: tables check-netlists rtl layout
 
@@ -52,6 +52,10 @@ main: rtl
 # the trim logic's testbenches in Icarus
 logic:
 	signoff sim signoff/iref.toml logic
+
+# the trim logic through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) -m measure.flow --out build/flow
 
 signoff: all
 	signoff run signoff/iref.toml -j $(JOBS)
