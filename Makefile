@@ -75,8 +75,8 @@ core-rc: layout
 	signoff sim layout/iref_core_rc.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_rc -j $(JOBS)
 	signoff sim signoff/iref_core.toml core --corner tt --at temp=$(CORE_TEMPS) --out build/core_c -j $(JOBS)
 
-# Outside CI: the model bench at the three corners, then 1000 dies a corner, each trimmed at 27 C as
-# the on-chip search does and held to 1.5 % from -40 to 85 C
+# Outside CI: the model bench at the three corners and the four crossings, then 1000 dies at each,
+# every die trimmed at 27 C as the on-chip search does and held to 1.5 % from -40 to 85 C
 YIELD = build/yield/spec/model
 
 CROSSINGS = build/yield_crossings/spec/model
@@ -85,10 +85,11 @@ yield: layout
 	signoff sim signoff/iref.toml model --corner tt,ss_cold,ff_hot --out build/yield -j $(JOBS)
 	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(YIELD)/ss_cold/model.json $(YIELD)/ff_hot/model.json \
 		--figure doc/figures/yield.png | tee build/yield/dies.txt
-	signoff sim crossings/crossings.toml model --corner ff_hot_res_high,ss_cold_res_low --out build/yield_crossings \
-		-j $(JOBS)
+	signoff sim crossings/crossings.toml model --out build/yield_crossings -j $(JOBS) \
+		--corner ff_hot_res_high,ss_cold_res_low,ff_hot_low_supply,ss_cold_high_supply
 	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(CROSSINGS)/ff_hot_res_high/model.json \
-		$(CROSSINGS)/ss_cold_res_low/model.json | tee build/yield_crossings/dies.txt
+		$(CROSSINGS)/ss_cold_res_low/model.json $(CROSSINGS)/ff_hot_low_supply/model.json \
+		$(CROSSINGS)/ss_cold_high_supply/model.json | tee build/yield_crossings/dies.txt
 
 clean:
 	rm -rf build

@@ -43,6 +43,11 @@ noise v(sense_a) vsupply lin 1 10k 10k 1
 write noise_a.raw all
 noise v(sense_b) vsupply lin 1 10k 10k 1
 write noise_b.raw all
+* output A's spectrum for the datasheet's curve
+* The sweep leaves its integral as the current plot, and its densities in the plot before
+noise v(sense_a) vsupply dec 5 100 1meg
+setplot previous
+write noise_spectrum.raw onoise_spectrum
 echo best_code = $best
 .endc
 .end

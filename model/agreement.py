@@ -86,6 +86,7 @@ def characterise(settings, folder):
 def parameters(core, fit, settings):
     return {
         "corner": settings["corner"],
+        "process": settings["process"],
         "vdd": settings["vdd"],
         "pnp": vars(core.pnp),
         "segment": vars(core.segment),
@@ -100,6 +101,7 @@ def parameters(core, fit, settings):
 def main():
     settings = corner_settings(os.environ)
     settings["pdk_root"] = setting(os.environ, "PDK_ROOT")
+    settings["process"] = setting(os.environ, "SIGNOFF_PROCESS")
     folder = settings["folder"]
 
     core, fit = characterise(settings, folder)

@@ -1,8 +1,4 @@
-"""Trim yield over 1000 dies a corner, each die with the mismatch of its own devices.
-
-Reads the model.json that the model bench writes at each corner, trims every die at 27 C as the
-on-chip search does, and holds both outputs to 20.0 uA +- 1.5 % from -40 to 85 C at 0.2 and 1.0 V.
-"""
+"""Trim yield of 1000 dies a corner, each with the mismatch of its own devices."""
 import argparse
 import json
 import sys
@@ -32,8 +28,9 @@ PNP_BF = 0.45 * 5.537e-2         # a unit, relative BF
 PNP_BETA = 18.7                  # BF of the W3p40 unit at tt, 16.603 times its 1.1288
 
 # MEASURED ON TRANSISTORS
-# Amplifier input offset, 100 samples of the amp_offset bench at each corner (amplifier note, Results).
-AMPLIFIER_OFFSET = {"tt": 0.064e-3, "ss_cold": 0.067e-3, "ff_hot": 0.063e-3}
+# Amplifier input offset, 100 samples of the amp_offset bench at tt, ss_cold and ff_hot (amplifier
+# note, Results), taken for every corner of the same process
+AMPLIFIER_OFFSET = {"tt": 0.064e-3, "ss": 0.067e-3, "ff": 0.063e-3}
 # Share of a stack's sensitivity in its upper and lower strip, fitted to 100 samples of the breakdown
 # bench (mismatch note, output B against output A).
 STACK_SHARES = (0.76, 0.24)
@@ -59,7 +56,7 @@ def load(path):
               for t, table in data["ratios"].items()}
     core = Core(Pnp(**data["pnp"]), Segment(**data["segment"]), Ratios(temperatures, tables),
                 CubicSpline(temperatures, data["offsets"]))
-    return data["corner"], core
+    return data["corner"], (data["process"], core)
 
 
 # SPREADS FROM THE KIT AND THE AREAS
@@ -94,7 +91,7 @@ class Spreads:
     q3: float
 
 
-def spreads(corner, core):
+def spreads(process, core):
     point = core.solve(TRIM_TEMPERATURE)
     table = core.ratios.tables[TRIM_TEMPERATURE]
     source_slope = gm_over_id(table, "a", point["source"])
@@ -114,7 +111,7 @@ def spreads(corner, core):
                        RES_HEAD / np.sqrt(CORE.SEGMENT_W) * head_share)
     unit_pnp = np.hypot(PNP_IS, PNP_BF / (1 + PNP_BETA))
     return Spreads(
-        offset=AMPLIFIER_OFFSET[corner],
+        offset=AMPLIFIER_OFFSET[process],
         source=source_slope * stack_sigma(core_stacks, STRIP_AREA),
         q3_bias=source_slope * stack_sigma(SOURCES.Q3_STACKS, STRIP_AREA),
         base=base_slope * stack_sigma(base_stacks, STRIP_AREA),
@@ -211,9 +208,9 @@ def worst_error(core, die, code, temperatures):
     return worst
 
 
-def run_corner(corner, core, dies, seed, scales):
+def run_corner(process, core, dies, seed, scales):
     rng = np.random.default_rng(seed)
-    spread = scaled(spreads(corner, core), scales)
+    spread = scaled(spreads(process, core), scales)
     temperatures = core.ratios.temperatures
     codes, errors, untrimmed = [], [], []
     for _ in range(dies):
@@ -238,15 +235,15 @@ def main():
     models = dict(load(path) for path in args.parameters)
     if "tt" not in models:
         raise ValueError("the group spreads are scaled at tt, so the tt parameters are needed")
-    kit = kit_spreads(models["tt"], spreads("tt", models["tt"]), 2000, args.seed)
+    kit = kit_spreads(models["tt"][1], spreads(*models["tt"]), 2000, args.seed)
     scales = group_scales(kit)
     print("kit coefficients at tt, untrimmed spread of output A at 27 C and code 32 (%): " + ", ".join(
         f"{name} {value:.3f}" for name, value in kit.items()))
     print("scale to the transistors' spreads: " + ", ".join(f"{name} {value:.3f}" for name, value in scales.items()))
 
     results = {}
-    for corner, core in models.items():
-        codes, errors, untrimmed = run_corner(corner, core, args.dies, args.seed, scales)
+    for corner, (process, core) in models.items():
+        codes, errors, untrimmed = run_corner(process, core, args.dies, args.seed, scales)
         results[corner] = (codes, errors)
         inside = np.mean(errors <= LIMIT_PCT) * 100
         ends = int(np.sum((codes == 0) | (codes == 63)))

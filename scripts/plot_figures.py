@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the design notes' PNG figures from the raw files of a sign-off run."""
+"""Draws the datasheet's PNG curves from the raw files of a sign-off run."""
 import argparse
 from pathlib import Path
 
@@ -55,6 +55,55 @@ def startup(spec, output):
     figure.savefig(output / "startup.png", dpi=DPI)
 
 
+def supply(spec, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vout in ("0.2", "1.0"):
+        plot = read_raw(spec / "line" / f"ss_cold_vout_{vout}" / "line.raw")[-1]
+        supply = np.real(vector(plot, "v(vdd)"))
+        for name, style in (("i(va)", "o-"), ("i(vb)", "s--")):
+            error = 100 * (np.abs(np.real(vector(plot, name))) / 20e-6 - 1)
+            axes.plot(supply, error, style, label=f"output {name[3].upper()}, {vout} V out")
+    axes.ticklabel_format(axis="y", useOffset=False)
+    axes.set_xlabel("supply at the pin (V)")
+    axes.set_ylabel("output against 20.0 uA (%)")
+    axes.set_title("Outputs against supply after a trim at 1.8 V, ss_cold (-40 C)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output / "supply.png", dpi=DPI)
+
+
+def noise(spec, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    plot = read_raw(spec / "noise" / "tt" / "noise_spectrum.raw")[-1]
+    frequency = np.real(plot.scale)
+    axes.loglog(frequency, 1e12 * np.abs(np.real(vector(plot, "onoise_spectrum"))))
+    axes.axvline(1e4, color="grey", linestyle=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output A noise (pA/rtHz)")
+    axes.set_title("Output A current noise into its diode load, tt, after the trim", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "noise.png", dpi=DPI)
+
+
+def codes(spec, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        plots = read_raw(spec / "trim" / corner / "trim.raw")
+        code = [float(np.real(vector(plot, "code"))[0]) for plot in plots]
+        current = [1e6 * abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
+        axes.plot(code, current, ".-", label=corner)
+    axes.axhline(20.0, color="grey", linestyle=":")
+    axes.set_xlabel("code")
+    axes.set_ylabel("output A (uA)")
+    axes.set_title("Output A against the trim code at each corner's supply and temperature", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output / "codes.png", dpi=DPI)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", nargs="?", default="build/signoff/iref/spec", help="the spec folder of a signoff run")
@@ -64,6 +113,9 @@ def main():
     output.mkdir(parents=True, exist_ok=True)
     trimmed(spec, output)
     startup(spec, output)
+    supply(spec, output)
+    noise(spec, output)
+    codes(spec, output)
 
 
 if __name__ == "__main__":
