@@ -1,8 +1,8 @@
 iref core: the drawn core alone, fed by ideal sources in the sources' ratio, balanced where a equals b
 .include ../ip/iref_core.spice
 
-* Q3 takes 238 stacks against 53.66 for each branch source (scripts/make_sources.py)
-.param q3_ratio = {238 / 53.66}
+* Q3 takes 238 stacks against 53.42 for each branch source (scripts/make_sources.py)
+.param q3_ratio = {238 / 53.42}
 
 * SOURCES
 Iset 0 set 13u

@@ -3,8 +3,8 @@
 from netlist import (PFET, SWITCH, SWITCH_L, UNIT_STACK_RATIO, device, part_stack, stacks, switch_width,
                      write_netlist)
 
-CORE_STACKS = 53     # 11 uA a branch at gm/ID of about 5, 811 um2 for the offset between nodes a and b
-CORE_PART = 0.66     # part stack, so that the codes that ss_cold and ff_hot need centre on 100000
+CORE_STACKS = 52     # 11 uA a branch at gm/ID of about 5, 797 um2 for the offset between nodes a and b
+CORE_PART = 1.42     # part stack, moving the codes down 0.6, so that ff with high resistance keeps room below 63
 Q3_STACKS = 238      # 4.4 times a branch, set with R3 by the temperature sweep
 
 
