@@ -17,5 +17,5 @@ the changed circuit: 276 dies at code 63 and 29 at code 0 at the two crossings, 
 1000 within 1.5 % at all five (worst 1.32 % at ff with high resistance), and ss_cold and ff_hot
 end on codes 56 to 62 and 1 to 6. A part stack of 0.42 would have needed strips 21.4 um long, past
 the kit's longest pfet_01v8_lvt bin, so a whole stack was taken out instead. 6 bits at 0.5 % a step
-can't give both crossings three codes of room (the span would have to reach 17.5 % at ss with low
-resistance).
+can't give both crossings three codes of room: they lie 30.3 % apart untrimmed, and 63 steps of
+0.5 % cover 31.5 %.
