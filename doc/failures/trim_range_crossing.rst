@@ -1,7 +1,7 @@
 Dies at code 63 where fast transistors meet high resistance
 ===========================================================
 
-Seen: the model's yield run (``make yield``) on commit 4fd2cc2 trimmed 1000 dies at each corner and
+Seen: the model's yield run (``make yield``) on commit 1d41c15 trimmed 1000 dies at each corner and
 crossing. Every die of tt, ss_cold and ff_hot held 1.5 %. At the crossing of fast transistors with
 high resistance (ff, 85 C, 1.71 V), 553 of 1000 dies ended at code 63 and 2 read 1.54 and 1.63 %,
 because a die that needs more than the last code keeps the remainder as error. At the other end, ss
