@@ -27,9 +27,11 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - Input pair of 1000 um2 each, low-gm load, R2 legs 2 um wide, unit of 0.495 %, reset code
        centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
      - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
-       :doc:`notes/tap_gain`
+       :doc:`notes/tap_gain`, and the model's 1000-die yield counting dies at code 0 or 63
+       (:doc:`notes/model`)
      - fixed by the change of T1, node gain 3.45 %/mV with four Q1 units. accuracy_mismatch is
-       met, see T1.
+       met, see T1. The yield holds every die at the corners and crossings, with the core sources
+       re-centred for the crossings (:doc:`failures/trim_range_crossing`).
    * - R2
      - Core sources without cascodes move with the supply, 2 to 5 %/V.
      - high
@@ -41,14 +43,15 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - high
      - Q3 at 3.3 times a branch, R3 of 8 segments to each node, chosen by a sweep.
      - ``trimmed`` bench at tt (box_ppm), :doc:`notes/curvature`
-     - met, 16.7 ppm/C
+     - met, see the README for the box of the final run
    * - R4
      - Noise budget left out the R2 and R3 legs.
      - high
      - Per-device listing in the ``noise`` bench. The amplifier's load and the tap resistors
        dominate, see :doc:`notes/noise`.
-     - ``noise`` bench, device files ``noise_a_devices.txt``
-     - open
+     - ``noise`` bench, device files ``noise_a_devices.txt``; the model's noise by source
+       (:doc:`notes/model`)
+     - met, see the README for the final run
    * - R5
      - A truncating search ends up to one step low.
      - high
@@ -296,8 +299,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - Compression and the box at the extreme corners held down (T19, the stacked sources), B - A
        at 0.15 %.
      - accuracy rows, the 100-sample trimmed run at ss_cold, 1.71 V, 1.0 V out
-       (:doc:`notes/mismatch`)
-     - met, see the note
+       (:doc:`notes/mismatch`), the model's 1000-die yield (:doc:`notes/model`)
+     - met, see the notes
    * - T21
      - The loop with the enlarged sources on vg falls under 45 degrees.
      - high
