@@ -105,6 +105,11 @@ The trim logic's testbenches in Icarus (`doc/notes/logic.rst`):
 `make flow` takes the trim logic through the OpenROAD flow in `build/flow` and prints its
 violations and slacks, as the `flow` bench does.
 
+The model's trim yield, outside CI: the model bench at tt, ss_cold, ff_hot and the four crossings,
+then 1000 dies at each, trimmed at 27 C as the search does (`doc/notes/model.rst`):
+
+    make yield
+
 `make signoff` runs every bench at every corner, with the mismatch samples, as CI does.
 `make core-rc`, outside CI, runs the drawn core's bench over temperature on a
 resistance-and-capacitance extraction against the capacitance-only one (`doc/notes/layout.rst`).
@@ -118,6 +123,8 @@ prints.
 Tools: ngspice 45 with XSPICE d_cosim and Icarus support, Icarus Verilog 13, Python 3 with numpy,
 scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python packages), GNU make, and
 OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD, Yosys (read_slang built in) and KLayout.
+Raw files are read by `measure/raw.py`. spicelib was tried in its place and passed damaged files
+as data and hung on batch ASCII output, so it is not used (`doc/notes/raw_files.rst`).
 
 ## Blocks
 
@@ -148,8 +155,8 @@ start-up's replica are single strips, whose ratios to the sources set no output.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search and
-the trim logic.
+Every bench is a plain ngspice deck under `benches/`, or a Python command for the trim search, the
+model, the trim logic and its flow.
 
 | Bench | Prints | What it does |
 |---|---|---|
@@ -168,6 +175,7 @@ the trim logic.
 | startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
 | logic | failures, checks, unknown_outputs, reset_samples | Icarus runs of the trim logic: the self-checking testbench `benches/iref_trim_tb.sv` around a model of output A and the comparator, against the pin-level reference `benches/iref_trim_reference.sv`, and the reset test `benches/iref_trim_reset_tb.sv` (`doc/notes/logic.rst`); no corner bears on it |
 | amp_offset, amp_noise | offset_mv, density_nv | the amplifier alone, closed around a bench source and resistor: input offset (with `--samples`) and input noise at 10 kHz; design-review runs |
+| model | agreement_pct, noise_pa, node_gain_pct_per_mv, code | the model in `model/` fitted to block runs at the corner (PNP unit, resistor segment, sources and mirrors against vg, the amplifier's offset, block noise), then the whole circuit at the model's code nearest 20 uA at 27 C, both outputs at 0.6 V, one checked operating point every 25 C from -40 to 85 C and at 27 C; the figure is the largest difference of either output from the model's (`doc/notes/model.rst`) |
 | flow | violations, setup_slack_ns, hold_slack_ns | the trim logic through the kit's OpenROAD flow to a finished block (`flow/config.mk`, `flow/iref_trim.sdc`), then OpenSTA on the routed design with the flow's extracted parasitics at the slow and fast Liberty corners, 5 % derate; command bench with no_corners (`doc/notes/flow.rst`) |
 
 Benches that hold one code replace the trim logic with `benches/held_code.spice`, whose register
@@ -224,5 +232,6 @@ a84e09a it took 510 s on 8 cores, against the 25 min that the project holds it t
 trim procedure.
 
 `doc/design_review.rst` keeps the review's cases and the runs that cover them. `doc/notes/` holds
-the design notes (tap gain, curvature, noise, start-up, amplifier, trim logic testbenches, the logic's flow), and `doc/failures/` one note for each
-design failure met, with its cause and fix.
+the design notes (tap gain, curvature, noise, start-up, amplifier, mismatch, layout, crossings, the
+model and its yield, trim logic testbenches, the logic's flow, raw files), and `doc/failures/` one
+note for each design failure met, with its cause and fix.
