@@ -136,9 +136,10 @@ class Core:
             self.network.cuts(layer, lower, upper, nx * ny)
         return nx * ny
 
-    def label(self, layer, text, x, y):
+    def label(self, layer, text, x, y, port=True):
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-        self.ports[text] = (layer, x, y)
+        if port:
+            self.ports[text] = (layer, x, y)
 
     # RESISTOR ROW
 
@@ -490,7 +491,7 @@ class Core:
             self.box("met3", outer, HEAD_LOW, inner, top_y)
             # e2 is labelled, though not a port, so that benches still find it under a layout fault
             if sign < 0:
-                self.label("met3", "e2", (outer + inner) / 2, HEAD_MIDDLE)
+                self.label("met3", "e2", (outer + inner) / 2, HEAD_MIDDLE, port=False)
             previous, previous_y = ("met3", place, head), HEAD_MIDDLE
             for row in self.q2_rows:
                 y = self.unit_centre(row, column)[1]
