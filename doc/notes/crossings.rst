@@ -157,3 +157,58 @@ release, the injector's gate dipping to 0.54 V at worst while on against its 0.3
 ends within 0.6 % of 20 uA. Fast transistors with high resistance still need the last code at
 85 C. The crossings stay in ``signoff/pending`` until the model's yield run counts the parts that
 end at code 0 or 63.
+
+Re-centred core sources and the model's yield
+---------------------------------------------
+
+The model's yield run (``make yield``, :doc:`model`) counted the dies that end at code 0 or 63. On
+commit 1d41c15, 553 of 1000 dies ended at code 63 where fast transistors meet high resistance, and
+2 read over 1.5 %. Each core source then became 53.42 stacks instead of 53.66, which moves every
+code down by 0.6 (:doc:`../failures/trim_range_crossing`). We ran the benches again on commit
+6ee52ec, and the start-up on c7a3330 (the same circuit)::
+
+    signoff sim crossings/crossings.toml main loop trim trim_search --samples 0 -j 8
+    signoff sim crossings/crossings.toml startup --samples 0 --at ramp=1e-6,3e-5,1e-3 -j 8
+
+each with ``--corner ff_hot_low_supply,ff_hot_res_high,ss_cold_res_low,ss_cold_high_supply``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Best code at the crossing (main), error
+     - Search: code found, distance
+     - Trim span, largest step (%)
+     - Loop PM (deg), GM (dB)
+     - Start-up settle, 1 us / 30 us / 1 ms (us)
+   * - ff, 85 C, 1.71 V, res low
+     - 4, 0.02 %
+     - 4, 0
+     - 15.51, 0.493
+     - 62.2, 19.8
+     - 33.2 / 26.6 / 0
+   * - ff, 85 C, 1.71 V, res high
+     - 62, 0.20 %
+     - 62, 0
+     - 15.50, 0.492
+     - 64.5, 18.6
+     - 36.9 / 30.0 / 0
+   * - ss, -40 C, 1.71 V, res low
+     - 2, 0.20 %
+     - 2, 0
+     - 15.59, 0.495
+     - 65.2, 14.5
+     - 23.8 / 18.3 / 0
+   * - ss, -40 C, 1.89 V, res high
+     - 60, 0.08 %
+     - 60, 0
+     - 15.58, 0.495
+     - 67.1, 12.9
+     - 26.6 / 23.4 / 0
+
+Every block works at every crossing, every start-up run has one turn-on and one release of the
+injector and ends within 0.3 % of 20 uA, and the search ends on the best code. Fast transistors with
+high resistance need code 62 at 85 C. In the model's yield on commit 2535518 (the same circuit),
+every one of 1000 dies holds 1.5 % at each crossing, with 276 dies at code 63 where fast
+transistors meet high resistance (worst 1.32 %) and 29 at code 0 where slow transistors meet low
+resistance (worst 1.14 %). The crossings are no longer listed in ``signoff/pending``.
