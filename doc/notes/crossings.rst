@@ -207,7 +207,7 @@ each with ``--corner ff_hot_low_supply,ff_hot_res_high,ss_cold_res_low,ss_cold_h
      - 26.6 / 23.4 / 0
 
 Every block works at every crossing, every start-up run has one turn-on and one release of the
-injector and ends within 0.3 % of 20 uA, and the search ends on the best code. Fast transistors with
+injector and ends within 0.4 % of 20 uA, and the search ends on the best code. Fast transistors with
 high resistance need code 62 at 85 C. In the model's yield on commit 2535518 (the same circuit),
 every one of 1000 dies holds 1.5 % at each crossing, with 276 dies at code 63 where fast
 transistors meet high resistance (worst 1.32 %) and 29 at code 0 where slow transistors meet low
