@@ -1,13 +1,23 @@
-iref datasheet
-==============
+iref: trimmed 2 x 20 uA bandgap current reference
+==================================================
 
-iref is a trimmed, curvature-compensated bandgap current reference for SKY130. It sources two
-20.0 uA currents, out_a and out_b, into the bias mirrors of the column ADCs. One trim at 27 C sets
-both outputs through a shared 6-bit code. In test mode an on-chip successive-approximation search
-finds the code against a tester's precision sink on the test pin.
+iref sources two matched 20.0 uA currents, out_a and out_b, for the bias mirrors of column ADCs on
+SKY130. A curvature-compensated Banba bandgap core sets the current from the PNP's VEB and VT ln 8,
+and a third PNP at constant current cancels VEB's VT ln(T) term. One trim at 27 C sets both outputs
+through a shared 6-bit code. In test mode an on-chip successive-approximation search finds the code
+against a tester's precision sink on the test pin, and the code is read back on code_out.
 
-The figures below are schematic simulations. The core is not drawn yet, and no figure comes from
-an extracted layout.
+- Each output within 1.5 % of 20.0 uA from -40 to 85 C and 1.71 to 1.89 V after one trim at 27 C
+- 6-bit trim of 0.5 % a step over 15 % or more each side of the range's centre, with a half-step
+  finger so that the search ends on the nearest code
+- Output noise below 15 pA/rtHz at 10 kHz, supply current below 200 uA
+- Drawn core of 329.6 by 100.8 um (PNP array in common centroid over interleaved resistor strings)
+
+Figures are marked by source: **X** from simulation of the whole circuit with the drawn core's
+extraction (capacitance only) and every other block a schematic, **M** from the model
+(``doc/notes/model.rst``), fitted to block simulations at the same corner, **L** from the logic's
+RTL simulation or its routed block. The corners are tt (1.8 V, 27 C), ss_cold (slow transistors,
+1.71 V, -40 C, high resistance) and ff_hot (fast transistors, 1.89 V, 85 C, low resistance).
 
 Pins
 ----
@@ -32,7 +42,7 @@ Pins
      - trim logic clock, 200 kHz during a search
    * - rst_n
      - input
-     - asynchronous reset, low active, sets the code to 100000
+     - asynchronous reset, active low, sets the code to 100000
    * - test_mode
      - input
      - high routes output A to the test pin and allows a search
@@ -41,7 +51,7 @@ Pins
      - a rising edge in test mode starts a search
    * - code_in[5:0], load
      - input
-     - code written to the register at a clock edge while load is high and no search runs
+     - code written to the register at a rising clock edge while load is high and no search runs
    * - code_out[5:0]
      - output
      - the register's code
@@ -65,116 +75,222 @@ Operating conditions
      - 0.2 to 1.0 V
    * - Test pin capacitance, pad, cable and tester included
      - 100 pF at most
-   * - Tester sink
-     - 20.0 uA within 20 nA, 1 Gohm or more
+   * - Tester sink on the test pin
+     - 20.0 uA within 20 nA, output resistance 1 Gohm or more
+   * - clk during a search
+     - 200 kHz, 50 % duty cycle (the comparator's latch closes on the falling edge)
 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit a84e09a, on 2026-12-26, with the
-drawn core's extraction (capacitance only) and every other block a schematic, worst over the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistance) and ff_hot (ff, 1.89 V,
-85 C, low resistance) unless a corner is named.
+Figures from the CI run of ``.ci/run`` on a clean clone of commit 3f5e64f, on 2026-12-26 (620 s on
+8 cores), worst over the three corners unless a corner is named. The figures marked M for the yield
+and the model's noise come from ``make yield`` on commit 2535518, whose circuit and model are those
+of 3f5e64f. Output B against output A comes from the run named in its row.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
+     - Conditions
      - Limit
      - Result
-     - Status
-   * - Output after trim at 27 C, -40 to 85 C, supply, output voltage
+     - Source
+   * - Output after trim
+     - tt, 1.8 V, 27 C, code nearest 20.0 uA
      - within 1.5 %
-     - 0.68 % (ss_cold, 1.89 V, 1.0 V)
-     - met
-   * - Output after trim, with mismatch, 20 samples a corner
+     - 0.21 %
+     - X
+   * - Output after trim
+     - each corner at its own supply and temperature
      - within 1.5 %
-     - 1.15 % (ff_hot, 1.89 V, sample 3)
-     - met
-   * - Output after trim, with mismatch, 100 samples at ss_cold, 1.71 V, 1.0 V
+     - 0.21 % (tt)
+     - X
+   * - Output after trim at 27 C and 1.8 V
+     - -40 to 85 C, 1.71 and 1.89 V, 0.2 and 1.0 V out
      - within 1.5 %
-     - 1.02 %, spread 0.14 % (1 sigma); commit ba9465c, outside CI
-     - met
-   * - Output B against output A, 100 samples at tt
+     - 0.68 % (ff_hot, 1.89 V, 1.0 V)
+     - X
+   * - Output after trim at 27 C, mismatch
+     - -40 to 85 C, 1.71 and 1.89 V, 20 samples a corner
+     - within 1.5 %
+     - 0.93 % (ff_hot, 1.89 V, sample 6)
+     - X
+   * - Trim yield
+     - 1000 dies a corner, trimmed by the search, -40 to 85 C, 0.2 and 1.0 V out
+     - within 1.5 %
+     - 1000 of 1000 at each corner, worst 0.98 % (ff_hot); at the four crossings 1000 of 1000, worst 1.32 %
+     - M
+   * - Output B against output A
+     - tt, code 32, 100 samples of the breakdown bench on commit ba9465c (mismatch note)
      - none
-     - 0.144 % (1 sigma); commit ba9465c, outside CI
-     -
-   * - Output before trim, -40 to 85 C, supply, output voltage
+     - 0.144 % (1 sigma)
+     - X
+   * - Output before trim
+     - reset code, each corner
      - none
-     - 15.8 %
-     -
-   * - Box temperature coefficient, tt
+     - 0.28 % (tt) to 15.9 % (ff_hot)
+     - X
+   * - Box temperature coefficient after trim
+     - tt, -40 to 85 C
      - 40 ppm/C
-     - 22.6 ppm/C
-     - met
-   * - Box temperature coefficient of trimmed parts, 100 samples at ss_cold
-     - none (the row holds the nominal part)
-     - 26.8 ppm/C mean, 6.9 ppm/C (1 sigma), 56.8 ppm/C at worst; commit ba9465c, outside CI
-     -
-   * - Line regulation, ss_cold
+     - 21.5 ppm/C
+     - X
+   * - Line regulation after trim
+     - ss_cold, 1.71 to 1.89 V, 0.2 and 1.0 V out
      - 0.5 %/V
-     - 0.05 %/V
-     - met
-   * - Output noise at 10 kHz, tt
+     - 0.055 %/V
+     - X
+   * - Output noise at 10 kHz after trim
+     - tt, into the diode load
      - 15 pA/rtHz
-     - 13.68 pA/rtHz
-     - met
-   * - Start-up, both outputs within 1 % after the supply crosses 1.71 V
+     - 13.73 pA/rtHz (model 14.24)
+     - X, M
+   * - Start-up, both outputs within 1 % of final
+     - from the supply crossing 1.71 V, ramps of 1 us, 30 us and 1 ms
      - 50 us
-     - 29.2 us (29.7 us with mismatch)
-     - met
+     - 29.2 us (29.7 us over 10 mismatch samples a corner)
+     - X
+   * - Final output after start-up
+     - smaller of the two outputs, with mismatch
+     - 16 uA or more
+     - 19.87 uA
+     - X
    * - Trim range, half, relative to its centre
+     - each corner
      - 15 % or more
-     - 15.5 %
-     - met
+     - 15.51 % (ff_hot)
+     - X
    * - Trim step, largest
+     - each corner
      - 0.5 %
-     - 0.495 %
-     - met
+     - 0.495 % (ss_cold)
+     - X
    * - On-chip search against the best code
+     - each corner, tester sink 20.0 uA, 100 pF
      - 1 code
      - 0 codes
-     - met
-   * - Supply current, tt, outputs included
+     - X, L in d_cosim
+   * - Output at the code found by the search
+     - each corner
+     - within 1.5 %
+     - 0.21 % (tt)
+     - X, L in d_cosim
+   * - Supply current, test mode off
+     - tt, outputs included, after trim
      - 200 uA
-     - 191.2 uA
-     - met
-   * - Loop phase margin and gain margin
+     - 191.7 uA
+     - X
+   * - Loop phase margin, gain margin
+     - codes 0, 32 and 63, each corner
      - 45 deg, 10 dB
-     - 62.1 deg (ff_hot), 12.9 dB (ss_cold), at codes 0, 32 and 63
-     - met
+     - 62.2 deg (ff_hot), 12.9 dB (ss_cold)
+     - X
+   * - Model against the whole circuit
+     - output current, -40 to 85 C, each corner
+     - 0.2 %
+     - 0.048 % (ff_hot)
+     - M against X
+   * - Trim logic, self-checking testbench
+     - 65523 checks, 256 dies, every out-of-order pin sequence
+     - 0 failures
+     - 0 failures
+     - L
+   * - Trim logic, outputs unknown after reset
+     - Icarus, 1108 samples
+     - 0
+     - 0
+     - L
+   * - Trim logic, routed block
+     - sky130hd, routing violations
+     - 0
+     - 0
+     - L
+   * - Trim logic, worst setup and hold slack
+     - slow and fast corners, 5 % derate, 200 kHz
+     - 0 ns or more
+     - 1497.1 ns, 0.197 ns
+     - L
 
 Trim procedure
 --------------
 
-The register resets to 100000, the middle of the range, at every power-up. The system must write
-the part's code through code_in and load after each reset.
+The register resets to 100000, the middle of the range, at every power-up. The system writes the
+part's stored code through code_in and load after each reset, and output A and output B then hold
+that code.
 
-At production test, at 27 C and 1.8 V:
+At production test, at 27 C and 1.8 V, with the supply up for 50 us or more:
 
-#. Pulse rst_n low, then hold it high.
-#. Set test_mode high. Output A now flows into the test pin, and output B stays on out_b.
-#. Sink 20.0 uA from the test pin. The pin settles near 0.6 V, the comparator's threshold.
-#. Run clk at 200 kHz and raise start. The search takes 4 clock periods a bit, 24 periods or
-   120 us in all, and then raises done.
-#. Read code_out[5:0] and store it with the part.
-#. Set test_mode low.
+#. Pulse rst_n low, then hold it high. code_out reads 100000.
+#. Set test_mode high. steer follows at the next rising edge of clk: output A flows into the test
+   pin, and output B stays on out_b.
+#. Sink 20.0 uA from the test pin and wait 15 us or more. The pin rests near 0.6 V, the
+   comparator's threshold.
+#. Run clk at 200 kHz and raise start. The search tests one bit in four clock periods (trial code,
+   settle, integrate, compare), from bit 5 down to bit 0. Output A's half-step finger is off while
+   it compares, so the search ends on the code nearest 20.0 uA.
+#. After 24 periods (120 us), done rises. Read code_out[5:0] while done is high and store it with
+   the part.
+#. Set test_mode low and release the sink.
 
-A start during a search begins the search again from the top bit. A load during a search is
-ignored. If test_mode falls during a search, the search is abandoned and the code held before it
-returns.
+.. list-table::
+   :header-rows: 1
 
-The comparator resolves 25 nA on 100 pF, so with the tester's 20 nA the trim can miss 20.0 uA by
-45 nA. The accuracy rows include that error.
+   * - Phase of one bit
+     - Clock periods
+     - What happens
+   * - trial
+     - 1
+     - the bit under test is set in the code, and the test pin is held at the comparator's
+       threshold
+   * - settle
+     - 1
+     - the mirror settles on the trial code, the pin still held
+   * - integrate
+     - 1
+     - the pin is released, and output A less the sink charges it
+   * - compare
+     - 1
+     - the latch opens, and closes half a period before the edge that reads it; a decision of 1
+       (output A above the sink) clears the bit
+
+A start during a search begins the search again from bit 5. A load during a search is ignored. If
+test_mode falls during a search, the search is abandoned and the code held before it returns. The
+comparator resolves 25 nA on 100 pF, so with the tester's 20 nA the trim can end 45 nA from
+20.0 uA. The accuracy figures above include that error.
 
 Curves
 ------
 
 .. image:: figures/trimmed.png
 
-Output A after the trim, from -40 to 85 C at 1.71 V and 0.2 V, at three corners (CI run of b1646ce,
-drawn by ``scripts/plot_figures.py``).
+Output A after the trim, from -40 to 85 C at 1.71 V and 0.2 V out, at the three corners (**X**).
+
+.. image:: figures/supply.png
+
+Both outputs against the supply after the trim, at ss_cold, 0.2 and 1.0 V out (**X**).
+
+.. image:: figures/noise.png
+
+Output A's current noise into its diode load at tt (**X**).
 
 .. image:: figures/startup.png
 
-Start-up from a 30 us supply ramp at the slow, cold and fast, hot corners (same run).
+Start-up from a 30 us supply ramp at ss_cold and ff_hot (**X**).
+
+.. image:: figures/codes.png
+
+Output A against the code at each corner's own supply and temperature (**X**).
+
+.. image:: figures/yield.png
+
+Worst error of each of 1000 dies a corner after its trim, from -40 to 85 C at 0.2 and 1.0 V out
+(**M**, ``make yield`` on commit 2535518).
+
+.. image:: figures/iref_core_layout.png
+
+The drawn core: a 10 by 8 PNP array (Q1 at the centre, Q2 around it, Q3 at the sides, dummies
+outside) over the row of res_high_po segments, with R1 and the R3 legs as one common-centroid group
+at the row's centre (``make layout-figure``).
+
+The curves X come from the raw files of the same CI run, drawn by ``scripts/plot_figures.py``.

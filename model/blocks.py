@@ -8,16 +8,18 @@ import numpy as np
 from measure.raw import MeasureError, read_raw, vector
 from measure.trim_search import check_log
 
+from .core import CORE
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 KIT_INVERTERS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-UNIT_PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+UNIT_PNP = CORE.UNIT_PNP
 TIMEOUT_S = 600
 
 TEMPERATURES = (-40, -15, 10, 27, 35, 60, 85)
 PNP_CURRENTS = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6)  # per unit, around Q2's 0.3 and Q3's 10 uA
-SEGMENT_W = 2.85
-SEGMENT_L = 20
+SEGMENT_W = CORE.SEGMENT_W
+SEGMENT_L = CORE.SEGMENT_L
 SEGMENT_CURRENT = 5e-6
 OFFSET_SPAN = 2e-4  # V between the amplifier's inputs, each side of zero
 OUTPUTS = (0.2, 0.6, 1.0)

@@ -1,5 +1,6 @@
 """The Banba loop with the Q3/R3 curvature leg, solved for the source and output currents."""
 import importlib.util
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +17,6 @@ def script_constants(name):
     """The constants of a netlist script, so that the model follows the netlist it types out."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
-    import sys
     sys.path.insert(0, str(ROOT / "scripts"))
     try:
         spec.loader.exec_module(module)

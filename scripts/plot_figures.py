@@ -18,6 +18,17 @@ SIZE = (6.0, 3.6)
 DPI = 80
 
 
+def finish(figure, axes, xlabel, ylabel, title, path, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    if legend:
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+
+
 def trimmed(spec, output):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in ("tt", "ss_cold", "ff_hot"):
@@ -26,13 +37,8 @@ def trimmed(spec, output):
             plot = read_raw(path)[-1]
             axes.plot(np.real(plot.scale), 1e6 * np.abs(np.real(vector(plot, "out_a"))), style,
                       label=f"{corner}, trimmed {side}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("output A (uA)")
-    axes.set_title("Output A after a trim at 27 C and 1.8 V, at 1.71 V and 0.2 V", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "trimmed.png", dpi=DPI)
+    finish(figure, axes, "temperature (C)", "output A (uA)",
+           "Output A after a trim at 27 C and 1.8 V, at 1.71 V and 0.2 V", output / "trimmed.png")
 
 
 def startup(spec, output):
@@ -64,13 +70,8 @@ def supply(spec, output):
             error = 100 * (np.abs(np.real(vector(plot, name))) / 20e-6 - 1)
             axes.plot(supply, error, style, label=f"output {name[3].upper()}, {vout} V out")
     axes.ticklabel_format(axis="y", useOffset=False)
-    axes.set_xlabel("supply at the pin (V)")
-    axes.set_ylabel("output against 20.0 uA (%)")
-    axes.set_title("Outputs against supply after a trim at 1.8 V, ss_cold (-40 C)", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "supply.png", dpi=DPI)
+    finish(figure, axes, "supply at the pin (V)", "output against 20.0 uA (%)",
+           "Outputs against supply after a trim at 1.8 V, ss_cold (-40 C)", output / "supply.png")
 
 
 def noise(spec, output):
@@ -79,12 +80,8 @@ def noise(spec, output):
     frequency = np.real(plot.scale)
     axes.loglog(frequency, 1e12 * np.abs(np.real(vector(plot, "onoise_spectrum"))))
     axes.axvline(1e4, color="grey", linestyle=":")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output A noise (pA/rtHz)")
-    axes.set_title("Output A current noise into its diode load, tt, after the trim", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "noise.png", dpi=DPI)
+    finish(figure, axes, "frequency (Hz)", "output A noise (pA/rtHz)",
+           "Output A current noise into its diode load, tt, after the trim", output / "noise.png", legend=False)
 
 
 def codes(spec, output):
@@ -95,13 +92,8 @@ def codes(spec, output):
         current = [1e6 * abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
         axes.plot(code, current, ".-", label=corner)
     axes.axhline(20.0, color="grey", linestyle=":")
-    axes.set_xlabel("code")
-    axes.set_ylabel("output A (uA)")
-    axes.set_title("Output A against the trim code at each corner's supply and temperature", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "codes.png", dpi=DPI)
+    finish(figure, axes, "code", "output A (uA)",
+           "Output A against the trim code at each corner's supply and temperature", output / "codes.png")
 
 
 def main():

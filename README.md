@@ -23,59 +23,68 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit a84e09a, on 2026-12-26, 8
-cores, 510 s in all. The runs of b1646ce (487 s) and 39ef1bf (485 s) gave the same table. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit 3f5e64f, on 2026-12-26, 8
+cores, 620 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
-open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN. Every transistor row is met. The
-planted swapped-nodes fault is now refused by main's operating-point check instead of failing its
-row with a value, which signoff does not count as a catch, so it is listed in `signoff/pending`
-with that reason. The rows whose benches are not built yet are listed there too.
+open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN: all 24 rows are met, and two of the
+three planted faults are caught (one Q3 unit's emitter left open, which breaks the model's
+agreement, and the search clearing the wrong bit, which breaks the logic's bench). The planted
+swapped-nodes fault is refused by main's operating-point check instead of failing its row with a
+value, which signoff does not count as a catch, so it stays listed in `signoff/pending` with that
+reason. The model's row holds the model against the whole circuit on transistors, and the logic
+rows come from Icarus and the routed block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.099428 | % | tt | 0.099428 | 0.099428 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.25944 | % | ff_hot | 0.099428 | 0.25944 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.58856 | % | tt | 0.58856 | 15.597 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.678 | % | ss_cold vdd=1.89 vout=1.0 | 0.384 | 0.678 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 1.147 | % | ff_hot vdd=1.89 sample 3 | 0.3775 | 1.147 | met on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.85 | % | tt vdd=1.71 vout=0.2 | 0.85 | 15.845 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 1.1915 | % | tt vdd=1.71 sample 1 | 0.419 | 17.267 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 22.553 | ppm/C | tt | 22.553 | 22.553 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 22.553 | ppm/C | tt | 22.553 | 22.553 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.050556 | %/V | ss_cold vout=0.2 | 0.034386 | 0.050556 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 13.682 | pA/rtHz | tt | 13.682 | 13.682 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 29.171 | us | ff_hot ramp=1e-06 | 0 | 29.171 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.938 | uA | ff_hot ramp=1e-06 | 19.938 | 19.98 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 29.736 | us | ff_hot ramp=1e-06 sample 4 | 0 | 29.736 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.888 | uA | ss_cold ramp=1e-06 sample 3 | 19.888 | 20.048 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.20766 | % | tt | 0.20766 | 0.20766 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.20766 | % | tt | 0.016779 | 0.20766 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.28298 | % | tt | 0.28298 | 15.935 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.6815 | % | ff_hot vdd=1.89 vout=1.0 | 0.353 | 0.6815 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 0.9295 | % | ff_hot vdd=1.89 sample 6 | 0.3045 | 0.9295 | met on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.5335 | % | tt vdd=1.71 vout=0.2 | 0.5335 | 16.198 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 0.9235 | % | tt vdd=1.71 sample 1 | 0.192 | 17.544 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 21.516 | ppm/C | tt | 21.516 | 21.516 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 21.516 | ppm/C | tt | 21.516 | 21.516 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.054568 | %/V | ss_cold vout=0.2 | 0.038489 | 0.054568 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 13.73 | pA/rtHz | tt | 13.73 | 13.73 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 29.165 | us | ff_hot ramp=1e-06 | 0 | 29.165 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.931 | uA | ss_cold ramp=1e-06 | 19.931 | 20.041 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 29.727 | us | ff_hot ramp=1e-06 sample 4 | 0 | 29.727 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.866 | uA | ss_cold ramp=1e-06 sample 3 | 19.866 | 20.037 | met on the schematic |
 | Half of the trim range, relative to its centre | at least 15 | 15.513 | % | ff_hot | 15.513 | 15.578 | met on the schematic |
 | Largest step of one code, relative to the range's centre | at most 0.5 | 0.4948 | % | ss_cold | 0.49286 | 0.4948 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.25938 | % | ff_hot | 0.099608 | 0.25938 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 191.18 | uA | tt | 191.18 | 191.18 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 62.114 | deg | ff_hot | 62.114 | 67.038 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 12.928 | dB | ss_cold | 12.928 | 19.808 | met on the schematic |
-| Model against transistors, output current over -40 to 85 C | at most 0.2 |  | % |  |  |  | not measured |
-| Self-checking bench of the trim logic | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.20748 | % | tt | 0.016876 | 0.20748 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 191.67 | uA | tt | 191.67 | 191.67 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 62.235 | deg | ff_hot | 62.235 | 67.185 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 12.918 | dB | ss_cold | 12.918 | 19.802 | met on the schematic |
+| Model against transistors, output current over -40 to 85 C | at most 0.2 | 0.04767 | % | ff_hot | 0.030073 | 0.04767 | met on the schematic |
+| Self-checking bench of the trim logic | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing violations of the trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1497.1 | ns | tt | 1497.1 | 1497.1 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1974 | ns | tt | 0.1974 | 0.1974 | met |
 
 Figures of the same design outside the rows, each from the run named:
 
+- Trim yield of the model: 1000 of 1000 dies within 1.5 % at tt, ss_cold and ff_hot (worst 0.98 %)
+  and at each of the four crossings (worst 1.32 %), 276 dies at code 63 where fast transistors meet
+  high resistance (`make yield` on commit 2535518, the circuit of 3f5e64f, `doc/notes/model.rst`).
+- The model's noise at 10 kHz: 14.24 pA/rtHz at tt against the noise bench's 13.73 (same runs).
 - Output B against output A: 0.144 % (1 sigma) over 100 samples of the breakdown bench at tt and
-  code 32, and 0.176 % at the trimmed codes near 60 of ss_cold (`doc/notes/mismatch.rst`).
-- 100 samples of the trimmed bench at ss_cold, 1.71 V, 1.0 V out: worst 1.020 %, spread 0.141 %
-  (1 sigma), every sample within 1.5 % (same note).
+  code 32 on commit ba9465c, and 0.176 % at the trimmed codes near 60 of ss_cold
+  (`doc/notes/mismatch.rst`).
+- 100 samples of the trimmed bench at ss_cold, 1.71 V, 1.0 V out, on commit ba9465c: worst 1.020 %,
+  spread 0.141 % (1 sigma), every sample within 1.5 % (same note).
 - Output change from 0.2 to 1.0 V out at 1.71 V, nominal die: 0.012 to 0.071 % over tt, ss and ff
   at -40 and 85 C (`doc/failures/mirror_compression_stacked.rst`).
-- VDS above VDSAT at ss_cold and ff_hot, line bench: core sources 180 and 191 mV, Q3 bias 178 and
-  188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 118 mV (this run at ss_cold, `signoff
-  sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on b1646ce at ff_hot, whose circuit is
-  that of a84e09a).
-- Capacitance on vg: 61.5 to 71.5 pF at codes 63 to 0 (loop bench, this run).
+- VDS above VDSAT, line bench: core sources 180 mV at ss_cold and 191 mV at ff_hot, Q3 bias 178 and
+  188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 122 mV (this run at ss_cold, and
+  `signoff sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on 3f5e64f at ff_hot).
+- Capacitance on vg: 61.3 to 71.2 pF at codes 63 to 0 (loop bench, this run).
+- Every block works at the four crossings of the ranges, and the search ends on the best code there
+  (`doc/notes/crossings.rst`, runs on 6ee52ec and c7a3330, the circuit of 3f5e64f).
 - Wiring of the drawn core: 3.0 ohm in R1's loop, 52.5 and 50.6 ohm in the R2 legs, 4.8 and 4.4 ohm
   in the R3 legs, 0.29 ohm in Q3's emitter path (`python3 layout/draw_core.py`). The resistance
   extraction reads the branch 0.33 to 0.41 % under the capacitance-only core, from the devices' own
@@ -224,7 +233,7 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
 `*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
-a84e09a it took 510 s on 8 cores, against the 25 min that the project holds it to.
+3f5e64f it took 620 s on 8 cores, against the 25 min that the project holds it to.
 
 ## Documents
 
