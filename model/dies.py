@@ -19,7 +19,7 @@ TRIM_TEMPERATURE = 27.0
 TRIM_OUTPUT = 0.6
 OUTPUTS = (0.2, 1.0)
 
-# KIT MISMATCH COEFFICIENTS (models_global.spice of the kit)
+# KIT MISMATCH COEFFICIENTS (the kit's global model parameters)
 LVT_VT = 10.89e-3        # V um, pfet_01v8_lvt threshold
 RES_BODY = 2.06e-2       # um, res_high_po body, relative
 RES_HEAD = 6.3e-2        # um^0.5, res_high_po head, relative
@@ -36,7 +36,7 @@ AMPLIFIER_OFFSET = {"tt": 0.064e-3, "ss": 0.067e-3, "ff": 0.063e-3}
 STACK_SHARES = (0.76, 0.24)
 # Output spreads at tt and code 32, 100 samples of the breakdown bench a group (mismatch note, stacked
 # sources). The kit's coefficients, the areas and gm/ID from the sources bench give a B - A of about
-# 0.21 % for these mirrors; each group is scaled to what the transistors gave.
+# 0.2 % for these mirrors, so each group is scaled to what the transistors gave.
 MEASURED_B_MINUS_A = 0.144
 MEASURED_RESISTORS = float(np.hypot(0.141, 0.105))
 MEASURED_PNPS = 0.091
@@ -44,8 +44,9 @@ MEASURED_PNPS = 0.091
 TESTER = 20e-9
 COMPARATOR = 25e-9
 
-STRIP_AREA = 0.84 * 9.0
 MIRROR = script_constants("make_mirror")
+NETLIST = script_constants("netlist")
+STRIP_AREA = NETLIST.STRIP_W * NETLIST.SOURCE_L
 
 
 def load(path):
