@@ -83,10 +83,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit 3f5e64f, on 2026-12-26 (620 s on
+Figures from the CI run of ``.ci/run`` on a clean clone of commit f807cbd, on 2026-12-26 (637 s on
 8 cores), worst over the three corners unless a corner is named. The figures marked M for the yield
 and the model's noise come from ``make yield`` on commit 2535518, whose circuit and model are those
-of 3f5e64f. Output B against output A comes from the run named in its row.
+of f807cbd. Output B against output A comes from the run named in its row.
 
 .. list-table::
    :header-rows: 1

@@ -23,13 +23,15 @@ successive-approximation search finds the code against a tester's precision 20 u
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit 3f5e64f, on 2026-12-26, 8
-cores, 620 s in all. The core is the drawn core's extraction (capacitance only) in every bench that
+The table is the sign-off run of `.ci/run` on a clean clone of commit f807cbd, on 2026-12-26, 8
+cores, 637 s in all. The run of 3f5e64f (620 s), before the reversed-bus fault was planted, gave the
+same table. The core is the drawn core's extraction (capacitance only) in every bench that
 holds it, and every other block is a schematic. The drawn core's own configuration,
 `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
-open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN: all 24 rows are met, and two of the
-three planted faults are caught (one Q3 unit's emitter left open, which breaks the model's
-agreement, and the search clearing the wrong bit, which breaks the logic's bench). The planted
+open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN: all 24 rows are met, and three of the
+four planted faults are caught (output B's code bus reversed, which breaks main at ss_cold and
+ff_hot, one Q3 unit's emitter left open in the drawn core, which breaks the model's agreement, and
+the search clearing the wrong bit, which breaks the logic's bench). The planted
 swapped-nodes fault is refused by main's operating-point check instead of failing its row with a
 value, which signoff does not count as a catch, so it stays listed in `signoff/pending` with that
 reason. The model's row holds the model against the whole circuit on transistors, and the logic
@@ -70,7 +72,8 @@ Figures of the same design outside the rows, each from the run named:
 
 - Trim yield of the model: 1000 of 1000 dies within 1.5 % at tt, ss_cold and ff_hot (worst 0.98 %)
   and at each of the four crossings (worst 1.32 %), 276 dies at code 63 where fast transistors meet
-  high resistance (`make yield` on commit 2535518, the circuit of 3f5e64f, `doc/notes/model.rst`).
+  high resistance (`make yield` on commit 2535518, the circuit and model of f807cbd,
+  `doc/notes/model.rst`).
 - The model's noise at 10 kHz: 14.24 pA/rtHz at tt against the noise bench's 13.73 (same runs).
 - Output B against output A: 0.144 % (1 sigma) over 100 samples of the breakdown bench at tt and
   code 32 on commit ba9465c, and 0.176 % at the trimmed codes near 60 of ss_cold
@@ -81,10 +84,11 @@ Figures of the same design outside the rows, each from the run named:
   at -40 and 85 C (`doc/failures/mirror_compression_stacked.rst`).
 - VDS above VDSAT, line bench: core sources 180 mV at ss_cold and 191 mV at ff_hot, Q3 bias 178 and
   188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 122 mV (this run at ss_cold, and
-  `signoff sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on 3f5e64f at ff_hot).
+  `signoff sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on 3f5e64f at ff_hot, the
+  circuit of f807cbd).
 - Capacitance on vg: 61.3 to 71.2 pF at codes 63 to 0 (loop bench, this run).
 - Every block works at the four crossings of the ranges, and the search ends on the best code there
-  (`doc/notes/crossings.rst`, runs on 6ee52ec and c7a3330, the circuit of 3f5e64f).
+  (`doc/notes/crossings.rst`, runs on 6ee52ec and c7a3330, the circuit of f807cbd).
 - Wiring of the drawn core: 3.0 ohm in R1's loop, 52.5 and 50.6 ohm in the R2 legs, 4.8 and 4.4 ohm
   in the R3 legs, 0.29 ohm in Q3's emitter path (`python3 layout/draw_core.py`). The resistance
   extraction reads the branch 0.33 to 0.41 % under the capacitance-only core, from the devices' own
@@ -233,7 +237,7 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
 `*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
-3f5e64f it took 620 s on 8 cores, against the 25 min that the project holds it to.
+f807cbd it took 637 s on 8 cores, against the 25 min that the project holds it to.
 
 ## Documents
 
