@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 JOBS ?= 8
 
-GENERATED = ip/iref_core.spice ip/iref_mirror.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
+GENERATED = ip/iref_core.spice ip/iref_outputs.spice ip/iref_sources.spice ip/iref_amp.spice benches/iref_top_loop.spice
 
 .PHONY: all tables netlists check-netlists rtl layout layout-figure core core-rc test main logic flow signoff yield clean
 
@@ -15,7 +15,7 @@ tables:
 # regular netlists typed out by scripts
 netlists:
 	$(PYTHON) scripts/make_core.py ip/iref_core.spice
-	$(PYTHON) scripts/make_mirror.py ip/iref_mirror.spice
+	$(PYTHON) scripts/make_outputs.py ip/iref_outputs.spice
 	$(PYTHON) scripts/make_sources.py ip/iref_sources.spice
 	$(PYTHON) scripts/make_amp.py ip/iref_amp.spice
 	$(PYTHON) scripts/make_loop_top.py
@@ -23,7 +23,7 @@ netlists:
 check-netlists:
 	mkdir -p build/generated/ip build/generated/benches
 	$(PYTHON) scripts/make_core.py build/generated/ip/iref_core.spice
-	$(PYTHON) scripts/make_mirror.py build/generated/ip/iref_mirror.spice
+	$(PYTHON) scripts/make_outputs.py build/generated/ip/iref_outputs.spice
 	$(PYTHON) scripts/make_sources.py build/generated/ip/iref_sources.spice
 	$(PYTHON) scripts/make_amp.py build/generated/ip/iref_amp.spice
 	$(PYTHON) scripts/make_loop_top.py build/generated/benches/iref_top_loop.spice

@@ -4,7 +4,7 @@ iref mismatch breakdown: output A at the reset code with one device group's mism
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include running_state.inc
-.param code=32 group=0
+.param code=64 group=0
 
 * MISMATCH GROUPS
 * 0 all, 1 resistor bodies, 2 resistor heads, 3 nfet_01v8, 4 pfet_01v8, 5 pfet_01v8_lvt,
@@ -24,8 +24,8 @@ Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
 * REFERENCE, NORMAL MODE, OUTPUTS HELD
-xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done iref_top
+xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done iref_top
 Rtest test 0 10meg
 Va out_a 0 0.6
 Vb out_b 0 0.6
@@ -42,22 +42,22 @@ echo out_a_pct = $&out_a_pct
 echo b_minus_a_pct = $&b_minus_a_pct
 
 * MIRROR THRESHOLDS
-* Each mirror device's threshold in both mirrors, for scripts/mirror_shares.py. Code 32 turns on
-* finger 5 alone, so the other fingers' draws do not reach the outputs.
+* Each output device's threshold in both outputs, for scripts/mirror_shares.py. Code 64 turns on
+* bit 6 alone, so the other fingers' draws do not reach the outputs.
 set numdgt = 10
-foreach device xmbase_1 xmbase_2 xmbase_part_1 xmbase_part_2 xmf5_1 xmf5_2 xmh_1 xmh_2 xmh_3 xmh_4 xmc xsto
-  set vector = "@m.xiref.xmirror_a.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+foreach device base_1 base_2 base_part_1 base_part_2 f6_1 f6_2 r_1 r_2 r_3 r_4 r_5 r_6 r_7 r_8 c sto
+  set vector = "@m.xiref.xoutputs.xma{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
   let threshold = $vector
   echo vth_a_$device = $&threshold
-  set vector = "@m.xiref.xmirror_b.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+  set vector = "@m.xiref.xoutputs.xmb{$device}.msky130_fd_pr__pfet_01v8_lvt[vth]"
   let threshold = $vector
   echo vth_b_$device = $&threshold
 end
-foreach device xsbase xsf5 xsh
-  set vector = "@m.xiref.xmirror_a.{$device}.msky130_fd_pr__pfet_01v8[vth]"
+foreach device base f6 r
+  set vector = "@m.xiref.xoutputs.xsa{$device}.msky130_fd_pr__pfet_01v8[vth]"
   let threshold = $vector
   echo vth_a_$device = $&threshold
-  set vector = "@m.xiref.xmirror_b.{$device}.msky130_fd_pr__pfet_01v8[vth]"
+  set vector = "@m.xiref.xoutputs.xsb{$device}.msky130_fd_pr__pfet_01v8[vth]"
   let threshold = $vector
   echo vth_b_$device = $&threshold
 end

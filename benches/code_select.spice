@@ -15,3 +15,4 @@ Bcode2 code_in2 0 V = {vdd} * v(unit) * code_level(v(select) / max(v(unit), 1e-6
 Bcode3 code_in3 0 V = {vdd} * v(unit) * code_level(v(select) / max(v(unit), 1e-6), 8)
 Bcode4 code_in4 0 V = {vdd} * v(unit) * code_level(v(select) / max(v(unit), 1e-6), 16)
 Bcode5 code_in5 0 V = {vdd} * v(unit) * code_level(v(select) / max(v(unit), 1e-6), 32)
+Bcode6 code_in6 0 V = {vdd} * v(unit) * code_level(v(select) / max(v(unit), 1e-6), 64)

@@ -4,7 +4,7 @@ iref loop: margins of the error amplifier loop, broken at vg by Tian's method wi
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include running_state.inc
-.param code=32
+.param code=64
 .param probe_v=1 probe_i=0
 
 * SUPPLY
@@ -13,8 +13,8 @@ Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
 * REFERENCE, NORMAL MODE
-xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done vg_amp vg iref_top_loop
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done vg_amp vg iref_top_loop
 Rtest test 0 10meg
 
 * LOOP PROBE
@@ -32,11 +32,11 @@ XDB load_b load_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 set num_threads=1
 .include settled_op.inc
 
-* Each code puts a different share of the fingers' gates on vg, so the loop is broken at codes 0, 32
-* and 63 and the worst margins are the figures.
+* Each code puts a different share of the fingers' gates on vg, so the loop is broken at codes 0, 64
+* and 127 and the worst margins are the figures.
 set worst_phase = 1000
 set worst_gain = 1000
-foreach trial 0 32 63
+foreach trial 0 64 127
 
   * OPERATING POINT
   alterparam probe_v = 1

@@ -4,7 +4,7 @@ iref noise: output current noise of each output into its diode load at 10 kHz, a
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include running_state.inc
-.param code=32
+.param code=64
 .option itl1=1000
 
 * SUPPLY
@@ -13,8 +13,8 @@ Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
 * REFERENCE, NORMAL MODE
-xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done iref_top
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done iref_top
 Rtest test 0 10meg
 
 * ADC BIAS MIRRORS

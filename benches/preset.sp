@@ -3,7 +3,7 @@ iref preset: release from a branch current preset near the dead zone, at the cor
 .include held_code.spice
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param code=32 wire=1g force=1m vg_preset=1
+.param code=64 wire=1g force=1m vg_preset=1
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -13,8 +13,8 @@ Cdecouple vdd 0 100p
 * REFERENCE
 * wire closes the loop at vg and force holds vg while the presets are mapped, each by a
 * parameter, because a reset drops what alter changed
-xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done vg_amp vg iref_top_loop
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done vg_amp vg iref_top_loop
 Rwire vg_amp vg {wire}
 Rforce forced vg {force}
 Vforce forced 0 1

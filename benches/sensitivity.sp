@@ -4,7 +4,7 @@ iref sensitivity: output A against the voltage between the taps, with the loop b
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include running_state.inc
-.param code=32
+.param code=64
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -13,8 +13,8 @@ Cdecouple vdd 0 100p
 
 * REFERENCE, LOOP OPEN AT VG
 * vg is forced and swept, the amplifier output vg_amp drives only its own diode
-xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done vg_amp vg iref_top_loop
+xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done vg_amp vg iref_top_loop
 Rtest test 0 10meg
 Vforce vg 0 1
 Va out_a 0 0.6

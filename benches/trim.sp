@@ -1,4 +1,4 @@
-iref trim: output A at every code, at the corner's supply and temperature
+iref trim: output A at every code of the nominal die, at the carries of a mismatch sample
 .include ../ip/iref_top.spice
 .include held_code.spice
 .include code_select.spice
@@ -13,9 +13,12 @@ Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
 * REFERENCE, NORMAL MODE
-xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done iref_top
+xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done iref_top
 Rtest test 0 10meg
+
+* 1 in a mismatch sample, 0 on the nominal die
+Vmismatch mismatch 0 {MC_MM_SWITCH}
 
 * ADC BIAS MIRRORS
 Va load_a diode_a 0
@@ -32,15 +35,35 @@ set num_threads=1
 * ss_cold. With a gmin of 1e-15 S gmin stepping finishes every code.
 option gmin=1e-15
 
+* Over mismatch samples only the seven kinds of carry and the last code are taken, because a binary
+* code has no other steps: code c to c + 1 turns on bit k and off every bit below it, for c = 2^k - 1.
 set appendwrite
-set code = 0
-repeat 64
-  alter vselect dc = $code
-  .include checked_op.inc
-  let code = $code
-  write trim.raw i(va) code
-  let next = $code + 1
-  set code = "$&next"
+alter vselect dc = 0
+.include checked_op.inc
+let flag = v(mismatch)
+set samples = "$&flag"
+let code = 0
+let samples = $samples
+write trim.raw i(va) code samples
+if $samples gt 0.5
+  foreach code 1 2 3 4 7 8 15 16 31 32 63 64 127
+    alter vselect dc = $code
+    .include checked_op.inc
+    let code = $code
+    let samples = $samples
+    write trim.raw i(va) code samples
+  end
+else
+  set code = 1
+  repeat 127
+    alter vselect dc = $code
+    .include checked_op.inc
+    let code = $code
+    let samples = $samples
+    write trim.raw i(va) code samples
+    let next = $code + 1
+    set code = "$&next"
+  end
 end
 .endc
 .end

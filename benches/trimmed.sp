@@ -4,7 +4,7 @@ iref trimmed: trim at 27 C and 1.8 V, then both outputs from -40 to 85 C at the 
 .include code_select.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include running_state.inc
-.param code=32 vout=0.6
+.param code=64 vout=0.6
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -12,8 +12,8 @@ Rsupply supply vdd 1
 Cdecouple vdd 0 100p
 
 * REFERENCE, NORMAL MODE, OUTPUTS HELD
-xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0
-+ c0 c1 c2 c3 c4 c5 done iref_top
+xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0
++ c0 c1 c2 c3 c4 c5 c6 done iref_top
 Rtest test 0 10meg
 Va out_a 0 {vout}
 Vb out_b 0 {vout}
@@ -59,13 +59,13 @@ else
   set sweep_file = trimmed_high.raw
   .include temperature_sweep.inc
 end
-if $code_low eq 32
+if $code_low eq 64
   shell cp trimmed_low.raw untrimmed.raw
 else
-  if $code_high eq 32
+  if $code_high eq 64
     shell cp trimmed_high.raw untrimmed.raw
   else
-    alter vselect dc = 32
+    alter vselect dc = 64
     set sweep_file = untrimmed.raw
     .include temperature_sweep.inc
   end

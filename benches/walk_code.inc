@@ -18,7 +18,7 @@ end
 let gap = abs(i(va) - $target)
 set below = "$&gap"
 set best = $low
-while $low lt 63
+while $low lt 127
   let next = $low + 1
   set next = "$&next"
   alter vselect dc = $next

@@ -203,17 +203,47 @@ def trim_figures(codes, currents):
         missing = sorted(set(range(int(codes.max()) + 1)) - set(codes.tolist()))
         detail = f"code {missing[0]} is missing" if missing else f"codes must start at 0, found {int(codes[0])}"
         raise MeasureError(f"{what}: codes must run 0 to N-1, {detail}")
+    return _figures(what, codes, currents, np.arange(codes.size - 1))
 
+
+def carry_codes(bits):
+    """Code 0, the last code, and both sides of every carry c to c + 1 with c = 2^k - 1."""
+    return sorted({0, 2 ** bits - 1} | {2 ** k - 1 for k in range(bits)} | {2 ** k for k in range(bits)})
+
+
+def carry_figures(codes, currents):
+    """Span and largest step of a binary code from its carries alone. A step from c to c + 1 turns on
+    bit k and turns off every bit below it, so its size depends only on k, the number of ones that c
+    ends with, and the carries c = 2^k - 1 hold every kind of step."""
+    what = "carry_figures"
+    codes, currents = _code_table(what, codes, currents)
+    if codes.size < 2:
+        raise MeasureError(f"{what}: needs at least two codes")
+    bits = int(codes.max() + 1).bit_length() - 1
+    if 2 ** bits != codes.max() + 1:
+        raise MeasureError(f"{what}: the last code, {int(codes.max())}, is not 2^N - 1")
+    expected = carry_codes(bits)
+    if codes.tolist() != expected:
+        missing = sorted(set(expected) - set(codes.tolist()))
+        extra = sorted(set(codes.tolist()) - set(expected))
+        detail = f"code {missing[0]} is missing" if missing else f"code {extra[0]} is not a carry's"
+        raise MeasureError(f"{what}: codes must be the carries of a binary code, {detail}")
+    lower = np.array([codes.tolist().index(2 ** k - 1) for k in range(bits)])
+    return _figures(what, codes, currents, lower)
+
+
+def _figures(what, codes, currents, lower):
+    """Figures of the steps from each position in `lower` to the next."""
     high, low = currents.max(), currents.min()
     centre = (high + low) / 2
     if centre == 0:
         raise MeasureError(f"{what}: the trim range is centred on zero")
-    steps = np.abs(np.diff(currents))
-    step_code = int(np.argmax(steps))
+    steps = np.abs(currents[lower + 1] - currents[lower])
+    largest = int(np.argmax(steps))
     return TrimFigures(
         span_pct=float((high - low) / 2 / abs(centre) * 100),
-        step_max_pct=float(steps[step_code] / abs(centre) * 100),
-        step_code=step_code,
+        step_max_pct=float(steps[largest] / abs(centre) * 100),
+        step_code=int(codes[lower[largest]]),
     )
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import box_ppm, error_pct, settle_time, trim_figures, worst
+from .figures import box_ppm, carry_figures, error_pct, settle_time, trim_figures, worst
 from .raw import MeasureError, read_raw, vector
 
 TARGET = 20e-6
@@ -286,12 +286,18 @@ def trim(folder):
     plots = read_raw(folder / "trim.raw")
     codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
     currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]
-    figures = trim_figures(codes, currents)
+    samples = {float(np.real(vector(plot, "samples"))[0]) for plot in plots}
+    if samples == {0.0}:
+        figures = trim_figures(codes, currents)
+    elif samples == {1.0}:
+        figures = carry_figures(codes, currents)
+    else:
+        raise MeasureError(f"trim.raw: the samples flag reads {sorted(samples)}, not all 0 or all 1")
     print_figure("span_pct", figures.span_pct)
     print_figure("step_max_pct", figures.step_max_pct)
     print_figure("step_max_code", figures.step_code)
     print_figure("code0_ua", 1e6 * currents[codes.index(0)])
-    print_figure("code63_ua", 1e6 * currents[codes.index(63)])
+    print_figure("last_code_ua", 1e6 * currents[codes.index(max(codes))])
 
 
 BENCHES = {

@@ -13,7 +13,7 @@ from .raw import MeasureError, read_raw, vector
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 20e-6
-BITS = 6
+BITS = 7
 CODE_PINS = [f"code_out{bit}" for bit in range(BITS)]
 LOW_FRACTION = 0.3
 HIGH_FRACTION = 0.7
@@ -29,8 +29,8 @@ RESET_END = 1e-6
 SINK_ON = 5e-6
 START_RISE = 20e-6
 START_FALL = 30e-6
-TEST_END = 170e-6
-STOP = 215e-6
+TEST_END = 195e-6
+STOP = 240e-6
 AVERAGE = 5e-6
 SETTLED = 5e-4 * TARGET
 PRINT_STEP = 10e-9
@@ -356,13 +356,13 @@ def best_code_deck(settings):
     return "\n".join([
         f"iref trim_search: best code on operating points, {conditions(settings)}",
         *include_lines(settings, [benches / "held_code.spice", benches / "code_select.spice"]),
-        ".param code=32",
+        ".param code=64",
         "",
         *supply(),
         "",
         "* REFERENCE, NORMAL MODE",
-        "xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0",
-        "+ c0 c1 c2 c3 c4 c5 done iref_top",
+        "xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0",
+        "+ c0 c1 c2 c3 c4 c5 c6 done iref_top",
         f".include {ROOT / 'benches' / 'running_state.inc'}",
         "",
         "* TESTER, SINK OFF",
@@ -403,7 +403,7 @@ def search_deck(settings, logic):
     half_period = CLOCK_PERIOD / 2 - EDGE
     saved = " ".join(
         [f"v({node})" for node in ("clk", "rst_n", "test_mode", "start", "test", *CODE_PINS, "done")]
-        + [f"v(xiref.{node})" for node in ("reset", "latch", "steer", "half", "decision")]
+        + [f"v(xiref.{node})" for node in ("reset", "latch", "steer", "round", "decision")]
         + ["i(va)", "i(vb)", "i(vtest)"]
     )
     current = f"{TARGET * 1e6:g}u"
@@ -428,8 +428,8 @@ def search_deck(settings, logic):
         *step_source("start", "start", START_RISE, START_FALL),
         "",
         "* REFERENCE",
-        "xiref vdd 0 load_a load_b test clk rst_n test_mode start 0 0 0 0 0 0 0",
-        "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done iref_top",
+        "xiref vdd 0 load_a load_b test clk rst_n test_mode start 0 0 0 0 0 0 0 0",
+        "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 code_out6 done iref_top",
         "",
         "* TESTER",
         "* The sink is on only while output A is steered to the pin, so that the pin is never pulled",

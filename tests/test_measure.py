@@ -15,6 +15,8 @@ from measure import (  # noqa: E402
     MeasureError,
     best_code,
     box_ppm,
+    carry_codes,
+    carry_figures,
     code_distance,
     crossing_time,
     error_pct,
@@ -465,6 +467,55 @@ def test_trim_figures_missing_code():
         trim_figures(np.append(codes, 5), np.append(currents, 16.5e-6))
     with pytest.raises(MeasureError, match="integers"):
         trim_figures(codes + 0.5, currents)
+
+
+def binary_dac(bits=7):
+    """Each bit k a weight of 2^k steps of 0.05 uA, but bit 5 is 0.3 uA heavy, so the step from 31 to 32
+    is 0.35 uA, and every code c whose lower five bits are all ones steps by the same amount."""
+    codes = np.arange(2 ** bits)
+    weights = 0.05e-6 * 2.0 ** np.arange(bits)
+    weights[5] += 0.3e-6
+    currents = 16e-6 + np.array([sum(weights[k] for k in range(bits) if code >> k & 1) for code in codes])
+    return codes, currents
+
+
+def test_carry_codes():
+    assert carry_codes(3) == [0, 1, 2, 3, 4, 7]
+    assert carry_codes(7) == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+
+
+def test_carry_figures_agree_with_every_code():
+    # 0.05 uA a step, 0.35 uA at 31 to 32 (and at 95 to 96, the same kind): range 16.0 to 22.65 uA
+    codes, currents = binary_dac()
+    every = trim_figures(codes, currents)
+    keep = np.isin(codes, carry_codes(7))
+    order = np.random.default_rng(3).permutation(int(keep.sum()))
+    carries = carry_figures(codes[keep][order], currents[keep][order])
+    assert carries.span_pct == pytest.approx(every.span_pct, rel=1e-12)
+    assert carries.step_max_pct == pytest.approx(0.35 / 19.325 * 100, rel=1e-9)
+    assert carries.step_max_pct == pytest.approx(every.step_max_pct, rel=1e-12)
+    assert carries.step_code == 31
+
+
+def test_carry_figures_descending_and_heavy_bit_0():
+    codes, currents = binary_dac()
+    currents = currents[::-1].copy()
+    currents[1] = currents[0] - 0.6e-6
+    keep = np.isin(codes, carry_codes(7))
+    assert carry_figures(codes[keep], currents[keep]).step_code == 0
+
+
+def test_carry_figures_refuses_other_codes():
+    codes, currents = binary_dac()
+    keep = np.isin(codes, carry_codes(7))
+    with pytest.raises(MeasureError, match="code 15 is missing"):
+        carry_figures(codes[keep & (codes != 15)], currents[keep & (codes != 15)])
+    with pytest.raises(MeasureError, match="code 5 is not a carry"):
+        carry_figures(codes[keep | (codes == 5)], currents[keep | (codes == 5)])
+    with pytest.raises(MeasureError, match="the last code, 64, is not"):
+        carry_figures(codes[keep & (codes != 127)], currents[keep & (codes != 127)])
+    with pytest.raises(MeasureError, match="more than once"):
+        carry_figures(np.append(codes[keep], 7), np.append(currents[keep], 17e-6))
 
 
 def test_best_code():
