@@ -28,7 +28,7 @@ from .trim_search import (
     step_source,
 )
 
-RESET_CODE = 0b100000
+RESET_CODE = 0b1000000
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 
@@ -53,7 +53,7 @@ def part_code_deck(settings):
     return "\n".join([
         f"iref startup_logic: part's code at {TRIM_VDD:g} V and {TRIM_TEMP:g} C, {settings['corner']}",
         *include_lines(settings, [benches / "held_code.spice", benches / "code_select.spice"]),
-        ".param code=32",
+        ".param code=64",
         "",
         "* SUPPLY",
         f"Vsupply supply 0 {TRIM_VDD:g}",
@@ -61,8 +61,8 @@ def part_code_deck(settings):
         "Cdecouple vdd 0 100p",
         "",
         "* REFERENCE, NORMAL MODE",
-        "xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0",
-        "+ c0 c1 c2 c3 c4 c5 done iref_top",
+        "xiref vdd 0 load_a load_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0",
+        "+ c0 c1 c2 c3 c4 c5 c6 done iref_top",
         f".include {ROOT / 'benches' / 'running_state.inc'}",
         "Rtest test 0 10meg",
         "",
@@ -90,7 +90,7 @@ def ramp_deck(settings, logic, code):
     ]
     saved = " ".join(
         [f"v({node})" for node in ("vdd", "clk", "rst_n", "load", *CODE_PINS)]
-        + [f"v(xiref.{node})" for node in ("half", "steer")]
+        + [f"v(xiref.{node})" for node in ("round", "steer")]
         + ["i(va)", "i(vb)"]
     )
     return "\n".join([
@@ -114,7 +114,7 @@ def ramp_deck(settings, logic, code):
         "",
         "* REFERENCE, NORMAL MODE",
         "xiref vdd 0 load_a load_b test clk rst_n 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5",
-        "+ load code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done iref_top",
+        "+ code_in6 load code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 code_out6 done iref_top",
         "Rtest test 0 10meg",
         "",
         *diode_loads(),

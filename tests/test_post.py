@@ -167,28 +167,53 @@ def test_startup_without_its_operating_point_fails(run_folder, monkeypatch, caps
 
 # TRIM
 
-def trim_plots(currents):
-    return [("Operating Point", [("i(va)", "current", [current]), ("code", "voltage", [float(code)])])
+def trim_plots(currents, samples=0.0):
+    return [("Operating Point", [("i(va)", "current", [current]), ("code", "voltage", [float(code)]),
+                                 ("samples", "voltage", [samples])])
             for code, current in currents]
 
 
 def test_trim_span_and_largest_step(run_folder, monkeypatch, capsys):
-    unit = 0.1e-6
-    currents = [(code, 17e-6 + unit * code + (0.02e-6 if code >= 32 else 0.0)) for code in range(64)]
+    unit = 0.05e-6
+    currents = [(code, 17e-6 + unit * code + (0.02e-6 if code >= 64 else 0.0)) for code in range(128)]
     write_raw(run_folder / "trim.raw", trim_plots(reversed(currents)))
     figures = run_post("trim", run_folder, monkeypatch, capsys)
-    low, high = 17e-6, 17e-6 + 63 * unit + 0.02e-6
+    low, high = 17e-6, 17e-6 + 127 * unit + 0.02e-6
     centre = (low + high) / 2
-    assert figures["span_pct"] == pytest.approx(100 * (high - low) / 2 / centre, rel=1e-6)
-    assert figures["step_max_pct"] == pytest.approx(100 * 0.12e-6 / centre, rel=1e-6)
-    assert figures["step_max_code"] == 31
+    assert figures["span_pct"] == pytest.approx(100 * (high - low) / 2 / centre, rel=1e-4)
+    assert figures["step_max_pct"] == pytest.approx(100 * 0.07e-6 / centre, rel=1e-4)
+    assert figures["step_max_code"] == 63
+    assert figures["last_code_ua"] == pytest.approx(1e6 * high, rel=1e-4)
+
+
+def test_trim_over_a_sample_takes_the_carries(run_folder, monkeypatch, capsys):
+    # Bit 4 is 0.03 uA heavy, so the step from 15 to 16 is 0.08 uA and from 31 to 32 is 0.02 uA
+    unit = 0.05e-6
+    weights = [unit * 2 ** bit + (0.03e-6 if bit == 4 else 0.0) for bit in range(7)]
+    codes = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+    currents = [(code, 17e-6 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)) for code in codes]
+    write_raw(run_folder / "trim.raw", trim_plots(currents, samples=1.0))
+    figures = run_post("trim", run_folder, monkeypatch, capsys)
+    centre = 17e-6 + sum(weights) / 2
+    assert figures["step_max_pct"] == pytest.approx(100 * 0.08e-6 / centre, rel=1e-4)
+    assert figures["step_max_code"] == 15
 
 
 def test_trim_with_a_code_missing_fails(run_folder, monkeypatch, capsys):
-    currents = [(code, 17e-6 + 0.1e-6 * code) for code in range(64) if code != 40]
+    currents = [(code, 17e-6 + 0.05e-6 * code) for code in range(128) if code != 40]
     write_raw(run_folder / "trim.raw", trim_plots(currents))
     with pytest.raises(SystemExit):
         run_post("trim", run_folder, monkeypatch, capsys)
+
+
+def test_trim_with_mixed_sample_flags_fails(run_folder, monkeypatch, capsys):
+    codes = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+    plots = trim_plots([(code, 17e-6 + 0.05e-6 * code) for code in codes], samples=1.0)
+    plots[3] = trim_plots([(3, 17.15e-6)])[0]
+    write_raw(run_folder / "trim.raw", plots)
+    with pytest.raises(SystemExit):
+        run_post("trim", run_folder, monkeypatch, capsys)
+    assert "samples flag" in capsys.readouterr().err
 
 
 # TRIMMED

@@ -22,7 +22,7 @@ def step(time, rise, fall=None):
     return np.where(high, VDD, 0.0)
 
 
-def ramp_waves(code=59, held=0b100000, before=17.66e-6, final=20.0e-6, drift=0.0):
+def ramp_waves(code=118, held=0b1000000, before=17.66e-6, final=20.0e-6, drift=0.0):
     time = np.arange(0.0, startup_logic.STOP + 1e-9, 50e-9)
     waves = {
         "time": time,
@@ -33,7 +33,7 @@ def ramp_waves(code=59, held=0b100000, before=17.66e-6, final=20.0e-6, drift=0.0
         "load": step(time, startup_logic.LOAD_RISE, startup_logic.LOAD_FALL),
     }
     waves["clk"][time < startup_logic.CLOCK_DELAY] = 0.0
-    for bit in range(6):
+    for bit in range(7):
         waves[f"code_out{bit}"] = np.where(time < TAKEN, held >> bit & 1, code >> bit & 1) * waves["vdd"]
     settled = final + (before - final) * np.exp(-np.clip(time - TAKEN, 0.0, None) / TAU)
     output = np.where(time < TAKEN, before, settled) + drift * time
@@ -43,7 +43,7 @@ def ramp_waves(code=59, held=0b100000, before=17.66e-6, final=20.0e-6, drift=0.0
 
 
 def test_settle_from_the_load_edge():
-    result = startup_logic.load_result(ramp_waves(), VDD, 59)
+    result = startup_logic.load_result(ramp_waves(), VDD, 118)
     assert result["taken"] == pytest.approx(TAKEN, abs=60e-9)
     expected = TAU * np.log((20.0 - 17.66) / (0.01 * 20.0))
     assert result["settle_out_a"] == pytest.approx(expected, abs=0.1e-6)
@@ -53,30 +53,30 @@ def test_settle_from_the_load_edge():
 
 
 def test_output_already_in_band_settles_at_once():
-    result = startup_logic.load_result(ramp_waves(code=33, before=19.94e-6), VDD, 33)
+    result = startup_logic.load_result(ramp_waves(code=66, before=19.94e-6), VDD, 66)
     assert result["settle_out_a"] == 0.0
 
 
 def test_code_other_than_reset_code_at_release_fails():
-    with pytest.raises(MeasureError, match="not the reset code 32"):
-        startup_logic.load_result(ramp_waves(held=0), VDD, 59)
+    with pytest.raises(MeasureError, match="not the reset code 64"):
+        startup_logic.load_result(ramp_waves(held=0), VDD, 118)
 
 
 def test_code_not_loaded_fails():
-    with pytest.raises(MeasureError, match="not the part's code 58"):
-        startup_logic.load_result(ramp_waves(code=59), VDD, 58)
+    with pytest.raises(MeasureError, match="not the part's code 117"):
+        startup_logic.load_result(ramp_waves(code=118), VDD, 117)
 
 
 def test_output_still_moving_fails():
     with pytest.raises(MeasureError, match="out_a is still moving"):
-        startup_logic.load_result(ramp_waves(drift=2e-2), VDD, 59)
+        startup_logic.load_result(ramp_waves(drift=2e-2), VDD, 118)
 
 
 def test_missing_load_fails():
     waves = ramp_waves()
     waves["load"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="no reset release, load and clock edge"):
-        startup_logic.load_result(waves, VDD, 59)
+        startup_logic.load_result(waves, VDD, 118)
 
 
 def deck_settings(tmp_path):
@@ -87,13 +87,14 @@ def deck_settings(tmp_path):
 
 
 def test_ramp_deck_loads_the_code_after_reset(tmp_path):
-    deck = startup_logic.ramp_deck(deck_settings(tmp_path), tmp_path / "iref_trim_logic.spice", 0b110101)
+    deck = startup_logic.ramp_deck(deck_settings(tmp_path), tmp_path / "iref_trim_logic.spice", 0b1110101)
     lines = deck.splitlines()
     assert [line for line in lines if line.startswith("tran")] == [
         f"tran 10n 200u 0 {startup_logic.MAX_STEP:g} uic"]
     assert "Vcode_in0 code_in0 0 {vdd}" in lines
     assert "Vcode_in1 code_in1 0 0" in lines
     assert "Vcode_in5 code_in5 0 {vdd}" in lines
+    assert "Vcode_in6 code_in6 0 {vdd}" in lines
     assert "Vsupply supply 0 PWL(0 0 30u {vdd})" in lines
     assert "set num_threads=1" in lines
     assert f".include {tmp_path / 'iref_trim_logic.spice'}" in lines

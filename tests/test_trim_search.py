@@ -15,23 +15,23 @@ VDD = 1.8
 
 
 def pins_for(code, high=VDD, low=0.0):
-    return {f"code_out{bit}": high if code >> bit & 1 else low for bit in range(6)}
+    return {f"code_out{bit}": high if code >> bit & 1 else low for bit in range(7)}
 
 
 # CODE PINS
 
-@pytest.mark.parametrize("code", [0, 1, 3, 31, 32, 48, 63])
+@pytest.mark.parametrize("code", [0, 1, 3, 63, 64, 96, 127])
 def test_code_from_pins(code):
     assert trim_search.code_from_pins(pins_for(code), VDD) == code
 
 
 def test_pin_names_set_the_weights():
-    lsb_first = pins_for(0b000011)
+    lsb_first = pins_for(0b0000011)
     msb_first = dict(reversed(list(lsb_first.items())))
-    assert list(msb_first)[0] == "code_out5"
+    assert list(msb_first)[0] == "code_out6"
     assert trim_search.code_from_pins(lsb_first, VDD) == 3
     assert trim_search.code_from_pins(msb_first, VDD) == 3
-    assert trim_search.code_from_pins(pins_for(0b110000), VDD) == 48
+    assert trim_search.code_from_pins(pins_for(0b1100000), VDD) == 96
 
 
 def test_thresholds_are_inclusive():
@@ -42,16 +42,16 @@ def test_thresholds_are_inclusive():
 
 @pytest.mark.parametrize("voltage", [0.31 * VDD, 0.5 * VDD, 0.69 * VDD])
 def test_pin_between_thresholds_fails(voltage):
-    pins = pins_for(0b101010)
+    pins = pins_for(0b1010101)
     pins["code_out2"] = voltage
     with pytest.raises(MeasureError, match="code_out2 .* the bit is unknown"):
         trim_search.code_from_pins(pins, VDD)
 
 
 @pytest.mark.parametrize("pins", [
-    {f"code_out{bit}": 0.0 for bit in range(5)},
-    {**{f"code_out{bit}": 0.0 for bit in range(6)}, "code_out6": 0.0},
-    {**{f"code_out{bit}": 0.0 for bit in range(1, 6)}, "code0": 0.0},
+    {f"code_out{bit}": 0.0 for bit in range(6)},
+    {**{f"code_out{bit}": 0.0 for bit in range(7)}, "code_out7": 0.0},
+    {**{f"code_out{bit}": 0.0 for bit in range(1, 7)}, "code0": 0.0},
 ])
 def test_wrong_pin_set_fails(pins):
     with pytest.raises(MeasureError, match="code pins must be exactly"):
@@ -83,7 +83,7 @@ def test_missing_value_fails():
         trim_search.printed_code(values, "best_code", "best_code.log")
 
 
-@pytest.mark.parametrize("text", ["best_code = 64", "best_code = -1", "best_code = 31.5", "best_code = nan",
+@pytest.mark.parametrize("text", ["best_code = 128", "best_code = -1", "best_code = 31.5", "best_code = nan",
                                   "best_code = low"])
 def test_bad_code_fails(text):
     values = trim_search.printed_values(text)
@@ -231,7 +231,7 @@ def test_logic_netlist_without_image_fails(tmp_path, monkeypatch):
 LOGIC_DELAY = 3e-9
 FIRST_TRIAL = 22.5e-6
 BIT_PERIOD = 4 * trim_search.CLOCK_PERIOD
-ANSWERS = [0, 1, 1, 1, 1, 0]
+ANSWERS = [0, 1, 1, 1, 1, 0, 1]
 
 
 def digital(time, changes, initial=0.0):
@@ -248,10 +248,10 @@ def digital(time, changes, initial=0.0):
 def search_waves(live_bit=None):
     # Clock and phase outputs as the logic drives them, the latch closing half a clock before
     # each sampling edge. The live bit's decision is still swinging through mid-rail at its edge.
-    time = np.arange(0.0, 160e-6, 2.5e-9)
+    time = np.arange(0.0, 180e-6, 2.5e-9)
     period = trim_search.CLOCK_PERIOD
     clock = []
-    for cycle in range(32):
+    for cycle in range(36):
         rise = trim_search.CLOCK_DELAY + cycle * period
         clock += [(rise, VDD), (rise + period / 2, 0.0)]
     reset, latch, decision = [], [], []
@@ -284,7 +284,7 @@ def search_waves(live_bit=None):
 
 def test_sampling_edges_are_the_edges_that_raise_reset():
     phases = trim_search.search_phases(search_waves(), VDD)
-    assert [phase["bit"] for phase in phases] == [5, 4, 3, 2, 1, 0]
+    assert [phase["bit"] for phase in phases] == [6, 5, 4, 3, 2, 1, 0]
     for index, phase in enumerate(phases):
         edge = FIRST_TRIAL + (index + 1) * BIT_PERIOD + trim_search.EDGE / 2
         assert phase["sampled"] == pytest.approx(edge, abs=1e-9)
@@ -296,10 +296,10 @@ def test_clean_decisions_pass():
     assert levels == pytest.approx([VDD * answer for answer in ANSWERS], abs=1e-6)
 
 
-@pytest.mark.parametrize("bit_index", [1, 5])
+@pytest.mark.parametrize("bit_index", [1, 6])
 def test_decision_crossing_mid_rail_at_a_sampling_edge_fails(bit_index):
     waves = search_waves(live_bit=bit_index)
-    bit = 5 - bit_index
+    bit = 6 - bit_index
     with pytest.raises(MeasureError, match=f"decision at the sampling edge of bit {bit} .* unknown"):
         trim_search.check_decisions(waves, VDD)
 
@@ -328,5 +328,5 @@ def test_garbled_decision_fails(garble):
 def test_search_without_latch_pulses_fails():
     waves = search_waves()
     waves["latch"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasureError, match="no reset and latch pulse for bit 5"):
+    with pytest.raises(MeasureError, match="no reset and latch pulse for bit 6"):
         trim_search.check_decisions(waves, VDD)
