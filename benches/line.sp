@@ -51,10 +51,10 @@ save @m.xiref.xsources.xmb_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources
 save @m.xiref.xsources.xcb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xiref.xsources.xmq_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xmq_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xiref.xsources.xcq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xsources.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xiref.xmirror_a.xmbase_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_a.xmbase_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xiref.xmirror_a.xmc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_a.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xiref.xmirror_b.xmbase_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_b.xmbase_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xiref.xmirror_b.xmc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xmirror_b.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xoutputs.xmabase_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xoutputs.xmabase_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xoutputs.xmac.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xoutputs.xmac.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xoutputs.xmbbase_2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xoutputs.xmbbase_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xiref.xoutputs.xmbc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xiref.xoutputs.xmbc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xiref.xamp.xnt.msky130_fd_pr__nfet_01v8[vds] @m.xiref.xamp.xnt.msky130_fd_pr__nfet_01v8[vdsat]
 dc vsupply 1.71 1.89 0.09
 let ptat = (v(xiref.b) - v(xiref.xcore.e2)) / (8.617333e-5 * ($temp + 273.15) * ln(8))

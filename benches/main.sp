@@ -35,6 +35,7 @@ let both = abs(vector(2))
 let both[0] = abs(i(va) - 20e-6)
 let both[1] = abs(i(vb) - 20e-6)
 let untrimmed_pct = 100 * vecmax(both) / 20e-6
+set untrimmed_pct = "$&untrimmed_pct"
 
 set target = 20e-6
 .include best_code.inc
@@ -51,6 +52,6 @@ echo best_code = $best
 echo out_a_ua = $&out_a_ua
 echo out_b_ua = $&out_b_ua
 echo error_pct = $&error_pct
-echo untrimmed_pct = $&op1.untrimmed_pct
+echo untrimmed_pct = $untrimmed_pct
 .endc
 .end

@@ -57,17 +57,18 @@ def node_name(name):
 
 
 def check_points(path):
-    """Refuses every operating point in a raw file that is not a state of the running circuit.
+    """Refuses every operating point in a raw file that lies outside the circuit's rails.
 
     Each plot holds one operating point, or a DC sweep of them, with every node voltage and ptat. A
-    node of the circuit outside -0.1 V to vdd + 0.1 V, or ptat outside the band of a balanced core,
-    fails and is named. Returns the number of points.
+    node of the circuit outside -0.1 V to vdd + 0.1 V fails and is named, because no device of the
+    circuit can hold it there: such a point is a state of the equations, not of the circuit. Returns
+    the value of ptat, the voltage across R1 over VT ln 8, at every point.
     """
-    count = 0
+    ratios = []
     for plot in read_raw(path):
         supply = np.real(vector(plot, "v(vdd)"))
-        ptat = vector(plot, "ptat")
-        labels = [f"point {count + index + 1} ({plot.name})" for index in range(len(plot))]
+        ptat = np.real(vector(plot, "ptat"))
+        labels = [f"point {len(ratios) + index + 1} ({plot.name})" for index in range(len(plot))]
         for name, values in plot.variables.items():
             node = node_name(name)
             if plot.types[name] != "voltage" or "@" in node or node in ("ptat", "v-sweep"):
@@ -81,9 +82,30 @@ def check_points(path):
                 raise MeasureError(f"{path}: at {labels[index]} node {node} is at {values[index]:.4g} V, "
                                    f"outside -{RAIL_MARGIN:g} V to vdd + {RAIL_MARGIN:g} V "
                                    f"(vdd {supply[index]:.4g} V)")
-        refuse_unbalanced(path, ptat, labels)
-        count += len(plot)
-    return count
+        ratios += np.atleast_1d(ptat).tolist()
+    return np.array(ratios)
+
+
+def print_points(folder, *extra):
+    """Checks and counts a bench's operating points, and prints how many are off balance.
+
+    checked_op.inc solves an operating point off balance once more from a power-on ramp at the same
+    code, and writes the first solution to replaced.raw. A first solution outside the rails is
+    refused as before. The points that still sit off balance after the ramp are the circuit's own
+    latched state: they are counted and the run goes on, so that its figures show the fault.
+    """
+    ratios = np.concatenate([check_points(path) for path in (folder / "points.raw", *extra)])
+    if ratios.size == 0:
+        raise MeasureError(f"{folder / 'points.raw'}: holds no operating point")
+    replaced = folder / "replaced.raw"
+    replaced_count = check_points(replaced).size if replaced.exists() else 0
+    off = np.abs(ratios - PTAT_BALANCED) > PTAT_BAND
+    worst = ratios[int(np.argmax(np.abs(ratios - PTAT_BALANCED)))]
+    print_figure("checked_points", ratios.size)
+    print_figure("replaced_points", replaced_count)
+    print_figure("unbalanced_points", int(off.sum()))
+    print_figure("r1_ratio", worst)
+    return ratios.size
 
 
 def temperature_sweep(path):
@@ -106,7 +128,7 @@ def temperature_sweep(path):
 
 def operating_points(folder):
     """Benches whose only post step is the check of their operating points."""
-    print_figure("checked_points", check_points(folder / "points.raw"))
+    print_points(folder)
 
 
 def trimmed(folder):
@@ -119,15 +141,14 @@ def trimmed(folder):
     print_figure("b_minus_a_pct", worst(np.concatenate(differences))[1])
     _, untrimmed = temperature_sweep(folder / "untrimmed.raw")
     print_figure("untrimmed_pct", max(error_pct(output, TARGET)[0] for output in untrimmed))
-    print_figure("checked_points", check_points(folder / "points.raw"))
+    print_points(folder)
 
 
 BLOCKS = {
     "xamp": "amp",
     "xcore": "core",
     "xsources": "sources",
-    "xmirror_a": "mirror_a",
-    "xmirror_b": "mirror_b",
+    "xoutputs": "outputs",
     "xbias": "cascode_bias",
     "xstartup": "startup",
     "xcomparator": "comparator",
@@ -163,7 +184,7 @@ def noise_at_10k(path):
 
 
 def noise(folder):
-    print_figure("checked_points", check_points(folder / "points.raw"))
+    print_points(folder)
     worst_total = 0.0
     for side in ("a", "b"):
         total, devices = noise_at_10k(folder / f"noise_{side}.raw")
@@ -186,7 +207,7 @@ def startup(folder):
     The source, not the pin, is the reference, because at 1.71 V the pin never reaches 1.71 V. Each
     final value must match the operating point at the same code, supply and temperature.
     """
-    checked = check_points(folder / "points.raw")
+    print_points(folder)
     plot = last_plot(folder / "startup.raw")
     operating = last_plot(folder / "startup_op.raw")
     time = np.real(plot.scale)
@@ -210,7 +231,6 @@ def startup(folder):
     print_figure("settle_us", 1e6 * max(settles))
     print_figure("final_ua", 1e6 * min(finals))
     print_figure("final_off_pct", max(offsets))
-    print_figure("checked_points", checked)
     print_figure("injector_on_us", 1e6 * injector_pulse(time, np.real(vector(plot, "v(xiref.xstartup.inject)"))))
 
 
@@ -249,10 +269,10 @@ MARGINS = {
     "core_b_cascode": "xiref.xsources.xcb",
     "q3": "xiref.xsources.xmq_2",
     "q3_cascode": "xiref.xsources.xcq",
-    "mirror_a_base": "xiref.xmirror_a.xmbase_2",
-    "mirror_a_cascode": "xiref.xmirror_a.xmc",
-    "mirror_b_base": "xiref.xmirror_b.xmbase_2",
-    "mirror_b_cascode": "xiref.xmirror_b.xmc",
+    "mirror_a_base": "xiref.xoutputs.xmabase_2",
+    "mirror_a_cascode": "xiref.xoutputs.xmac",
+    "mirror_b_base": "xiref.xoutputs.xmbbase_2",
+    "mirror_b_cascode": "xiref.xoutputs.xmbc",
     "tail": "xiref.xamp.xnt",
 }
 
@@ -269,7 +289,7 @@ def device_value(plot, instance, parameter):
 def line(folder):
     """VDS - VDSAT of every source, cascode and the amplifier's tail at both ends of the supply sweep."""
     path = folder / "line.raw"
-    print_figure("checked_points", check_points(folder / "points.raw") + check_points(path))
+    print_points(folder, path)
     plot = last_plot(path)
     supply = np.real(vector(plot, "v(vdd)"))
     ends = {"low": int(np.argmin(supply)), "high": int(np.argmax(supply))}
@@ -282,7 +302,7 @@ def line(folder):
 
 
 def trim(folder):
-    print_figure("checked_points", check_points(folder / "points.raw"))
+    print_points(folder)
     plots = read_raw(folder / "trim.raw")
     codes = [int(round(float(np.real(vector(plot, "code"))[0]))) for plot in plots]
     currents = [abs(float(np.real(vector(plot, "i(va)"))[0])) for plot in plots]

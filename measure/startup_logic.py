@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .figures import crossing_time, settle_time
-from .post import check_points
+from .post import print_points
 from .raw import MeasureError, read_raw, vector
 from .trim_search import (
     CODE_PINS,
@@ -185,7 +185,7 @@ def main():
 
     output = run_ngspice(folder, "part_code.sp", part_code_deck(settings), OP_TIMEOUT_S)
     code = printed_code(printed_values(output), "best_code", "part_code.log")
-    checked = check_points(folder / "points.raw")
+    print_points(folder)
 
     logic = logic_netlist(folder)
     run_ngspice(folder, "ramp.sp", ramp_deck(settings, logic, code), TRAN_TIMEOUT_S)
@@ -200,7 +200,6 @@ def main():
     print_figure("before_b_ua", 1e6 * result["before_out_b"])
     print_figure("code_loaded", result["code"])
     print_figure("release_us", 1e6 * result["release"])
-    print_figure("checked_points", checked)
     print_figure("load_us", 1e6 * result["taken"])
 
 

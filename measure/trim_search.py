@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import code_distance, crossing_time, error_pct
-from .post import check_points
+from .post import print_points
 from .raw import MeasureError, read_raw, vector
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -522,7 +522,7 @@ def main():
 
     output = run_ngspice(folder, "best_code.sp", best_code_deck(settings), OP_TIMEOUT_S)
     best = printed_code(printed_values(output), "best_code", "best_code.log")
-    checked = check_points(folder / "points.raw")
+    print_points(folder)
 
     logic = logic_netlist(folder)
     run_ngspice(folder, "search.sp", search_deck(settings, logic), TRAN_TIMEOUT_S)
@@ -544,7 +544,6 @@ def main():
     print_figure("search_us", result["search_us"])
     print_figure("out_a_ua", 1e6 * result["out_a"])
     print_figure("out_b_ua", 1e6 * result["out_b"])
-    print_figure("checked_points", checked)
 
 
 if __name__ == "__main__":

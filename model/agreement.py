@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from measure.post import check_points
+from measure.post import print_points
 from measure.raw import MeasureError
 from measure.trim_search import corner_settings, setting
 
@@ -109,7 +109,7 @@ def main():
 
     code = nearest_code(core, 27.0)
     circuit = blocks.whole_circuit(settings, folder, code, OUTPUT)
-    checked = check_points(folder / "points.raw")
+    print_points(folder)
 
     worst = 0.0
     for temperature in blocks.TEMPERATURES:
@@ -141,7 +141,6 @@ def main():
     print_figure("pnp_fit_uv", fit["pnp_residual_uv"])
     print_figure("segment_fit_ppm", fit["segment_residual_ppm"])
     print_figure("offset_27c_uv", float(1e6 * core.offset(27.0)))
-    print_figure("checked_points", checked)
 
 
 if __name__ == "__main__":

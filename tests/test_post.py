@@ -349,7 +349,6 @@ def test_points_of_a_running_circuit_pass(run_folder, monkeypatch, capsys, bench
 @pytest.mark.parametrize("case, words", [
     ("points_above_supply.txt", ["point 2", "xiref.xstartup.inject", "2.83 V"]),
     ("points_below_ground.txt", ["point 1", "xiref.xamp.tail", "-0.15 V"]),
-    ("points_off_balance.txt", ["point 2", "1.134", "not a balanced core"]),
 ])
 @pytest.mark.parametrize("bench", POINT_BENCHES)
 def test_points_off_the_running_circuit_are_refused(tmp_path, monkeypatch, capsys, bench, case, words):
@@ -361,6 +360,40 @@ def test_points_off_the_running_circuit_are_refused(tmp_path, monkeypatch, capsy
     assert f"measure.post {bench}" in message
     for word in words:
         assert word in message
+
+
+@pytest.mark.parametrize("bench", POINT_BENCHES)
+def test_points_that_a_ramp_leaves_off_balance_are_counted_with_their_ratio(tmp_path, monkeypatch, capsys, bench):
+    # The ramp ended where the first solution was: the circuit's own latched state, inside the rails
+    shutil.copy(CASES / "points_off_balance.txt", tmp_path / "points.raw")
+    shutil.copy(CASES / "points_off_balance.txt", tmp_path / "replaced.raw")
+    figures = run_post(bench, tmp_path, monkeypatch, capsys)
+    assert figures["checked_points"] == 2
+    assert figures["replaced_points"] == 2
+    assert figures["unbalanced_points"] == 1
+    assert figures["r1_ratio"] == pytest.approx(1.134, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", POINT_BENCHES)
+def test_points_that_a_ramp_balanced_replace_the_first_solution(tmp_path, monkeypatch, capsys, bench):
+    shutil.copy(CASES / "points_balanced.txt", tmp_path / "points.raw")
+    shutil.copy(CASES / "points_off_balance.txt", tmp_path / "replaced.raw")
+    figures = run_post(bench, tmp_path, monkeypatch, capsys)
+    assert figures["checked_points"] == 2
+    assert figures["replaced_points"] == 2
+    assert figures["unbalanced_points"] == 0
+    assert abs(figures["r1_ratio"] - 1.016) <= 0.03
+
+
+@pytest.mark.parametrize("bench", POINT_BENCHES)
+def test_a_first_solution_outside_the_rails_is_refused(tmp_path, monkeypatch, capsys, bench):
+    shutil.copy(CASES / "points_balanced.txt", tmp_path / "points.raw")
+    shutil.copy(CASES / "points_above_supply.txt", tmp_path / "replaced.raw")
+    with pytest.raises(SystemExit) as stop:
+        run_post(bench, tmp_path, monkeypatch, capsys)
+    assert stop.value.code == 1
+    message = capsys.readouterr().err
+    assert "replaced.raw" in message and "xiref.xstartup.inject" in message
 
 
 def sweep_points(supply, node):
