@@ -39,5 +39,15 @@ meas tran supply_average avg i(vsupply) from=20u to=40u
 let idd_ua = -1e6 * supply_average
 echo best_code = $best
 echo idd_ua = $&idd_ua
+
+* the same at both ends of the code, where every copy of vg is largest and smallest
+foreach end 0 127
+  alter vselect dc = $end
+  .include checked_op.inc
+  tran 50n 40u
+  meas tran supply_average avg i(vsupply) from=20u to=40u
+  let idd_ua = -1e6 * supply_average
+  echo idd_code{$end}_ua = $&idd_ua
+end
 .endc
 .end
