@@ -330,3 +330,71 @@ The five worst samples read 0.96 to 1.02 %, with boxes of 26 to 54 ppm/C and B -
 breakdown bench, because at codes near 60 fingers 2 to 5 are on and add their own draws. One
 sample trims to code 63 on its upper trim, so at ss_cold the range is nearly used up, as the
 crossings note says for slow devices with high resistance.
+
+Outputs at 7 bits
+-----------------
+
+Both outputs moved into one block (``ip/iref_outputs.spice``) with a 7-bit code: bit 0 is the
+former half finger, bits 1 to 6 are 1 to 32 units, and a rounding finger of a quarter unit takes
+the half finger's part in the search. Each base is 80 stacks and a part stack of 1.09 (1223 um2),
+and the unit is 5.6 % larger than before (strips 17.72 um long), so that the 127 steps span 16.5 %
+of the range's centre each way. We ran 100 samples of the breakdown bench, all groups on, at tt
+with both outputs at 0.6 V, at a code near each end and at the reset code, on commit 1d0c4e0::
+
+    signoff sim signoff/iref.toml breakdown --corner tt --samples 100 --at code=4,64,124
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Output A, mean (%)
+     - Output A, sigma (%)
+     - B - A, mean (%)
+     - B - A, sigma (%)
+   * - 4
+     - -15.84
+     - 0.333
+     - 0.027
+     - 0.153
+   * - 64
+     - -0.29
+     - 0.392
+     - 0.023
+     - 0.126
+   * - 124
+     - 15.25
+     - 0.449
+     - 0.020
+     - 0.108
+
+B - A is largest at the low codes, where the fingers carry least of the output and the bases'
+draws weigh most, and it stays within the 0.15 % (1 sigma) that the accuracy sum takes. Output A's
+untrimmed spread grows with the code because the fingers add their own draws to the core's.
+
+The trim range is set by the two crossings where the untrimmed current is farthest from 20 uA,
+trimmed at 27 C and 1.8 V (``crossings/crossings.toml``, commit 1d0c4e0)::
+
+    signoff sim crossings/crossings.toml main --corner ff_hot_res_high,ss_cold_res_low --at temp=27 --at vdd=1.8
+    signoff sim crossings/crossings.toml breakdown --corner ff_hot_res_high,ss_cold_res_low --at temp=27 --at vdd=1.8 --samples 100
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Nominal code
+     - Untrimmed sigma (%)
+     - Room to the end (codes)
+     - Room in sigma
+   * - fast transistors, high resistance
+     - 121 (20.012 uA)
+     - 0.346
+     - 6.2 to 127
+     - 4.6
+   * - slow transistors, low resistance
+     - 7 (19.992 uA)
+     - 0.458
+     - 7.2 to 0
+     - 4.1
+
+A step is 0.0518 uA, 0.26 % of 20 uA. Both crossings keep more than 3 sigma of their own spread
+inside the range, and the middle of their codes falls on 64, the reset code, so the base was kept.
