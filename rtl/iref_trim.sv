@@ -5,17 +5,17 @@ module iref_trim (
   input  logic       test_mode,
   input  logic       start,
   input  logic       decision,   // 1 when output A is above the tester current
-  input  logic [5:0] code_in,
+  input  logic [6:0] code_in,
   input  logic       load,
-  output logic [5:0] code,
-  output logic       half,
+  output logic [6:0] code,
+  output logic       round,      // rounding finger, off while the search compares
   output logic       reset,
   output logic       latch,      // comparator latch, transparent while high
   output logic       steer,
   output logic       done
 );
 
-  localparam logic [5:0] RESET_CODE = 6'b100000;
+  localparam logic [6:0] RESET_CODE = 7'b1000000;
 
   // PHASES OF ONE BIT
   localparam logic [1:0] PHASE_TRIAL     = 2'd0;
@@ -26,10 +26,10 @@ module iref_trim (
   logic       start_q;
   logic       searching;
   logic [1:0] phase;
-  logic [5:0] trial;         // one-hot bit under test
-  logic [5:0] saved_code;    // code held before the search began
+  logic [6:0] trial;         // one-hot bit under test
+  logic [6:0] saved_code;    // code held before the search began
   logic       start_rise;
-  logic [5:0] kept_code;
+  logic [6:0] kept_code;
   logic       latch_request; // high through the compare phase
   logic       latch_closed;  // high from the falling edge inside the compare phase
 
@@ -52,7 +52,7 @@ module iref_trim (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code          <= RESET_CODE;
-      half          <= 1'b1;
+      round         <= 1'b1;
       reset         <= 1'b1;
       latch_request <= 1'b0;
       steer         <= 1'b0;
@@ -60,7 +60,7 @@ module iref_trim (
       start_q       <= 1'b1;  // a start held high through reset is not an edge
       searching     <= 1'b0;
       phase         <= PHASE_TRIAL;
-      trial         <= 6'b0;
+      trial         <= 7'b0;
       saved_code    <= RESET_CODE;
     end else begin
       start_q <= start;
@@ -69,22 +69,22 @@ module iref_trim (
       if (searching && !test_mode) begin
         // Test mode dropped during a search: abandon it and restore the code held before it
         code          <= saved_code;
-        half          <= 1'b1;
+        round         <= 1'b1;
         reset         <= 1'b1;
         latch_request <= 1'b0;
         done          <= 1'b0;
         searching     <= 1'b0;
         phase         <= PHASE_TRIAL;
-        trial         <= 6'b0;
+        trial         <= 7'b0;
       end else if (test_mode && start_rise) begin
         // A new start during a search restarts from the MSB and keeps the code saved by the first start
         if (!searching)
           saved_code <= code;
-        code          <= 6'b100000;
-        trial         <= 6'b100000;
+        code          <= 7'b1000000;
+        trial         <= 7'b1000000;
         phase         <= PHASE_TRIAL;
         searching     <= 1'b1;
-        half          <= 1'b0;
+        round         <= 1'b0;
         reset         <= 1'b1;
         latch_request <= 1'b0;
         done          <= 1'b0;
@@ -108,10 +108,10 @@ module iref_trim (
             latch_request <= 1'b0;
             if (trial[0]) begin
               code      <= kept_code;
-              half      <= 1'b1;
+              round     <= 1'b1;
               done      <= 1'b1;
               searching <= 1'b0;
-              trial     <= 6'b0;
+              trial     <= 7'b0;
             end else begin
               code  <= kept_code | (trial >> 1);
               trial <= trial >> 1;

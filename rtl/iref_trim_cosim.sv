@@ -4,8 +4,8 @@
 // The Icarus shim maps the first d_cosim pin to the MSB of each vector, so the
 // concatenations below list the bits in the pin order of the d_cosim instance.
 module iref_trim_cosim (
-  input  wire [11:0] from_spice,
-  output wire [10:0] to_spice
+  input  wire [12:0] from_spice,
+  output wire [11:0] to_spice
 );
 
   wire       clk;
@@ -13,16 +13,16 @@ module iref_trim_cosim (
   wire       test_mode;
   wire       start;
   wire       decision;
-  wire [5:0] code_in;
+  wire [6:0] code_in;
   wire       load;
-  wire [5:0] code;
-  wire       half;
+  wire [6:0] code;
+  wire       round;
   wire       reset;
   wire       latch;
   wire       steer;
   wire       done;
 
-  reg [11:0] held;
+  reg [12:0] held;
   integer    index;
 
   // The adc_bridge reports X while an input is between its two thresholds, and
@@ -33,7 +33,7 @@ module iref_trim_cosim (
   initial begin
     #0;
     forever begin
-      for (index = 0; index < 12; index = index + 1)
+      for (index = 0; index < 13; index = index + 1)
         if (from_spice[index] === 1'b0 || from_spice[index] === 1'b1)
           held[index] = from_spice[index];
       @(from_spice);
@@ -41,11 +41,11 @@ module iref_trim_cosim (
   end
 
   assign {clk, rst_n, test_mode, start, decision,
-          code_in[0], code_in[1], code_in[2], code_in[3], code_in[4], code_in[5],
+          code_in[0], code_in[1], code_in[2], code_in[3], code_in[4], code_in[5], code_in[6],
           load} = held;
 
-  assign to_spice = {code[0], code[1], code[2], code[3], code[4], code[5],
-                     half, reset, latch, steer, done};
+  assign to_spice = {code[0], code[1], code[2], code[3], code[4], code[5], code[6],
+                     round, reset, latch, steer, done};
 
   iref_trim trim (
     .clk       (clk),
@@ -56,7 +56,7 @@ module iref_trim_cosim (
     .code_in   (code_in),
     .load      (load),
     .code      (code),
-    .half      (half),
+    .round     (round),
     .reset     (reset),
     .latch     (latch),
     .steer     (steer),
