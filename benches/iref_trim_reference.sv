@@ -7,10 +7,10 @@ module iref_trim_reference (
   input  logic       test_mode,
   input  logic       start,
   input  logic       decision,
-  input  logic [5:0] code_in,
+  input  logic [6:0] code_in,
   input  logic       load,
-  output logic [5:0] code,
-  output logic       half,
+  output logic [6:0] code,
+  output logic       round,
   output logic       reset,
   output logic       latch,
   output logic       steer,
@@ -18,10 +18,10 @@ module iref_trim_reference (
   output int         step      // clock of the search, four a bit from the MSB, -1 when none runs
 );
 
-  localparam int LAST_STEP = 23;
+  localparam int LAST_STEP = 27;
 
-  logic [5:0] saved;
-  logic [5:0] next_code;
+  logic [6:0] saved;
+  logic [6:0] next_code;
   logic       start_before;
   int         bit_index;
 
@@ -29,9 +29,9 @@ module iref_trim_reference (
   // the first half of the compare clock, and decision is taken at the edge that ends it.
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code         <= 6'b100000;
-      saved        <= 6'b100000;
-      half         <= 1'b1;
+      code         <= 7'b1000000;
+      saved        <= 7'b1000000;
+      round        <= 1'b1;
       reset        <= 1'b1;
       latch        <= 1'b0;
       steer        <= 1'b0;
@@ -44,15 +44,15 @@ module iref_trim_reference (
 
       if (step >= 0 && !test_mode) begin
         code  <= saved;
-        half  <= 1'b1;
+        round <= 1'b1;
         reset <= 1'b1;
         done  <= 1'b0;
         step  <= -1;
       end else if (test_mode && start && !start_before) begin
         if (step < 0)
           saved <= code;
-        code  <= 6'b100000;
-        half  <= 1'b0;
+        code  <= 7'b1000000;
+        round <= 1'b0;
         reset <= 1'b1;
         done  <= 1'b0;
         step  <= 0;
@@ -62,14 +62,14 @@ module iref_trim_reference (
           1: reset <= 1'b0;
           2: latch <= 1'b1;
           3: begin
-            bit_index = 5 - step / 4;
+            bit_index = 6 - step / 4;
             next_code = code;
             if (decision)
               next_code[bit_index] = 1'b0;
             if (bit_index > 0)
               next_code[bit_index - 1] = 1'b1;
             else begin
-              half <= 1'b1;
+              round <= 1'b1;
               done <= 1'b1;
             end
             code  <= next_code;

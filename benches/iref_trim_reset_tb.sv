@@ -5,17 +5,17 @@ module iref_trim_reset_tb;
 
   localparam real PERIOD_NS = 5000.0;
   localparam int  PARTS     = 5;
-  localparam int  INPUTS    = 12;
-  localparam int  OUTPUTS   = 11;
+  localparam int  INPUTS    = 13;
+  localparam int  OUTPUTS   = 12;
 
   // Input levels at power-up, one part each, in the order {clk, rst_n, test_mode, start, decision,
   // code_in, load}
   localparam logic [PARTS*INPUTS-1:0] POWER_UP = {
-    12'bxxxx_xxxx_xxxx,
-    12'b0000_0000_0000,
-    12'b1111_1111_1111,
-    12'b0101_0101_0101,
-    12'b1010_1010_1010
+    13'bx_xxxx_xxxx_xxxx,
+    13'b0_0000_0000_0000,
+    13'b1_1111_1111_1111,
+    13'b0_1010_1010_1010,
+    13'b1_0101_0101_0101
   };
 
   logic               clk;
@@ -30,36 +30,36 @@ module iref_trim_reset_tb;
   int unknown_outputs = 0;   // output bits found unknown, summed over every part and sample
 
   for (genvar part = 0; part < PARTS; part++) begin : parts
-    logic [5:0] code;
-    logic       half;
+    logic [6:0] code;
+    logic       round;
     logic       reset;
     logic       latch;
     logic       steer;
     logic       done;
 
     iref_trim dut (
-      .clk       (inputs[part][11]),
-      .rst_n     (inputs[part][10]),
-      .test_mode (inputs[part][9]),
-      .start     (inputs[part][8]),
-      .decision  (inputs[part][7]),
-      .code_in   (inputs[part][6:1]),
+      .clk       (inputs[part][12]),
+      .rst_n     (inputs[part][11]),
+      .test_mode (inputs[part][10]),
+      .start     (inputs[part][9]),
+      .decision  (inputs[part][8]),
+      .code_in   (inputs[part][7:1]),
       .load      (inputs[part][0]),
       .code      (code),
-      .half      (half),
+      .round     (round),
       .reset     (reset),
       .latch     (latch),
       .steer     (steer),
       .done      (done)
     );
 
-    assign outputs[part] = {code, half, reset, latch, steer, done};
+    assign outputs[part] = {code, round, reset, latch, steer, done};
 
     initial reset_seen[part] = 1'b0;
-    always @(negedge inputs[part][10]) reset_seen[part] = 1'b1;
+    always @(negedge inputs[part][11]) reset_seen[part] = 1'b1;
 
     // Just after every edge of the part's clock and reset
-    always @(inputs[part][11] or inputs[part][10]) begin
+    always @(inputs[part][12] or inputs[part][11]) begin
       #1;
       sample(part);
     end
@@ -81,7 +81,7 @@ module iref_trim_reset_tb;
 
   // After power-up every part takes the same pins, and decision answers each latch pulse in turn.
   logic       decision = 1'b0;
-  logic [5:0] code_in = 6'd0;
+  logic [6:0] code_in = 7'd0;
   logic       load = 1'b0;
   logic       shared = 1'b0;
 
@@ -112,11 +112,11 @@ module iref_trim_reset_tb;
 
     // Reset with every other input still at its power-up level, then a few clocks
     for (int part = 0; part < PARTS; part++)
-      inputs[part][10] = 1'b0;
+      inputs[part][11] = 1'b0;
     #2000;
     for (int edge_count = 0; edge_count < 8; edge_count++) begin
       for (int part = 0; part < PARTS; part++)
-        inputs[part][11] = edge_count % 2;
+        inputs[part][12] = edge_count % 2;
       #(PERIOD_NS / 2.0);
     end
 
@@ -135,7 +135,7 @@ module iref_trim_reset_tb;
 
     // Load, search, restart, abandon
     clocks(3);
-    code_in = 6'd37;
+    code_in = 7'd101;
     load = 1'b1;
     clocks(1);
     load = 1'b0;

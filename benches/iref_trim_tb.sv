@@ -5,11 +5,13 @@ module iref_trim_tb;
 
   localparam real PERIOD_NS       = 5000.0;
   localparam real TESTER_UA       = 20.0;
-  localparam real UNIT            = 0.00495;   // of the range's centre
-  localparam real RESOLUTION_UA   = 0.025;     // comparator, a quarter step
+  localparam real UNIT            = 0.0026;    // of the range's centre
+  localparam real RESOLUTION_UA   = 0.025;     // comparator, half a step
   localparam real INTEGRATE_NS    = 7500.0;    // pin integration that the resolution assumes
-  localparam real SEARCH_LIMIT_NS = 130000.0;
-  localparam int  SEARCH_CYCLES   = 24;
+  localparam real SEARCH_LIMIT_NS = 150000.0;
+  localparam int  SEARCH_CYCLES   = 28;
+  localparam int  LAST_CODE       = 127;
+  localparam int  RESET_CODE      = 64;
   localparam int  WAIT_LIMIT      = 40;        // clocks before a search counts as hung
   localparam int  DIES            = 256;
   localparam int  RANDOM_CYCLES   = 4000;
@@ -17,12 +19,12 @@ module iref_trim_tb;
 
   // DIES
   // Corners move the untrimmed current from -12.2 to +17.3 %. The draw runs a few percent past
-  // both ends, so that some dies need a code below 0 or above 63.
+  // both ends, so that some dies need a code below 0 or above 127.
   localparam real OFFSET_LOW      = -0.16;
   localparam real OFFSET_HIGH     = 0.22;
   localparam real MISMATCH_SIGMA  = 0.0038;
   localparam real GAIN_SIGMA      = 0.005;     // every finger against the base
-  localparam real FINGER_SIGMA    = 0.01;      // a one-unit finger's own weight, over sqrt(units)
+  localparam real FINGER_SIGMA    = 0.014;     // a one-unit finger's own weight, over sqrt(units)
 
   // PINS
   logic       clk = 1'b0;
@@ -30,10 +32,10 @@ module iref_trim_tb;
   logic       test_mode = 1'b0;
   logic       start = 1'b0;
   logic       decision = 1'b0;
-  logic [5:0] code_in = 6'd0;
+  logic [6:0] code_in = 7'd0;
   logic       load = 1'b0;
-  logic [5:0] code;
-  logic       half;
+  logic [6:0] code;
+  logic       round;
   logic       reset;
   logic       latch;
   logic       steer;
@@ -41,7 +43,13 @@ module iref_trim_tb;
 
   iref_trim dut (.*);
 
-  always #(PERIOD_NS / 2.0) clk = ~clk;
+  // The clock stays stopped until the first case has raised start.
+  logic clock_running = 1'b0;
+
+  initial begin
+    wait (clock_running);
+    forever #(PERIOD_NS / 2.0) clk = ~clk;
+  end
 
   int checks = 0;
   int failures = 0;
@@ -51,22 +59,23 @@ module iref_trim_tb;
     if (condition !== 1'b1) begin
       failures++;
       if (failures <= SHOWN_FAILURES)
-        $display("FAIL %s at %0.1f us: code=%0d half=%b reset=%b latch=%b steer=%b done=%b",
-                 name, $realtime / 1000.0, code, half, reset, latch, steer, done);
+        $display("FAIL %s at %0.1f us: code=%0d round=%b reset=%b latch=%b steer=%b done=%b",
+                 name, $realtime / 1000.0, code, round, reset, latch, steer, done);
     end
   endtask
 
   // OUTPUT A
-  real centre_ua;            // output at code 32 with the half finger on, nominal weights
-  real weight [6];           // each finger in units
-  real half_weight;
+  real centre_ua;            // output at code 64 with the rounding finger on, nominal weights
+  real weight [7];           // each finger in units
+  real round_weight;
+  real resolution_ua = RESOLUTION_UA;
   real least_step = 1.0e9;   // of the drawn dies, in % of the centre
   real greatest_step = 0.0;
 
-  function automatic real output_a_ua(input logic [5:0] value, input logic half_on);
+  function automatic real output_a_ua(input logic [6:0] value, input logic round_on);
     real units;
-    units = half_on ? half_weight - 32.5 : -32.5;
-    for (int index = 0; index < 6; index++)
+    units = round_on ? round_weight - 64.5 : -64.5;
+    for (int index = 0; index < 7; index++)
       if (value[index])
         units += weight[index];
     return centre_ua * (1.0 + UNIT * units);
@@ -78,9 +87,9 @@ module iref_trim_tb;
 
   task automatic equal_steps(input real centre);
     centre_ua = centre;
-    for (int index = 0; index < 6; index++)
+    for (int index = 0; index < 7; index++)
       weight[index] = 2.0 ** index;
-    half_weight = 0.5;
+    round_weight = 0.5;
   endtask
 
   int die_seed;
@@ -89,30 +98,11 @@ module iref_trim_tb;
     return sigma * $dist_normal(die_seed, 0, 1_000_000) / 1.0e6;
   endfunction
 
-  task automatic draw_die(input int number);
-    real gain;
-    real offset;
-    die_seed = 1000 + 7919 * number;
-    offset = OFFSET_LOW + (OFFSET_HIGH - OFFSET_LOW) * $dist_uniform(die_seed, 0, 1_000_000) / 1.0e6;
-    centre_ua = TESTER_UA * (1.0 + offset) * (1.0 + normal(MISMATCH_SIGMA));
-    gain = normal(GAIN_SIGMA);
-    for (int index = 0; index < 6; index++)
-      weight[index] = 2.0 ** index * (1.0 + gain) * (1.0 + normal(FINGER_SIGMA / $sqrt(2.0 ** index)));
-    half_weight = 0.5 * (1.0 + gain) * (1.0 + normal(FINGER_SIGMA / $sqrt(0.5)));
-    for (int value = 0; value < 63; value++) begin
-      least_step = step_pct(value) < least_step ? step_pct(value) : least_step;
-      greatest_step = step_pct(value) > greatest_step ? step_pct(value) : greatest_step;
-      // A band of two resolutions is the premise of the one-code check below.
-      check(output_a_ua(value + 1, 1'b0) - output_a_ua(value, 1'b0) > 2.0 * RESOLUTION_UA,
-            $sformatf("die %0d: step %0d wider than the comparator's band", number, value));
-    end
-  endtask
-
   // The code that a search with exact decisions ends on, and the nearest in normal mode
-  function automatic logic [5:0] exact_search();
-    logic [5:0] value;
-    value = 6'd0;
-    for (int index = 5; index >= 0; index--) begin
+  function automatic logic [6:0] exact_search();
+    logic [6:0] value;
+    value = 7'd0;
+    for (int index = 6; index >= 0; index--) begin
       value[index] = 1'b1;
       if (output_a_ua(value, 1'b0) > TESTER_UA)
         value[index] = 1'b0;
@@ -120,12 +110,12 @@ module iref_trim_tb;
     return value;
   endfunction
 
-  function automatic logic [5:0] best_code();
+  function automatic logic [6:0] best_code();
     real error;
     real best_error;
     best_error = 1.0e9;
-    best_code = 6'd0;
-    for (int value = 0; value < 64; value++) begin
+    best_code = 7'd0;
+    for (int value = 0; value <= LAST_CODE; value++) begin
       error = output_a_ua(value, 1'b1) - TESTER_UA;
       error = error < 0.0 ? -error : error;
       if (error < best_error) begin
@@ -134,6 +124,43 @@ module iref_trim_tb;
       end
     end
   endfunction
+
+  // A search ends on a code only if the trial equal to that code (the one that set its lowest set
+  // bit) was answered low and the trial one code above it was answered high. An answer can go
+  // either way only inside the comparator's resolution.
+  function automatic logic reachable(input int value);
+    return (value == 0 || output_a_ua(value, 1'b0) <= TESTER_UA + resolution_ua)
+           && (value == LAST_CODE || output_a_ua(value + 1, 1'b0) >= TESTER_UA - resolution_ua);
+  endfunction
+
+  function automatic int distance(input int first, input int second);
+    return first > second ? first - second : second - first;
+  endfunction
+
+  task automatic draw_die(input int number);
+    real gain;
+    real offset;
+    int  best;
+    die_seed = 1000 + 7919 * number;
+    offset = OFFSET_LOW + (OFFSET_HIGH - OFFSET_LOW) * $dist_uniform(die_seed, 0, 1_000_000) / 1.0e6;
+    centre_ua = TESTER_UA * (1.0 + offset) * (1.0 + normal(MISMATCH_SIGMA));
+    gain = normal(GAIN_SIGMA);
+    for (int index = 0; index < 7; index++)
+      weight[index] = 2.0 ** index * (1.0 + gain) * (1.0 + normal(FINGER_SIGMA / $sqrt(2.0 ** index)));
+    round_weight = 0.5 * (1.0 + gain) * (1.0 + normal(FINGER_SIGMA / $sqrt(0.5)));
+    for (int value = 0; value < LAST_CODE; value++) begin
+      least_step = step_pct(value) < least_step ? step_pct(value) : least_step;
+      greatest_step = step_pct(value) > greatest_step ? step_pct(value) : greatest_step;
+    end
+
+    // The resolution is half a step, so a search often takes one answer inside it. The one-code
+    // check below rests on every code that such answers can reach lying next to the best code.
+    best = best_code();
+    for (int value = 0; value <= LAST_CODE; value++)
+      if (reachable(value))
+        check(distance(value, best) <= 1,
+              $sformatf("die %0d: code %0d reachable inside the resolution, best %0d", number, value, best));
+  endtask
 
   // COMPARATOR
   // Transparent while latch is high, so decision is unknown until the latch closes. It then holds
@@ -147,7 +174,7 @@ module iref_trim_tb;
   logic    choice = 1'b0;
   int      undecided [2] = '{0, 0};
 
-  always @(code or half) code_change = $realtime;
+  always @(code or round) code_change = $realtime;
   always @(negedge reset) reset_fall = $realtime;
   always @(posedge latch) begin
     latch_rise = $realtime;
@@ -157,13 +184,13 @@ module iref_trim_tb;
   always @(negedge latch) begin
     real error;
     latch_fall = $realtime;
-    error = output_a_ua(code, half) - TESTER_UA;
+    error = output_a_ua(code, round) - TESTER_UA;
     if (reset !== 1'b0 || reset_fall > latch_rise || latch_fall - reset_fall < INTEGRATE_NS
         || reset_fall - code_change < PERIOD_NS)
       decision = 1'bx;
-    else if (error > RESOLUTION_UA)
+    else if (error > resolution_ua)
       decision = 1'b1;
-    else if (error < -RESOLUTION_UA)
+    else if (error < -resolution_ua)
       decision = 1'b0;
     else begin
       choice = ~choice;
@@ -175,8 +202,8 @@ module iref_trim_tb;
   // REFERENCE
   // Every output is compared with the reference just after each clock edge and each reset, and at
   // every edge that takes decision the latch must have been closed for half a clock.
-  logic [5:0] model_code;
-  logic       model_half;
+  logic [6:0] model_code;
+  logic       model_round;
   logic       model_reset;
   logic       model_latch;
   logic       model_steer;
@@ -188,7 +215,7 @@ module iref_trim_tb;
   iref_trim_reference model (
     .clk, .rst_n, .test_mode, .start, .decision, .code_in, .load,
     .code  (model_code),
-    .half  (model_half),
+    .round (model_round),
     .reset (model_reset),
     .latch (model_latch),
     .steer (model_steer),
@@ -201,10 +228,10 @@ module iref_trim_tb;
   always @(clk or negedge rst_n)
     if (reset_seen) begin
       #1;
-      check({code, half, reset, latch, steer, done}
-            === {model_code, model_half, model_reset, model_latch, model_steer, model_done},
-            $sformatf("outputs against the reference (code %0d, half %b, reset %b, latch %b, steer %b, done %b)",
-                      model_code, model_half, model_reset, model_latch, model_steer, model_done));
+      check({code, round, reset, latch, steer, done}
+            === {model_code, model_round, model_reset, model_latch, model_steer, model_done},
+            $sformatf("outputs against the reference (code %0d, round %b, reset %b, latch %b, steer %b, done %b)",
+                      model_code, model_round, model_reset, model_latch, model_steer, model_done));
     end
 
   // The reference's step still holds its value from before the edge here.
@@ -220,7 +247,7 @@ module iref_trim_tb;
     repeat (count) @(negedge clk);
   endtask
 
-  task automatic load_code(input logic [5:0] value);
+  task automatic load_code(input logic [6:0] value);
     @(negedge clk);
     code_in = value;
     load = 1'b1;
@@ -253,51 +280,53 @@ module iref_trim_tb;
     while (model_step != step && model_step >= 0);
   endtask
 
-  function automatic int distance(input logic [5:0] first, input logic [5:0] second);
-    return first > second ? first - second : second - first;
-  endfunction
-
   // A search with no decision inside the resolution must end where exact decisions lead
   task automatic check_result(input string name, input int band_before);
     if (undecided[0] + undecided[1] == band_before)
       check(code === exact_search(), {name, ": ends where exact decisions lead"});
-    check(distance(code, best_code()) <= 1, {name, ": within one code of the best"});
+    check((^code) !== 1'bx && reachable(code), {name, ": ends on a code that its answers allow"});
+    check((^code) !== 1'bx && distance(code, best_code()) <= 1, {name, ": within one code of the best"});
   endtask
 
-  // One search on the present die, checked against the model of output A
-  task automatic search(input string name, output logic [5:0] found);
+  // A search from the edge that takes start, checked against the model of output A
+  task automatic follow_search(input string name, output logic [6:0] found);
     int      cycles;
     int      band_before;
     int      failures_before;
     realtime start_time;
     band_before = undecided[0] + undecided[1];
     failures_before = failures;
-    raise_start();
     start_time = $realtime;
     @(posedge clk);
     #1;
-    check(code === 6'b100000 && half === 1'b0 && done === 1'b0, {name, ": begins at the MSB, half off"});
+    check(code === 7'b1000000 && round === 1'b0 && done === 1'b0, {name, ": begins at the MSB, round off"});
     wait_done(cycles);
     found = code;
-    check(done === 1'b1 && cycles == SEARCH_CYCLES, {name, ": done after 24 clocks"});
-    check($realtime - 1.0 - start_time <= SEARCH_LIMIT_NS, {name, ": within 130 us of start"});
-    check(half === 1'b1 && reset === 1'b1 && latch === 1'b0, {name, ": half on, pin reset after the search"});
+    check(done === 1'b1 && cycles == SEARCH_CYCLES, {name, ": done after 28 clocks"});
+    check($realtime - 1.0 - start_time <= SEARCH_LIMIT_NS, {name, ": within 150 us of start"});
+    check(round === 1'b1 && reset === 1'b1 && latch === 1'b0, {name, ": round on, pin reset after the search"});
     check_result(name, band_before);
     if (failures > failures_before && failures <= SHOWN_FAILURES)
       $display("  %s: centre %0.4f uA, found %0d, best %0d, exact %0d", name, centre_ua, code,
                best_code(), exact_search());
   endtask
 
+  task automatic search(input string name, output logic [6:0] found);
+    raise_start();
+    follow_search(name, found);
+  endtask
+
   // SEQUENCE
-  logic [5:0] found;
-  logic [5:0] other;
-  logic [5:0] loaded;
+  logic [6:0] found;
+  logic [6:0] other;
+  logic [6:0] loaded;
   int         cycles;
   int         band_before;
   int         target;
+  int         neighbour;
   int         ends [2] = '{0, 0};
-  int         rounding_codes [8] = '{0, 1, 16, 31, 32, 33, 62, 63};
-  int         band_codes [6] = '{1, 16, 31, 32, 48, 63};
+  int         rounding_codes [8] = '{0, 1, 32, 63, 64, 65, 126, 127};
+  int         band_codes [6] = '{1, 32, 63, 64, 96, 127};
   real        reset_delays [4] = '{100.0, 2400.0, 2600.0, 4900.0};   // after the falling edge, ns
   int         seed;
 
@@ -306,32 +335,66 @@ module iref_trim_tb;
   endfunction
 
   initial begin
-    // Start held high through reset, with test mode on
-    start = 1'b1;
-    test_mode = 1'b1;
+    // Start raised before the clock runs: start_q resets high, so the first edge sees no rise
     #100;
     rst_n = 1'b0;
     #1;
-    check(code === 6'b100000 && half === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
+    check(code === 7'b1000000 && round === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
           && done === 1'b0, "reset values");
+    #1000;
+    rst_n = 1'b1;
+    #1000;
+    test_mode = 1'b1;
+    #1000;
+    start = 1'b1;
+    #1000;
+    clock_running = 1'b1;
+    clocks(SEARCH_CYCLES + 4);
+    check(code === 7'b1000000 && round === 1'b1 && reset === 1'b1 && steer === 1'b1 && done === 1'b0,
+          "start raised before the clock runs starts no search");
+
+    // The tester's sequence: clk running, rst_n low, test mode raised, start low for one rising
+    // edge after rst_n rises, then raised
+    draw_die(7);
+    @(negedge clk);
+    rst_n = 1'b0;
+    start = 1'b0;
+    test_mode = 1'b0;
+    clocks(2);
+    test_mode = 1'b1;
+    clocks(2);
+    rst_n = 1'b1;
+    @(negedge clk);
+    check(code === 7'b1000000 && done === 1'b0 && steer === 1'b1, "tester's sequence: reset code");
+    start = 1'b1;
+    follow_search("tester's sequence", found);
+    clocks(5);
+    check(code === found && done === 1'b1, "tester's sequence: code and done held");
+
+    // Start held high through reset, with test mode on
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    check(code === 7'b1000000 && round === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
+          && done === 1'b0, "reset values with the clock running");
     #9000;
     rst_n = 1'b1;
     clocks(30);
-    check(code === 6'b100000 && half === 1'b1 && done === 1'b0 && steer === 1'b1,
+    check(code === 7'b1000000 && round === 1'b1 && done === 1'b0 && steer === 1'b1,
           "start held through reset starts no search");
     start = 1'b0;
     test_mode = 1'b0;
     clocks(2);
 
     // Normal mode
-    load_code(6'd45);
-    check(code === 6'd45 && done === 1'b0 && half === 1'b1 && steer === 1'b0, "load in normal mode");
-    code_in = 6'd9;
+    load_code(7'd45);
+    check(code === 7'd45 && done === 1'b0 && round === 1'b1 && steer === 1'b0, "load in normal mode");
+    code_in = 7'd9;
     clocks(5);
-    check(code === 6'd45, "code held without load");
+    check(code === 7'd45, "code held without load");
     raise_start();
     clocks(30);
-    check(code === 6'd45 && half === 1'b1 && reset === 1'b1 && done === 1'b0, "start ignored in normal mode");
+    check(code === 7'd45 && round === 1'b1 && reset === 1'b1 && done === 1'b0, "start ignored in normal mode");
 
     // Start held high through test-mode entry
     @(negedge clk);
@@ -339,7 +402,7 @@ module iref_trim_tb;
     #1;
     check(steer === 1'b0, "steer is registered");
     clocks(30);
-    check(code === 6'd45 && half === 1'b1 && steer === 1'b1 && done === 1'b0,
+    check(code === 7'd45 && round === 1'b1 && steer === 1'b1 && done === 1'b0,
           "start held through test-mode entry starts no search");
 
     // Start and test mode rising together
@@ -352,26 +415,46 @@ module iref_trim_tb;
     start = 1'b1;
     @(posedge clk);
     #1;
-    check(code === 6'b100000 && half === 1'b0, "start with test-mode entry begins a search");
+    check(code === 7'b1000000 && round === 1'b0, "start with test-mode entry begins a search");
     wait_done(cycles);
     check(done === 1'b1 && code === best_code(), "search begun with test-mode entry");
 
-    // Best code 0.1 step above and below the tester, equal steps, codes at both ends too
+    // Best code 0.1 step above and below the tester, equal steps, codes at both ends too. The
+    // comparator is ideal in the first search, so that the rounding is seen alone, where a search
+    // without the rounding finger ends one low. With the resolution back, the trial 0.4 step from
+    // the tester lies inside it, so the next two searches take opposite answers.
     foreach (rounding_codes[index]) begin
       target = rounding_codes[index];
       for (int sign = -1; sign <= 1; sign += 2) begin
-        equal_steps(TESTER_UA / (1.0 + UNIT * (target - 32.0 - sign * 0.1)));
-        search($sformatf("best code %0d, 0.1 step %s", target, sign > 0 ? "above" : "below"), found);
-        check(found === target, $sformatf("best code %0d, 0.1 step %s: found", target,
+        equal_steps(TESTER_UA / (1.0 + UNIT * (target - 64.0 - sign * 0.1)));
+        resolution_ua = 0.0;
+        search($sformatf("best code %0d, 0.1 step %s, ideal comparator", target,
+                         sign > 0 ? "above" : "below"), found);
+        check(found === target, $sformatf("best code %0d, 0.1 step %s, ideal comparator: found", target,
                                           sign > 0 ? "above" : "below"));
+        resolution_ua = RESOLUTION_UA;
+        search($sformatf("best code %0d, 0.1 step %s, first", target, sign > 0 ? "above" : "below"), found);
+        search($sformatf("best code %0d, 0.1 step %s, second", target, sign > 0 ? "above" : "below"), other);
+        neighbour = sign > 0 ? target - 1 : target + 1;
+        if (neighbour < 0 || neighbour > LAST_CODE)
+          check(found === target && other === target,
+                $sformatf("best code %0d, 0.1 step %s: found at the end of the range", target,
+                          sign > 0 ? "above" : "below"));
+        else
+          check(found != other && (found == target || found == neighbour)
+                && (other == target || other == neighbour),
+                $sformatf("best code %0d, 0.1 step %s: both answers, the code and code %0d", target,
+                          sign > 0 ? "above" : "below", neighbour));
       end
     end
 
-    // Trial inside the comparator's resolution, each case twice for both answers
+    // Trial inside the comparator's resolution, each case twice for both answers. The offsets keep
+    // the trials one code away outside the resolution at every band code, the steps being 45 to
+    // 62 nA over the range.
     foreach (band_codes[index]) begin
       target = band_codes[index];
-      for (int offset_na = -20; offset_na <= 20; offset_na += 20) begin
-        equal_steps((TESTER_UA + offset_na / 1000.0) / (1.0 + UNIT * (target - 32.5)));
+      for (int offset_na = -15; offset_na <= 15; offset_na += 15) begin
+        equal_steps((TESTER_UA + offset_na / 1000.0) / (1.0 + UNIT * (target - 64.5)));
         search($sformatf("code %0d at %0d nA, first", target, offset_na), found);
         search($sformatf("code %0d at %0d nA, second", target, offset_na), other);
         check(found != other && (found == target || found == target - 1)
@@ -385,16 +468,16 @@ module iref_trim_tb;
       draw_die(die);
       search($sformatf("die %0d", die), found);
       if (found == 0) ends[0]++;
-      if (found == 63) ends[1]++;
+      if (found == LAST_CODE) ends[1]++;
     end
-    check(ends[0] > 0 && ends[1] > 0, $sformatf("dies end at code 0 (%0d) and 63 (%0d)", ends[0], ends[1]));
-    $display("dies: steps %0.3f to %0.3f %% of the centre, %0d at code 0, %0d at code 63",
+    check(ends[0] > 0 && ends[1] > 0, $sformatf("dies end at code 0 (%0d) and 127 (%0d)", ends[0], ends[1]));
+    $display("dies: steps %0.3f to %0.3f %% of the centre, %0d at code 0, %0d at code 127",
              least_step, greatest_step, ends[0], ends[1]);
 
     // Load in test mode clears done
     check(done === 1'b1, "done before the load in test mode");
-    load_code(6'd21);
-    check(code === 6'd21 && done === 1'b0 && half === 1'b1, "load in test mode clears done");
+    load_code(7'd21);
+    check(code === 7'd21 && done === 1'b0 && round === 1'b1, "load in test mode clears done");
 
     // Test mode dropped after a search keeps code and done
     draw_die(3);
@@ -409,7 +492,7 @@ module iref_trim_tb;
 
     // Start and load on one edge: start wins in test mode, load in normal mode
     equal_steps(TESTER_UA);
-    code_in = 6'd5;
+    code_in = 7'd5;
     @(negedge clk);
     start = 1'b0;
     @(negedge clk);
@@ -417,7 +500,7 @@ module iref_trim_tb;
     load = 1'b1;
     @(negedge clk);
     load = 1'b0;
-    check(code === 6'b100000 && half === 1'b0, "start wins over load in test mode");
+    check(code === 7'b1000000 && round === 1'b0, "start wins over load in test mode");
     wait_done(cycles);
     check(code === best_code() && done === 1'b1, "search with a load at its start");
     @(negedge clk);
@@ -429,7 +512,7 @@ module iref_trim_tb;
     @(negedge clk);
     load = 1'b0;
     clocks(2);
-    check(code === 6'd5 && done === 1'b0 && half === 1'b1, "load wins over start in normal mode");
+    check(code === 7'd5 && done === 1'b0 && round === 1'b1, "load wins over start in normal mode");
     @(negedge clk);
     test_mode = 1'b1;
 
@@ -437,7 +520,7 @@ module iref_trim_tb;
     // start falls inside the first clock, so that it can rise again at the end of the next.
     for (int step = 1; step < SEARCH_CYCLES; step++) begin
       draw_die(100 + step);
-      loaded = 6'(7 * step + 3);
+      loaded = 7'(7 * step + 3);
       load_code(loaded);
       raise_start();
       wait_step(0);
@@ -448,7 +531,7 @@ module iref_trim_tb;
       start = 1'b1;
       @(posedge clk);
       #1;
-      check(code === 6'b100000 && half === 1'b0 && done === 1'b0, $sformatf("restart at clock %0d", step));
+      check(code === 7'b1000000 && round === 1'b0 && done === 1'b0, $sformatf("restart at clock %0d", step));
       if (step % 2 == 0) begin
         wait_done(cycles);
         check(done === 1'b1 && cycles == SEARCH_CYCLES, $sformatf("search after a restart at clock %0d", step));
@@ -458,7 +541,7 @@ module iref_trim_tb;
         test_mode = 1'b0;
         @(posedge clk);
         #1;
-        check(code === loaded && half === 1'b1 && reset === 1'b1 && done === 1'b0,
+        check(code === loaded && round === 1'b1 && reset === 1'b1 && done === 1'b0,
               $sformatf("test mode dropped after a restart at clock %0d restores the code", step));
         clocks(2);
         test_mode = 1'b1;
@@ -468,14 +551,14 @@ module iref_trim_tb;
     // Test mode dropped at every clock of a search
     for (int step = 0; step < SEARCH_CYCLES; step++) begin
       draw_die(300 + step);
-      loaded = 6'(11 * step + 1);
+      loaded = 7'(11 * step + 1);
       load_code(loaded);
       raise_start();
       wait_step(step);
       test_mode = 1'b0;
       @(posedge clk);
       #1;
-      check(code === loaded && half === 1'b1 && reset === 1'b1 && latch === 1'b0 && done === 1'b0,
+      check(code === loaded && round === 1'b1 && reset === 1'b1 && latch === 1'b0 && done === 1'b0,
             $sformatf("test mode dropped at clock %0d restores the code", step));
       clocks(5);
       check(code === loaded && done === 1'b0 && steer === 1'b0,
@@ -509,12 +592,12 @@ module iref_trim_tb;
       #(reset_delays[step % 4]);
       rst_n = 1'b0;
       #1;
-      check(code === 6'b100000 && half === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
+      check(code === 7'b1000000 && round === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
             && done === 1'b0, $sformatf("asynchronous reset at clock %0d", step));
       @(negedge clk);
       rst_n = 1'b1;
       clocks(30);
-      check(code === 6'b100000 && done === 1'b0 && steer === 1'b1,
+      check(code === 7'b1000000 && done === 1'b0 && steer === 1'b1,
             $sformatf("no search after the reset at clock %0d", step));
     end
 

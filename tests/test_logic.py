@@ -10,8 +10,8 @@ from measure import MeasureError  # noqa: E402
 from measure import logic  # noqa: E402
 
 NAMES = ("checks", "failures")
-OUTPUT = """dies: steps 0.361 to 0.596 % of the centre
-FAIL restart at clock 3 at 120.0 us
+OUTPUT = """dies: steps 0.146 to 0.369 % of the centre
+FAIL restart at clock 3 at 140.0 us
 logic.checks = 65523
 logic.failures = 4
 """
