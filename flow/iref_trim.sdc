@@ -16,7 +16,7 @@ set_input_delay -min 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 
 # OUTPUTS
-# Code, half, steer, reset and latch drive kit inverters at the analog switches; done and the
+# Code, round, steer, reset and latch drive kit inverters at the analog switches; done and the
 # code readout go to pads.
 set_output_delay -max [expr 0.2 * $clk_period] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
