@@ -335,12 +335,15 @@ module iref_trim_tb;
   endfunction
 
   initial begin
-    // Start raised before the clock runs: start_q resets high, so the first edge sees no rise
+    // Start raised before the clock runs: start_q resets high, so the first edge sees no rise.
+    // start_q is read inside the design, because Icarus takes an unknown start_q as no edge and
+    // would hide a missing reset.
     #100;
     rst_n = 1'b0;
     #1;
     check(code === 7'b1000000 && round === 1'b1 && reset === 1'b1 && latch === 1'b0 && steer === 1'b0
           && done === 1'b0, "reset values");
+    check(dut.start_q === 1'b1, "start_q reset high");
     #1000;
     rst_n = 1'b1;
     #1000;

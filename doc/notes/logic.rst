@@ -37,8 +37,8 @@ pin-level reference (``benches/iref_trim_reference.sv``) just after each clock e
 reset. The reference follows the architecture's trim and test mode, written as one step counter of
 four clocks a bit rather than the RTL's phase and trial registers.
 
-Output A is the die's centre current times 1 + 0.495 % x (finger weights + half finger - 32.5), so
-code 32 with the half finger on gives the centre. Each die is drawn from a fixed seed:
+Output A is the die's centre current times 1 + 0.26 % x (finger weights + rounding finger - 64.5),
+so code 64 with the rounding finger on gives the centre. Each die is drawn from a fixed seed:
 
 .. list-table::
    :header-rows: 1
@@ -49,40 +49,60 @@ code 32 with the half finger on gives the centre. Each die is drawn from a fixed
      - 20 uA x (1 + uniform -16 to +22 %) x (1 + normal 0.38 %)
    * - gain of every finger against the base
      - normal 0.5 %
-   * - own weight error of a finger of n units (the half finger too)
-     - normal 1 % / sqrt(n)
+   * - own weight error of a finger of n units (the rounding finger as n = 0.5)
+     - normal 1.4 % / sqrt(n)
 
-The corners move the untrimmed current from -12.2 to +17.3 %, so the draw runs a few percent past
-both ends and some dies need a code outside 0 to 63. The 256 dies have steps from 0.361 to
-0.596 % of their centre, a little wider than the 0.5 % that the trim row allows, so the logic is
-tried on worse dies than the row passes. Every step stays above 50 nA, twice the comparator's
-resolution, which the testbench checks for each die, so at most one decision of a search can fall
-inside the resolution.
+A unit of the 7-bit code is about half the area of the 6-bit code's unit, so a one-unit finger's own
+error grows by about the square root of two (1 % before). This keeps the carry's error at its
+absolute size, as the architecture has it: the MSB of 64 units is off by 0.028 % of the centre
+(1 sigma), as the 6-bit MSB was. The corners move the untrimmed current from -12.2 to +17.3 %, and
+the codes cover -16.6 to +16.4 % of the centre, so the draw runs about 2 % past both ends and some
+dies need a code outside 0 to 127. The drawn dies have steps from 0.146 to 0.369 % of their centre,
+wider at both ends than the 0.26 % nominal step with its 3 sigma of 0.35 %, so the logic is tried
+on worse dies than the trim row passes.
 
 The comparator is transparent while latch is high, and its output is unknown then. When the latch
 closes it takes the sign of output A against 20.0 uA, provided the pin was released one clock or
-more after the last change of code or half and integrated for 7.5 us or more. Otherwise it stays
+more after the last change of code or round and integrated for 7.5 us or more. Otherwise it stays
 unknown, which reaches the code at the sampling edge. Within 25 nA of the tester the answer
 alternates between 0 and 1, so runs repeat and both answers occur.
 
+The step is 45 to 62 nA over the range, so the 25 nA resolution is about half a step and most
+searches take one answer inside it. The 6-bit testbench rested on every step being wider than two
+resolutions, which left at most one answer of a search inside the resolution. That no longer holds,
+and the testbench checks the premise that the one-code claim needs instead. A search ends on code c
+only if the trial equal to c (the one that set c's lowest set bit) was answered low and the trial
+c + 1 was answered high. With every answer inside the resolution free to go either way, the codes
+that meet both conditions are the codes a search can reach. For every drawn die, each reachable
+code must lie within one code of the best, and each search must end on a reachable code.
+
 Each search is checked for:
 
-- the trial codes, half, reset, latch, steer and done at every edge, against the reference
+- the trial codes, round, reset, latch, steer and done at every edge, against the reference
 - latch low, and closed for half a clock or more, at every edge that takes decision
-- done 24 clocks after the edge that takes start, within 130 us of start
+- done 28 clocks after the edge that takes start, within 150 us of start
 - the code that exact decisions lead to, when no decision fell inside the resolution
-- a code within one of the best code (output A with the half finger nearest 20.0 uA) in every case
+- a code that its answers can reach, and within one of the best code (output A with the rounding
+  finger nearest 20.0 uA), in every case
 
 The cases:
 
+- start raised before the clock runs: rst_n pulsed with clk stopped, test_mode raised, start
+  raised, then clk started. start_q resets high, so the first edge sees no rise. After 32 clocks
+  no search has run, done is low and the code is 1000000, which the testbench requires.
+- the tester's sequence with clk running: rst_n low, test_mode raised, rst_n released, start low
+  for exactly one rising edge, then raised. The search must run and end with done high.
 - start in normal mode, start held high through reset and through test-mode entry, and start
   rising with test mode
-- the best code 0.1 step above and below 20 uA at codes 0, 1, 16, 31, 32, 33, 62 and 63, on equal
-  steps; the search must end on that code exactly, where a search without the half finger ends
-  one low
-- a trial code at -20, 0 and +20 nA from the tester at codes 1, 16, 31, 32, 48 and 63, each run
-  twice; the two searches must take opposite answers and end on that code and the one below
-- 256 dies over the corners and mismatch, of which 24 end at code 0 and 19 at code 63
+- the best code 0.1 step above and below 20 uA at codes 0, 1, 32, 63, 64, 65, 126 and 127, on equal
+  steps. With an ideal comparator the search must end on that code exactly, where a search without
+  the rounding finger ends one low. With the 25 nA comparator the trial 0.4 step from the tester
+  lies inside the resolution, so two further searches must take opposite answers and end on that
+  code and its neighbour (the code itself at the two ends of the range)
+- a trial code at -15, 0 and +15 nA from the tester at codes 1, 32, 63, 64, 96 and 127, each run
+  twice; the two searches must take opposite answers and end on that code and the one below. At
+  +-20 nA the trial one code away would also lie inside the resolution at the top of the range.
+- 256 dies over the corners and mismatch, of which 15 end at code 0 and 15 at code 127
 - load in normal mode and in test mode (clearing done), test mode dropped after a search (code and
   done kept), start and load on one edge in either mode
 - a restart at every clock of a search from the second on, each restarted search then finished
