@@ -124,13 +124,15 @@ sampled 1 ns after each edge of its clock and of rst_n, from its first reset on.
 
 The test sees outputs only. Icarus takes an unknown condition of an ``if`` as false, so a register
 left out of the reset that feeds only a condition does not show. Removing the reset of start_q from
-a copy of the RTL still gave 0 unknown outputs; the self-checking testbench does not catch it
-either, because a start held through reset then reads as no edge.
+a copy of the RTL still gave 0 unknown outputs here. The self-checking testbench therefore reads
+start_q inside the design right after the first reset, because the start-before-clock case rests
+on it. On copies of the RTL of commit b12128f, run by hand, the removed reset gave 1 failure (that
+check), and a reset of start_q to 0 gave 2156.
 
 Results
 -------
 
-``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit 9bbc6f7:
+``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit b12128f:
 
 .. list-table::
    :header-rows: 1
@@ -138,24 +140,30 @@ Results
    * - Figure
      - Value
    * - failures
-     - 0 of 65523 checks
+     - 0 of 43938 checks
    * - unknown_outputs
      - 0 in 1108 samples
    * - sampling edges
-     - 2627
+     - 3345
    * - answers inside the resolution
-     - 81 low, 81 high
+     - 166 low, 167 high
+   * - drawn dies' steps
+     - 0.146 to 0.369 % of the centre
+   * - dies at code 0 and at code 127
+     - 15 and 15
 
-Both rows, logic_bench and logic_reset, are met. The RTL needed no change.
+Both rows, logic_bench and logic_reset, are met. The 6-bit testbench ran 65523 checks, most of
+them the premise on every step of every die (63 a die), which the reachable codes replaced.
 
 Planted fault
 -------------
 
 ``tests/faults/search_clears_lower_bit.patch`` makes a decision of 1 clear the bit below the one
-under trial. It is a [[fault]] of ``signoff/iref.toml`` with ``fails = "spec:logic_bench"``. On
-that configuration ``signoff run --only faults`` first runs every row without the fault, which is
-the whole sign-off, so the fault was tried on a configuration that holds only the logic bench and
-this fault under the same limits file, written to ``build/logic_faults.toml`` and not kept:
+under trial. It applies to the 7-bit RTL unchanged. It is a [[fault]] of ``signoff/iref.toml`` with
+``fails = "spec:logic_bench"``. On that configuration ``signoff run --only faults`` first runs every
+row without the fault, which is the whole sign-off, so the fault was tried on a configuration that
+holds only the logic bench and this fault under the same limits file, written to
+``build/logic_faults.toml`` and not kept:
 
 .. code-block:: toml
 
@@ -170,6 +178,7 @@ this fault under the same limits file, written to ``build/logic_faults.toml`` an
    patch = "tests/faults/search_clears_lower_bit.patch"
    fails = "spec:logic_bench"
 
-``signoff run build/logic_faults.toml --only faults -j 2`` on commit 9bbc6f7 passed the faults
-check. Without the fault logic_bench and logic_reset passed (every other row failed there for want
-of its bench), and with it logic_bench read 15831 failures, which signoff counted as caught.
+``signoff run build/logic_faults.toml --only faults -j 2`` on commit b12128f passed the faults
+check: with the fault, logic_bench read 20910 failures, which signoff counted as caught.
+``signoff sim signoff/iref.toml logic`` on a copy of the same commit with the patch applied gave
+the same 20910 failures in 44203 checks, and logic_reset stayed met.
