@@ -4,8 +4,8 @@ Trim logic through the OpenROAD flow
 The trim logic (``rtl/iref_trim.sv``, module iref_trim) is taken from RTL to a routed and finished
 block by the kit's stock OpenROAD flow (OpenROAD-flow-scripts under ``$FLOW_HOME``, platform
 sky130hd). ``python3 -m measure.flow`` runs it and is the ``flow`` bench of ``signoff/iref.toml``.
-The block has 30 flip-flops on one clock of 200 kHz (clk), 29 of them on the rising edge and the
-latch close on the falling edge, with rst_n as an asynchronous reset.
+The block holds the 7-bit code and has 33 flip-flops on one clock of 200 kHz (clk), 32 of them on
+the rising edge and the latch close on the falling edge, with rst_n as an asynchronous reset.
 
 The script works in the ``orfs`` folder of its run folder (``$SIGNOFF_DIR`` under signoff, or
 ``--out``) and never in the source tree. It empties that folder first, so that make skips no step.
@@ -76,7 +76,7 @@ Flow settings
      - hold repair aims above zero, because the flow repairs on its own parasitic estimate
    * - DIE_AREA, CORE_AREA
      - 90 by 90 um, core 10 to 80 um
-     - 44 % utilisation after repair
+     - 48 % utilisation after repair
    * - PLACE_DENSITY
      - 0.5
      -
@@ -88,16 +88,17 @@ Flow settings
      - set by the script, because Yosys's abc hangs on a long TMPDIR
 
 Both Liberty corners lie outside the supply range (1.60 and 1.95 V against 1.71 to 1.89 V), so they
-bound it. At 1.60 V the slow cells are slower at -40 C than at 100 C (setup slack 1497.10 against
-1497.52 ns on the same design), which is why the slow corner is ss at -40 C. The SPEF comes from the
+bound it. At 1.60 V the slow cells are slower at -40 C than at 100 C (setup slack 1497.03 against
+1497.45 ns on the same routed block, below), which is why the slow corner is ss at -40 C. The SPEF comes from the
 one typical rules file that the platform ships, and both corners use it. The flow's ``make drc`` and
 ``make lvs`` are not run (``make lvs`` fails as installed).
 
 Results
 -------
 
-Run with ``signoff sim signoff/iref.toml flow --corner tt --out /tmp/flow_sim`` on commit ddca27b,
-and again with ``make flow`` on the same commit, with the same figures.
+Run with ``python3 -m measure.flow --out build/flow`` on commit b6735ca, and again with
+``signoff sim signoff/iref.toml flow --out /tmp/logic_flow_sim`` on the same commit, with the same
+figures. Every later commit up to the notes leaves ``rtl/iref_trim.sv`` and ``flow/`` as they are.
 
 .. list-table::
    :header-rows: 1
@@ -107,37 +108,38 @@ and again with ``make flow`` on the same commit, with the same figures.
      - Fast (ff, -40 C, 1.95 V)
      - Printed
    * - setup slack (ns)
-     - 1497.0997
-     - 1499.0124
-     - 1497.0997
+     - 1497.0313
+     - 1498.9901
+     - 1497.0313
    * - hold slack (ns)
-     - 0.8498
-     - 0.1974
-     - 0.1974
+     - 0.8449
+     - 0.2050
+     - 0.2050
    * - routing violations
      -
      -
      - 0 (DRC 0, antenna nets 0)
 
-The worst hold path is the done flip-flop back to itself at the fast corner, 0.1974 ns against the
-0.2 ns that repair aimed for. The flow inserted 20 hold buffers, ten of them at input pins, which
-have no minimum delay. The worst setup path at the slow corner runs from the latch-close flip-flop,
-clocked on the falling edge, to the latch output, so it has half a period less the output delay.
-Synthesis gives 135 cells (1408 um²), and the
-finished block holds 47 repair buffers, 8 clock cells and 30 flip-flops in 2066 um².
+The three flow rows are met. The worst hold path is bit 3 of the saved code back to itself at the
+fast corner, 0.2050 ns against the 0.2 ns that repair aimed for. The flow inserted 27 hold buffers,
+11 of them at input pins, which have no minimum delay. The worst setup path at the slow corner runs
+from the latch-close flip-flop, clocked on the falling edge, to the latch output, so it has half a
+period less the output delay. Synthesis gives 141 cells (1528 um²), and the finished block holds
+56 repair buffers, 8 clock cells and 33 flip-flops in 2262 um².
 
 The same ``6_final.odb`` timed with ``flow/sta.tcl`` at the other Liberty corners gave setup and
-hold slacks of 1497.52 and 0.854 ns (ss_100C_1v60), 1499.01 and 0.211 ns (ff_100C_1v95) and
-1498.60 and 0.381 ns (tt_025C_1v80). These were run by hand and are not part of the bench.
+hold slacks of 1497.45 and 0.841 ns (ss_100C_1v60), 1499.00 and 0.225 ns (ff_100C_1v95) and
+1498.56 and 0.382 ns (tt_025C_1v80). These were run by hand and are not part of the bench.
 
-The three flow rows were also judged by ``signoff run`` with ``--only spec -j 2`` on a copy of
-``signoff/iref.toml`` in /tmp that keeps only the flow bench, on commit ddca27b: all three passed
-with these figures. The copy's other rows failed because it holds none of their benches, as
-intended. ``--only`` takes whole checks, not rows, and ``--only spec`` on the project's
-configuration runs every bench at every corner.
+The input pins need far less than the window that the constraints grant. Timed by hand on the same
+block, the tester's inputs meet setup at the slow corner with 3993.8 ns to spare on their 1000 ns
+input delay (about 6 ns of setup before the capturing edge), and decision with 1996.0 ns on its
+3000 ns. A change at the rising edge itself meets hold with 0.25 ns to spare at the fast corner.
+rst_n's release is also timed against the falling edge, where the latch-close flip-flop takes it,
+with 1499.8 ns to spare, so it must not rise near the falling edge.
 
 Run time
 --------
 
-The bench took 77 to 80 s of wall time on two cores in each run: 75 s of flow (of which detailed
-routing 21 s and global routing 12 s) and 2 s of timing. Its work folder is about 43 MB.
+The bench took 89 s of wall time on two cores in the run of b6735ca: 87 s of flow (of which
+detailed routing 23 s and global routing 14 s) and 2 s of timing. Its work folder is about 43 MB.
