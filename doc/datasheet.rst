@@ -215,23 +215,90 @@ of f807cbd. Output B against output A comes from the run named in its row.
 Trim procedure
 --------------
 
-The register resets to 100000, the middle of the range, at every power-up. The system writes the
-part's stored code through code_in and load after each reset, and output A and output B then hold
-that code.
+The register resets to 1000000, the middle of the range. It has no power-on reset of its own, so
+rst_n must be held low until the supply is up. After each reset the system writes the part's
+stored code through code_in and load, and output A and output B then hold that code. load writes
+code_in at a rising edge of clk, so clk must run for the load.
 
-At production test, at 27 C and 1.8 V, with the supply up for 50 us or more:
+At production test, at 27 C and 1.8 V, the search uses these pins:
 
-#. Pulse rst_n low, then hold it high. code_out reads 100000.
-#. Set test_mode high. steer follows at the next rising edge of clk: output A flows into the test
-   pin, and output B stays on out_b.
-#. Sink 20.0 uA from the test pin and wait 15 us or more. The pin rests near 0.6 V, the
-   comparator's threshold.
-#. Run clk at 200 kHz and raise start. The search tests one bit in four clock periods (trial code,
-   settle, integrate, compare), from bit 5 down to bit 0. Output A's half-step finger is off while
-   it compares, so the search ends on the code nearest 20.0 uA.
-#. After 24 periods (120 us), done rises. Read code_out[5:0] while done is high and store it with
-   the part.
-#. Set test_mode low and release the sink.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use in the procedure
+   * - clk
+     - input
+     - 200 kHz, 50 % duty cycle, running from the first step
+   * - rst_n
+     - input
+     - low through power-up, then released with test_mode high
+   * - test_mode
+     - input
+     - high from before rst_n is released until the code has been read
+   * - start
+     - input
+     - low for one rising edge of clk or more after rst_n rises, then raised to start the search
+   * - test
+     - output
+     - output A in test mode, into the tester's 20.0 uA sink
+   * - done
+     - output
+     - high when the search has ended, cleared by a new start or a load
+   * - code_out[6:0]
+     - output
+     - the code found, read only while done is high
+   * - load, code_in[6:0]
+     - input
+     - load held low, so that code_in is ignored
+
+The tester runs these steps:
+
+#. Bring the supply up with rst_n and start held low, and run clk from then on. Wait 50 us or
+   more after the supply is up.
+#. Set test_mode high, then release rst_n. code_out reads 1000000 and done is low. steer follows
+   test_mode at the next rising edge of clk: output A flows into the test pin, and output B stays
+   on out_b.
+#. Sink 20.0 uA from the test pin and wait 15 us or more, with start still low. The pin rests near
+   0.6 V, the comparator's threshold.
+#. Raise start. The search tests one bit in four clock periods (trial code, settle, integrate,
+   compare), from bit 6 down to bit 0. Output A's rounding finger, half a step, is off while it
+   compares, so the search ends on the code nearest 20.0 uA.
+#. Wait 150 us or more, and check that done is high. The search takes 28 periods (140 us) from
+   the rising edge of clk that takes start. Then read code_out[6:0] and store it with the part. If
+   done is low, no search ran: take start low for one rising edge or more and raise it again.
+#. Reject the part if the code is 0000000 or 1111111, because its output may lie beyond the end of
+   the trim range.
+#. Set test_mode low and release the sink. The code and done stay as they are.
+
+A start that is already high at the first rising edge after rst_n rises is no edge, so no search
+runs and done stays low. This is why clk must run from the first step and start must stay low for
+one rising edge after the reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - clk
+     - 200 kHz, 50 % duty cycle (the comparator's latch closes on the falling edge)
+   * - change of test_mode, start, code_in, load and the rise of rst_n
+     - 0 to 1.0 us after a rising edge of clk
+   * - setup before the next rising edge of clk
+     - 4.0 us or more
+   * - hold after a rising edge of clk
+     - 0 ns or more
+   * - rst_n low
+     - 5 us or more, falling at any time
+   * - start low after rst_n rises
+     - one rising edge of clk or more
+   * - search, from the rising edge that takes start to done
+     - 28 periods, 140 us at 200 kHz
+
+The input window is the one for which the routed logic is timed at its slow and fast corners with a
+5 % derate (**L**, commit b6735ca). The routed logic itself needs about 6 ns of setup and no hold at
+its pins, so the window leaves the margin to the tester.
 
 .. list-table::
    :header-rows: 1
@@ -254,10 +321,10 @@ At production test, at 27 C and 1.8 V, with the supply up for 50 us or more:
      - the latch opens, and closes half a period before the edge that reads it; a decision of 1
        (output A above the sink) clears the bit
 
-A start during a search begins the search again from bit 5. A load during a search is ignored. If
+A start during a search begins the search again from bit 6. A load during a search is ignored. If
 test_mode falls during a search, the search is abandoned and the code held before it returns. The
-comparator resolves 25 nA on 100 pF, so with the tester's 20 nA the trim can end 45 nA from
-20.0 uA. The accuracy figures above include that error.
+comparator resolves 25 nA on 100 pF, about half a step of the 7-bit code, so the search ends within
+one code of the code nearest the sink's current, which is within 20 nA of 20.0 uA.
 
 Curves
 ------
