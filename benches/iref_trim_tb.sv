@@ -11,7 +11,6 @@ module iref_trim_tb;
   localparam real SEARCH_LIMIT_NS = 150000.0;
   localparam int  SEARCH_CYCLES   = 28;
   localparam int  LAST_CODE       = 127;
-  localparam int  RESET_CODE      = 64;
   localparam int  WAIT_LIMIT      = 40;        // clocks before a search counts as hung
   localparam int  DIES            = 256;
   localparam int  RANDOM_CYCLES   = 4000;
