@@ -126,13 +126,13 @@ The test sees outputs only. Icarus takes an unknown condition of an ``if`` as fa
 left out of the reset that feeds only a condition does not show. Removing the reset of start_q from
 a copy of the RTL still gave 0 unknown outputs here. The self-checking testbench therefore reads
 start_q inside the design right after the first reset, because the start-before-clock case rests
-on it. On copies of the RTL of commit b12128f, run by hand, the removed reset gave 1 failure (that
+on it. On copies of the RTL of commit 2ffc895, run by hand, the removed reset gave 1 failure (that
 check), and a reset of start_q to 0 gave 2156.
 
 Results
 -------
 
-``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit b12128f:
+``signoff sim signoff/iref.toml logic --out /tmp/logic_sim`` on commit 2ffc895:
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ holds only the logic bench and this fault under the same limits file, written to
    patch = "tests/faults/search_clears_lower_bit.patch"
    fails = "spec:logic_bench"
 
-``signoff run build/logic_faults.toml --only faults -j 2`` on commit b12128f passed the faults
+``signoff run build/logic_faults.toml --only faults -j 2`` on commit 2ffc895 passed the faults
 check: with the fault, logic_bench read 20910 failures, which signoff counted as caught.
 ``signoff sim signoff/iref.toml logic`` on a copy of the same commit with the patch applied gave
 the same 20910 failures in 44203 checks, and logic_reset stayed met.
