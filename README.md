@@ -4,17 +4,18 @@ iref is a trimmed, curvature-compensated bandgap current reference for the colum
 image sensor. It sources two 20.0 uA outputs, out_a and out_b, from one 1.71 to 1.89 V supply over
 -40 to 85 C, after one production trim at 27 C. The core is a Banba current-mode bandgap on
 pnp_05v5 devices. A third PNP at a constant current feeds (VEB1 - VEB3)/R3 into both core nodes to
-cancel the VT ln(T) curvature of VEB. A 6-bit code trims both outputs, and in test mode an on-chip
-successive-approximation search finds the code against a tester's precision 20 uA sink.
+cancel the VT ln(T) curvature of VEB. A 7-bit code trims both outputs in steps of about 0.26 %, and
+in test mode an on-chip successive-approximation search finds the code against a tester's precision
+20 uA sink.
 
 ```
                  vdd
    ┌──────────┬───┴────────┬─────────────┬───────────────┐
-   │ startup  │ cascoded   │ cascode bias│ mirror A, B   │
-   │ injector ├─► vg ◄─────┤ (vcas)      │ base + 6 trim ├──► out_a / test pin
+   │ startup  │ cascoded   │ cascode bias│ outputs A, B  │
+   │ injector ├─► vg ◄─────┤ (vcas)      │ base + 7 trim ├──► out_a / test pin
    └──────────┘ sources    └─────────────┤ fingers       ├──► out_b
                   │ error amplifier      └───────▲───────┘
-         a, b ──►│ (NMOS pair, two stages)      │ code[5:0]
+         a, b ──►│ (NMOS pair, two stages)      │ code[6:0], round
    ┌──────────────┴──────┐                ┌──────┴───────┐   cmp   ┌────────────┐
    │ core: Q1 4x, Q2 32x │                │ trim logic   │◄────────┤ latched    │◄── test pin
    │ Q3, R1, R2 legs, R3 │                │ (SAR, SV)    │────────►│ comparator │
@@ -148,16 +149,19 @@ as data and hung on batch ASCII output, so it is not used (`doc/notes/raw_files.
 | error amplifier, NMOS pair at the core nodes | ip/iref_amp.spice (typed out by scripts/make_amp.py) | vdd vss inp inn out vg vcas |
 | start-up injector | ip/iref_startup.spice | vdd vss vg sense |
 | cascode bias | ip/iref_cascode_bias.spice | vdd vss vg vcas |
-| output mirror with trim fingers | ip/iref_mirror.spice (typed out by scripts/make_mirror.py) | vdd vss vg vcas code0..code5 half steer out test |
+| outputs A and B, each a base with trim fingers | ip/iref_outputs.spice (typed out by scripts/make_outputs.py) | vdd vss vg vcas code_n0..code_n6 round_n steer out_a out_b test |
 | latched comparator | ip/iref_comparator.spice | vdd vss in reset latch enable decision |
-| trim logic, SAR | rtl/iref_trim.sv, in ngspice through ip/iref_trim_logic.spice | clk rst_n test_mode start decision code_in[5:0] load, code[5:0] half reset latch steer done |
-| top level | ip/iref_top.spice | vdd vss out_a out_b test clk rst_n test_mode start code_in0..5 load code_out0..5 done |
+| trim logic, SAR | rtl/iref_trim.sv, in ngspice through ip/iref_trim_logic.spice | clk rst_n test_mode start decision code_in[6:0] load, code[6:0] round reset latch steer done |
+| top level | ip/iref_top.spice | vdd vss out_a out_b test clk rst_n test_mode start code_in0..6 load code_out0..6 done |
 
 The core sources sit in a block of their own, iref_sources, next to the blocks of the plan, so that
-the core stays the PNP and resistor array that will be drawn. The mirror's code, half and steer
-inputs are the switch gates: code and half are low for a finger that is on, and steer high routes
-the output to the test pin. Kit inverters (sky130_fd_sc_hd__inv_2) in the top level turn the logic's
-code into those gates.
+the core stays the PNP and resistor array that will be drawn. Both outputs are one block, so that
+they can later be drawn in one array. Its code_n, round_n and steer inputs are the switch gates:
+code_n and round_n are low for a finger that is on, and steer high routes output A to the test pin.
+Kit inverters (sky130_fd_sc_hd__inv_2) in the top level turn the logic's code into those gates.
+Bit 0 is half a unit, bit k is 2^(k-1) units, and the rounding finger is a quarter unit. The
+rounding finger is on in both outputs in normal mode and off in output A while the search compares,
+so the search ends on the nearest code; output B keeps its own on at every time.
 
 Every matched source on vg (the mirror bases, core sources A and B and the Q3 bias) is built of one
 unit, a stack of two pfet_01v8_lvt strips of 0.84/9 um in series, so that every ratio among them is
@@ -180,10 +184,10 @@ model, the trim logic and its flow.
 | line | regulation_pct_per_v, margin_DEVICE_low_v, margin_DEVICE_high_v | trim at 27 C, then the supply from 1.71 to 1.89 V; VDS - VDSAT at both ends of the sweep for core sources A and B, the Q3 bias strips, each mirror's base, their cascodes and the amplifier's tail |
 | noise | density_pa, each block's share | .noise of each output's current into its diode load at 10 kHz |
 | startup | settle_us, final_ua, final_off_pct, injector_on_us, reference_us | supply ramp from 0 V through 1 ohm, settling from the source's crossing of 1.71 V; fails if a final value (the mean of the last 10 us) is more than 0.2 % from the operating point at the same code, supply and temperature, or if the injector's gate does not cross 0.35 V exactly once up and once down |
-| trim | span_pct, step_max_pct | output A at all 64 codes |
+| trim | span_pct, step_max_pct, code0_ua, last_code_ua | output A at all 128 codes on the nominal die; in a mismatch sample, at codes 0 and 127 and both sides of the seven kinds of carry (c to c + 1 for c = 2^k - 1), since a binary code has no other steps |
 | trim_search | code_distance, error_pct | test mode with the logic in d_cosim and a tester sinking 20.0 uA through 1 Gohm and 100 pF, then normal mode at the code found; fails if decision is between 0.3 and 0.7 of VDD at a sampling edge |
-| current | idd_ua | supply current averaged late in a transient |
-| loop | phase_margin_deg, gain_margin_db, vg_cap_pf_code_N | Tian's method at vg with the whole circuit as load, at codes 0, 32 and 63, the worst margins as the figures; the capacitance on vg at 10 kHz at each code |
+| current | idd_ua, idd_code0_ua, idd_code127_ua | supply current averaged late in a transient, at the best code and at both ends of the code |
+| loop | phase_margin_deg, gain_margin_db, vg_cap_pf_code_N | Tian's method at vg with the whole circuit as load, at codes 0, 64 and 127, the worst margins as the figures; the capacitance on vg at 10 kHz at each code |
 | sensitivity, preset | tap gain, release from a preset current | design-review runs for `signoff sim` only |
 | startup_logic | settle_us, settle_a_us, settle_b_us, final_a_ua, final_b_ua | design-review run: supply ramp with the logic in d_cosim and rst_n low, then reset release and load of the part's code, settling from the load |
 | logic | failures, checks, unknown_outputs, reset_samples | Icarus runs of the trim logic: the self-checking testbench `benches/iref_trim_tb.sv` around a model of output A and the comparator, against the pin-level reference `benches/iref_trim_reference.sv`, and the reset test `benches/iref_trim_reset_tb.sv` (`doc/notes/logic.rst`); no corner bears on it |
@@ -208,8 +212,13 @@ Every operating point that a bench reports or picks its code from is solved thro
 `benches/checked_op.inc`, which writes it to `points.raw` with every node voltage and ptat, the
 voltage across R1 over VT ln 8. The line bench writes its supply sweep the same way. The post step
 in `measure/post.py` refuses the run, naming the bench, the point, the node and its value, when a
-node of the circuit lies outside -0.1 V to vdd + 0.1 V or ptat lies outside 1.016 +- 0.03, the band
-of a balanced core. The tester's code pins and the run-parameter sources are the bench's own nodes
+node of the circuit lies outside -0.1 V to vdd + 0.1 V. A point whose ptat lies outside
+1.016 +- 0.03, the band of a balanced core, is solved once more from a power-on ramp of every source
+at the same code, and its first solution goes to `replaced.raw`. If the ramp ends balanced, its end
+state is the point; if it ends off balance too, that is the circuit's latched state, and the bench
+goes on and prints its figures there. The post step prints the points replaced
+(`replaced_points`), those still off balance (`unbalanced_points`) and the ratio farthest from
+balance (`r1_ratio`) (`doc/failures/latched_state_refused.rst`). The tester's code pins and the run-parameter sources are the bench's own nodes
 and are not held to the supply. A missing file or vector fails the run. This covers main, trimmed,
 line, trim, noise, loop, current, startup, breakdown and sensitivity, and the best-code decks of
 trim_search and startup_logic. Preset reports from transients alone and has no such check.
