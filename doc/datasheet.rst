@@ -4,12 +4,12 @@ iref: trimmed 2 x 20 uA bandgap current reference
 iref sources two matched 20.0 uA currents, out_a and out_b, for the bias mirrors of column ADCs on
 SKY130. A curvature-compensated Banba bandgap core sets the current from the PNP's VEB and VT ln 8,
 and a third PNP at constant current cancels VEB's VT ln(T) term. One trim at 27 C sets both outputs
-through a shared 6-bit code. In test mode an on-chip successive-approximation search finds the code
+through a shared 7-bit code. In test mode an on-chip successive-approximation search finds the code
 against a tester's precision sink on the test pin, and the code is read back on code_out.
 
 - Each output within 1.5 % of 20.0 uA from -40 to 85 C and 1.71 to 1.89 V after one trim at 27 C
-- 6-bit trim of 0.5 % a step over 15 % or more each side of the range's centre, with a half-step
-  finger so that the search ends on the nearest code
+- 7-bit trim of about 0.26 % a step over 16.5 % each side of the range's centre, with a
+  half-step rounding finger so that the search ends on the nearest code
 - Output noise below 15 pA/rtHz at 10 kHz, supply current below 200 uA
 - Drawn core of 329.6 by 100.8 um (PNP array in common centroid over interleaved resistor strings)
 
@@ -42,17 +42,17 @@ Pins
      - trim logic clock, 200 kHz during a search
    * - rst_n
      - input
-     - asynchronous reset, active low, sets the code to 100000
+     - asynchronous reset, active low, sets the code to 1000000
    * - test_mode
      - input
      - high routes output A to the test pin and allows a search
    * - start
      - input
      - a rising edge in test mode starts a search
-   * - code_in[5:0], load
+   * - code_in[6:0], load
      - input
      - code written to the register at a rising clock edge while load is high and no search runs
-   * - code_out[5:0]
+   * - code_out[6:0]
      - output
      - the register's code
    * - done
