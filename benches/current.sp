@@ -39,5 +39,9 @@ meas tran supply_average avg i(vsupply) from=20u to=40u
 let idd_ua = -1e6 * supply_average
 echo best_code = $best
 echo idd_ua = $&idd_ua
+
+* pull-down on vcas, off once the injector has released
+let pulldown_off_pa = 1e12 * @m.xiref.xstartup.xmv.msky130_fd_pr__nfet_01v8[id]
+echo pulldown_off_pa = $&pulldown_off_pa
 .endc
 .end

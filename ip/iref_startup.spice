@@ -1,4 +1,4 @@
-.subckt iref_startup vdd vss vg sense
+.subckt iref_startup vdd vss vg vcas sense
 
 * REPLICA OF THE BRANCH CURRENT
 * 0.5 uA copy of vg into a string that stands for an R2 leg at 1.6 times 26 times its value, tapped at
@@ -36,6 +36,13 @@ XNR inject ds vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * ss and -40 C and the two relaxed against each other at about 1 MHz, and at 0.42/2 um it lost to an
 * amplifier offset of the wrong sign and left the core in the dead zone.
 XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CASCODE GATE PULL-DOWN
+* Brings vcas down while the injector runs, so that the core sources' cascodes conduct as soon as the
+* replica does. At the minimum width it holds vcas 0.2 V or more below its running value at every
+* corner and crossing. At 1/1 um it held vcas near 50 mV, and at ss, -40 C and 1.89 V the outputs
+* overshot further after the release and settled 5 us later.
+XMV vcas inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LAG-LEAD ON INJECT
 * 1 pF through 1.1 Mohm. Bare, the comparator and injector acted as a relay around the replica's lag,

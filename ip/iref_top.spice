@@ -5,7 +5,7 @@
 xsources vdd vss vg vcas a b c iref_sources
 xcore a b ta c vss iref_core
 xamp vdd vss b a vg vg vcas iref_amp
-xstartup vdd vss vg ta iref_startup
+xstartup vdd vss vg vcas ta iref_startup
 xbias vdd vss vg vcas iref_cascode_bias
 
 * OUTPUTS

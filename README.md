@@ -146,7 +146,7 @@ as data and hung on batch ASCII output, so it is not used (`doc/notes/raw_files.
 | core: Q1 (4 units), Q2 (32 units), Q3 (4 units), R1, R2 legs, R3 to both nodes | ip/iref_core.spice (typed out by scripts/make_core.py), drawn by layout/draw_core.py | a b ta c vss |
 | core sources A and B, Q3 bias, all cascoded | ip/iref_sources.spice (typed out by scripts/make_sources.py) | vdd vss vg vcas a b c |
 | error amplifier, NMOS pair at the core nodes | ip/iref_amp.spice (typed out by scripts/make_amp.py) | vdd vss inp inn out vg vcas |
-| start-up injector | ip/iref_startup.spice | vdd vss vg sense |
+| start-up injector, vcas pull-down | ip/iref_startup.spice | vdd vss vg vcas sense |
 | cascode bias | ip/iref_cascode_bias.spice | vdd vss vg vcas |
 | output mirror with trim fingers | ip/iref_mirror.spice (typed out by scripts/make_mirror.py) | vdd vss vg vcas code0..code5 half steer out test |
 | latched comparator | ip/iref_comparator.spice | vdd vss in reset latch enable decision |
