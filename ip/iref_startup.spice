@@ -39,7 +39,7 @@ XMI vg inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * CASCODE GATE PULL-DOWN
 * Brings vcas down while the injector runs, so that the core sources' cascodes conduct as soon as the
-* replica does. At the minimum width it holds vcas 0.2 V or more below its running value at every
+* replica does. At the minimum width it takes vcas 0.2 V or more below its running value at every
 * corner and crossing. At 1/1 um it held vcas near 50 mV, and at ss, -40 C and 1.89 V the outputs
 * overshot further after the release and settled 5 us later.
 XMV vcas inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

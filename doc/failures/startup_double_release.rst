@@ -26,3 +26,14 @@ mismatch runs at tt, ss_cold and ff_hot, settling in 29.7 us at worst (``signoff
 signoff/iref.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-3 --samples 10``). The
 supply current rose by 7.1 uA to 191.2 uA at tt. Making the start-up's replica a stack like the
 sources did not help: it kept the double release at tt and ss_cold.
+
+The four-times branch was later taken out, because it cost 7.3 uA at every corner. On commit
+f9f3f20 XN2 and XMD are single devices again (2.5 uA), and a 0.42/1 um nfet in the start-up, gated
+by inject, pulls vcas down while the injector runs and is off once it releases
+(:doc:`../notes/startup`, :doc:`vcas_pulldown_strong`). vcas now leads vg down instead of lagging
+it. Every one of the 99 runs of the start-up rows has one turn-on and one release, settling in
+28.9 us at worst (``signoff sim signoff/iref.toml startup --corner tt,ss_cold,ff_hot --at
+ramp=1e-6,3e-5,1e-3 -j 2``, which also runs the 10 mismatch samples of each corner and ramp). At
+the four crossings the injector's gate dips to 0.65 V at worst while on, against 0.54 V with the
+four-times branch (``signoff sim crossings/crossings.toml startup --samples 0 --at ramp=1e-6,3e-5
+-j 2``). The supply current at tt is 184.4 uA.

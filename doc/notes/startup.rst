@@ -63,3 +63,48 @@ A settle time of 0 means that both outputs were already within 1 % when the sour
 
 From a preset branch current of 1 uA and of 2.5 uA, with the supply already up, the reference
 releases to 19.98 uA at tt (``signoff sim signoff/iref.toml preset --corner tt``, commit 3c3a64b).
+
+Cascode gate at power-up
+------------------------
+
+The cascode bias sets vcas with a weak diode at the reference's 2.5 uA, and about 800 um2 of cascode
+gates hang on vcas. Left to that current, vcas lags vg at power-up, the replica conducts while the
+core sources' cascodes are still off, and the injector releases twice
+(:doc:`../failures/startup_double_release`). A 0.42/1 um nfet in the start-up, from vcas to vss with
+its gate on inject, pulls vcas down while the injector runs. While on, it takes vcas 0.28 V or more
+below its running value in every run of the rows, so the cascodes conduct before the sources do.
+Once the injector has released, inject rests below 0.6 mV, and the current bench prints the device's
+off current: 0.08 pA at tt and 3.1 pA at ff_hot (1.89 V, 85 C). Its drain junction adds 1.1 pA at
+ff_hot (the same deck with one more print). Both are about a millionth of the cascode bias's
+current. A 1/1 um device slowed one crossing (:doc:`../failures/vcas_pulldown_strong`).
+
+We ran the start-up rows on commit f9f3f20 (``signoff sim signoff/iref.toml startup --corner
+tt,ss_cold,ff_hot --at ramp=1e-6,3e-5,1e-3 -j 2``, nominal and 10 mismatch samples at each corner
+and ramp). Every one of the 99 runs has one turn-on and one release of the injector:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle, 1 us / 30 us / 1 ms ramp (us)
+     - Settle over samples, worst (us)
+     - Final output, nominal and least over samples (uA)
+   * - tt
+     - 27.6 / 23.1 / 0
+     - 28.1 / 23.6 / 0
+     - 20.041, 19.962
+   * - ss_cold
+     - 27.4 / 21.9 / 0
+     - 28.0 / 22.6 / 0
+     - 19.931, 19.856
+   * - ff_hot
+     - 28.4 / 24.5 / 0
+     - 28.9 / 25.0 / 0
+     - 19.997, 19.859
+
+The four-times branch that it replaces settled in 29.2 us at worst, nominal, and 29.7 us over the
+samples (the same command on commit b4f30a5). The crossings settle on the 1 us and 30 us ramps in
+32.2 / 25.7 us (ff, 85 C, 1.71 V, res low), 35.8 / 29.0 us (ff, 85 C, 1.71 V, res high), 22.7 / 17.3
+us (ss, -40 C, 1.71 V, res low) and 25.5 / 22.8 us (ss, -40 C, 1.89 V, res high), each 0.6 to 1.1 us
+faster than on commit c7a3330 (``signoff sim crossings/crossings.toml startup --samples 0 --at
+ramp=1e-6,3e-5 -j 2`` on the circuit of f9f3f20).
