@@ -212,3 +212,50 @@ high resistance need code 62 at 85 C. In the model's yield on commit 2535518 (th
 every one of 1000 dies holds 1.5 % at each crossing, with 276 dies at code 63 where fast
 transistors meet high resistance (worst 1.32 %) and 29 at code 0 where slow transistors meet low
 resistance (worst 1.14 %). The crossings are no longer listed in ``signoff/pending``.
+
+Outputs at 7 bits and the cascode bias at one times its reference
+-----------------------------------------------------------------
+
+Both outputs moved into one block with a 7-bit code, and the cascode bias went back to one times
+its reference with a pull-down on vcas gated by the injector. We ran main, trim, loop and
+trim_search on commit 031aa89 (the 7-bit outputs) and the start-up at the three ramps on commit
+a90d004 (the cascode-bias change merged), each with ``--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - main: code, error
+     - trim_search: code, distance
+     - trim: half range, largest step (%)
+     - loop: phase, gain margin
+     - startup settle (us), 1 us / 30 us / 1 ms
+   * - ff, 85 C, 1.71 V, res low
+     - 11, 0.02 %
+     - 11, 0
+     - 16.49, 0.267
+     - 62.4, 19.8
+     - 32.2 / 25.7 / 0
+   * - ff, 85 C, 1.71 V, res high
+     - 122, 0.06 %
+     - 122, 0
+     - 16.47, 0.267
+     - 64.6, 18.5
+     - 35.8 / 29.0 / 0
+   * - ss, -40 C, 1.71 V, res low
+     - 8, 0.05 %
+     - 8, 0
+     - 16.57, 0.265
+     - 65.4, 14.4
+     - 22.7 / 17.3 / 0
+   * - ss, -40 C, 1.89 V, res high
+     - 117, 0.06 %
+     - 117, 0
+     - 16.56, 0.265
+     - 67.2, 12.8
+     - 25.5 / 22.6 / 0
+
+Every block works at every crossing, every start-up run has one turn-on and one release of the
+injector and ends within 0.07 % of 20 uA (final 19.937 uA or more), and the search ends on the best
+code. At 27 C and 1.8 V the two crossings that set the range need codes 7 and 121, each more than 4
+sigma of its own untrimmed spread inside the ends (mismatch note, Outputs at 7 bits).
