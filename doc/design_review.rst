@@ -6,7 +6,9 @@ specification followed. A third review read the first circuit, and a fourth the 
 amplifier at the core's nodes (cases T1 to T11). Both worked by reading and arithmetic, so every case below was then run on
 the circuit. A fifth review read the circuit with the drawn core and ran single benches, a 100-sample
 mismatch run and a resistance extraction, and one more review read its revision of the plan (cases
-T12 to T22). Cases T6 and T7 come from the third review, which read the first whole circuit and
+T12 to T22). A review of the built circuit, once every row of the specification was met, read the
+circuit, benches, model, logic and drawn core and ran short benches and mismatch runs of its own
+(cases T23 to T28). Cases T6 and T7 come from the third review, which read the first whole circuit and
 its benches. The table keeps each case with its severity, the fix, the run that covers it and where
 it stands. "Open" cases are listed in ``signoff/pending``.
 
@@ -316,3 +318,61 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        midway between R1's tops, every path of R1, R2, R3 and Q3 held to its limit.
      - ``tests/test_layout.py``
      - met
+   * - T23
+     - The trim step was judged on the nominal die alone (0.4936 to 0.4948 %), and 18 to 19 of 20
+       mismatch samples exceeded 0.5 % at the 31 to 32 carry.
+     - high
+     - 7-bit code: the half finger became bit 0, a quarter-unit rounding finger keeps the search on
+       the nearest code, unit 5.6 % larger. The trim bench takes all 128 codes on the nominal die and
+       the seven kinds of carry over samples. trim_step is judged over 20 samples at every corner.
+     - ``trim`` at every corner with 20 samples, ``tests/test_measure.py`` and
+       ``tests/test_post.py`` (carry figures), :doc:`failures/trim_step_mismatch`
+     - TRIM_STEP_STATUS
+   * - T24
+     - Supply current held only on the nominal die at tt (191.7 uA), and the cascode bias ran its
+       diode at four times its reference only to pull vcas down at power-up.
+     - medium
+     - The cascode bias's diode and its NMOS mirror back to one times the 2.5 uA reference, at the same
+       current density, so vcas keeps its voltage. A 0.42/1 um nfet_01v8 in the start-up, gated by
+       the injector, pulls vcas down while the injector runs and carries 3 pA or less once it has
+       released (:doc:`failures/vcas_pulldown_strong`).
+     - ``current`` at tt (with the first and last codes), ``startup`` over mismatch at every corner
+       and ramp
+     - T24_STATUS
+   * - T25
+     - A latched state inside the rails (swapped amplifier inputs) was refused as off balance, so the
+       planted fault gave no value.
+     - high
+     - A point off balance is solved again from a power-on ramp at the same code; a point that stays
+       off balance is measured and counted, a point outside the rails is still refused.
+     - the ``swapped_nodes`` fault on main_typical, ``tests/test_post.py`` (both branches and a
+       first solution outside the rails), :doc:`failures/latched_state_refused`
+     - T25_STATUS
+   * - T26
+     - A start raised before the clock runs is no edge, so the search silently did not run, and the
+       datasheet's procedure allowed it.
+     - high
+     - The datasheet's procedure runs clk from the first step, holds start low for one rising edge
+       after rst_n rises in test mode, checks done before reading code_out, and gives the inputs'
+       timing window and the screen of parts at the first or last code. The logic bench runs the
+       start-before-clock case and checks the outcome that the RTL defines (no search, done low,
+       code 1000000).
+     - ``logic`` bench, :doc:`notes/logic`, the datasheet
+     - T26_STATUS
+   * - T27
+     - The 6-bit range left the nominal die at code 1.86 and 61.9 at the two crossings, and 57 of
+       1000 model dies needed a code past the end.
+     - medium
+     - 7-bit range of 16.5 % each way, centred so that the crossings' codes (7 and 121 at 27 C,
+       1.8 V) lie 4.1 and 4.6 sigma of their own untrimmed spread inside the ends; the tester
+       screens parts at the first or last code.
+     - :doc:`notes/mismatch` (crossings, 100 samples each), ``make yield`` counting the dies at the
+       end codes (:doc:`notes/model`)
+     - T27_STATUS
+   * - T28
+     - The model's lvt spread was scaled by a typed-in 0.706, figures typed into it came from older
+       circuits, and Q2's shot noise was injected across R1.
+     - medium
+     - T28_FIX
+     - ``model`` bench, ``make yield``, ``tests/test_model.py``
+     - T28_STATUS

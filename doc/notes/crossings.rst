@@ -256,6 +256,6 @@ a90d004 (the cascode-bias change merged), each with ``--samples 0``.
      - 25.5 / 22.6 / 0
 
 Every block works at every crossing, every start-up run has one turn-on and one release of the
-injector and ends within 0.07 % of 20 uA (final 19.937 uA or more), and the search ends on the best
-code. At 27 C and 1.8 V the two crossings that set the range need codes 7 and 121, each more than 4
+injector and ends on the operating point at the same code (19.937 uA or more), and the search ends
+on the best code. At 27 C and 1.8 V the two crossings that set the range need codes 7 and 121, each more than 4
 sigma of its own untrimmed spread inside the ends (mismatch note, Outputs at 7 bits).
