@@ -212,6 +212,40 @@ of f807cbd. Output B against output A comes from the run named in its row.
      - 1497.1 ns, 0.197 ns
      - L
 
+Supply current
+--------------
+
+Supply current with test mode off, both outputs into their diode loads, averaged late in a
+transient, from ``signoff sim signoff/iref.toml current --corner tt,ss_cold,ff_hot`` on commit
+a90d004 (**X**). The trimmed column is at the code that each corner's own supply and temperature
+need, and the other two hold the nominal die at the first and last codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed (code)
+     - Code 0
+     - Code 127
+   * - tt, 1.8 V, 27 C
+     - 184.3 uA (65)
+     - 177.6 uA
+     - 190.8 uA
+   * - ss_cold, 1.71 V, -40 C
+     - 166.9 uA (117)
+     - 156.2 uA
+     - 167.8 uA
+   * - ff_hot, 1.89 V, 85 C
+     - 208.2 uA (11)
+     - 206.9 uA
+     - 222.1 uA
+
+Only the outputs follow the code on one die. Every other branch is a copy of vg, so a die whose
+process trims it to an end code draws more or less in proportion: at tt, about 214 uA for a die
+that trims to code 0 and about 164 uA for one that trims to code 127 (144.3 uA beside the outputs,
+scaled by 20 uA over output A at that code on the nominal die). The limit of 200 uA holds at
+typical on the nominal die.
+
 Trim procedure
 --------------
 
