@@ -240,11 +240,9 @@ need, and the other two hold the nominal die at the first and last codes.
      - 206.9 uA
      - 222.1 uA
 
-Only the outputs follow the code on one die. Every other branch is a copy of vg, so a die whose
-process trims it to an end code draws more or less in proportion: at tt, about 214 uA for a die
-that trims to code 0 and about 164 uA for one that trims to code 127 (144.3 uA beside the outputs,
-scaled by 20 uA over output A at that code on the nominal die). The limit of 200 uA holds at
-typical on the nominal die.
+On one die only the outputs follow the code, so the end codes move the supply by the outputs'
+change alone. Every other branch is a copy of vg and follows the core's current, which sets the
+code that a die needs. The limit of 200 uA holds at typical.
 
 Trim procedure
 --------------
