@@ -78,18 +78,16 @@ core-rc: layout
 # Outside CI: the model bench at the three corners and the four crossings, then 1000 dies at each,
 # every die trimmed at 27 C as the on-chip search does and held to 1.5 % from -40 to 85 C
 YIELD = build/yield/spec/model
-
 CROSSINGS = build/yield_crossings/spec/model
+YIELD_RUNS = $(YIELD)/tt $(YIELD)/ss_cold $(YIELD)/ff_hot $(CROSSINGS)/ff_hot_res_high \
+	$(CROSSINGS)/ss_cold_res_low $(CROSSINGS)/ff_hot_low_supply $(CROSSINGS)/ss_cold_high_supply
 
 yield: layout
 	signoff sim signoff/iref.toml model --corner tt,ss_cold,ff_hot --out build/yield -j $(JOBS)
-	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(YIELD)/ss_cold/model.json $(YIELD)/ff_hot/model.json \
-		--figure doc/figures/yield.png | tee build/yield/dies.txt
 	signoff sim crossings/crossings.toml model --out build/yield_crossings -j $(JOBS) \
 		--corner ff_hot_res_high,ss_cold_res_low,ff_hot_low_supply,ss_cold_high_supply
-	$(PYTHON) -m model.dies $(YIELD)/tt/model.json $(CROSSINGS)/ff_hot_res_high/model.json \
-		$(CROSSINGS)/ss_cold_res_low/model.json $(CROSSINGS)/ff_hot_low_supply/model.json \
-		$(CROSSINGS)/ss_cold_high_supply/model.json | tee build/yield_crossings/dies.txt
+	$(PYTHON) -m model.dies $(addsuffix /model.json,$(YIELD_RUNS)) --dies 1000 --seed 7 \
+		--figure doc/figures/yield.png > build/yield/dies.txt; status=$$?; cat build/yield/dies.txt; exit $$status
 
 clean:
 	rm -rf build

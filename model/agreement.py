@@ -10,15 +10,15 @@ from measure.post import check_points
 from measure.raw import MeasureError
 from measure.trim_search import corner_settings, setting
 
-from . import blocks, noise
-from .core import Core, Ratios
-from .devices import Pnp, Segment
+from . import blocks, mismatch, noise
+from .core import TOP_CODE, Core, Ratios
+from .devices import BaseShare, Pnp, Segment
 
 TARGET = 20e-6
 OUTPUT = 0.6        # V on both outputs, the comparator's threshold, where the trim is made
 VG_LOW = 1.3        # V below vdd, the sweep's ends, wider than vg moves over the corners
 VG_HIGH = 0.45
-VG_STEP = 0.0025
+VG_STEP = 0.01      # V; the ratios read within 1 ppm of what a 2.5 mV step gives
 
 
 def print_figure(name, value):
@@ -30,70 +30,124 @@ def nodes_of(core, temperatures):
     return points, {t: (p["va"], p["vb"], p["vc"]) for t, p in points.items()}
 
 
-def sweep_sources(settings, folder, nodes):
-    """Sources and mirrors over the whole of vg's range at every temperature."""
+def sweep_sources(settings, folder, nodes, copies, probes):
+    """Sources and outputs over the whole of vg's range at every temperature, with the shifted copies."""
     vdd = settings["vdd"]
-    tables = blocks.sources(settings, folder, nodes, vdd - VG_LOW, vdd - VG_HIGH, VG_STEP)
-    return Ratios(np.array(blocks.TEMPERATURES, dtype=float), tables)
+    return blocks.sources(settings, folder, nodes, vdd - VG_LOW, vdd - VG_HIGH, VG_STEP, copies, probes,
+                          mismatch.SHIFT)
 
 
-def amplifier_offsets(settings, folder, core, points):
-    """The offset between nodes a and b that the amplifier keeps with vg at the running point."""
+def amplifier_offsets(settings, folder, core, points, devices):
+    """The offset between nodes a and b that the amplifier keeps with vg at the running point, and its
+    change per volt of each device's delvto."""
     nodes = {t: (p["va"], p["vb"], p["vc"]) for t, p in points.items()}
     vg = {t: core.ratios.vg(t, p["source"]) for t, p in points.items()}
-    curves = blocks.amplifier(settings, folder, nodes, vg)
-    return np.array([offset_at_zero(*curves[temperature], temperature) for temperature in blocks.TEMPERATURES])
+    runs = blocks.amplifier(settings, folder, nodes, vg, [(d.name, d.model) for d in devices],
+                            mismatch.AMPLIFIER_SHIFT)
+    offsets, slopes = [], {device.name: {} for device in devices}
+    for temperature in blocks.TEMPERATURES:
+        nominal = node_offset(runs[temperature][None], f"{temperature} C")
+        offsets.append(nominal)
+        for device in devices:
+            shifted = node_offset(runs[temperature][device.name], f"{temperature} C, {device.name} shifted")
+            slopes[device.name][temperature] = (shifted - nominal) / mismatch.AMPLIFIER_SHIFT
+    return np.array(offsets), slopes
 
 
-def offset_at_zero(difference, current, temperature):
-    """a - b where the amplifier's output current crosses zero; inp is node b and inn node a."""
-    if not (current.min() < 0 < current.max()):
-        raise MeasureError(f"amplifier at {temperature} C: its output current keeps one sign over "
-                           f"+-{blocks.OFFSET_SPAN * 1e3:g} mV, so the offset is outside the sweep")
-    order = np.argsort(current)
-    return -float(np.interp(0.0, current[order], difference[order]))
+def node_offset(difference, where):
+    """Node a less node b from the amplifier's input difference; inp is node b and inn node a."""
+    if not abs(difference) < blocks.OFFSET_LIMIT:
+        raise MeasureError(f"amplifier at {where}: {1e3 * difference:.3f} mV between its inputs, so it does not "
+                           f"balance within {1e3 * blocks.OFFSET_LIMIT:g} mV")
+    return -difference
 
 
 def nearest_code(core, celsius):
-    errors = [abs(core.outputs(celsius, code, OUTPUT)[0] - TARGET) for code in range(64)]
+    errors = [abs(core.outputs(celsius, code, OUTPUT)[0] - TARGET) for code in range(TOP_CODE + 1)]
     return int(np.argmin(errors))
 
 
 def characterise(settings, folder):
-    """Every block simulation and fit; returns the fitted core and what the fits left over."""
-    currents, celsius, veb = blocks.pnp(settings, folder)
+    """Every block simulation and fit; returns the fitted core, the matched devices' draws and
+    sensitivities, and what the fits left over."""
+    currents, celsius, veb, base = blocks.pnp(settings, folder)
     pnp, pnp_residual = Pnp.fit(currents, celsius, veb)
+    base_share = BaseShare.table(currents, celsius, base)
 
     temperatures, single, double = blocks.segment(settings, folder)
     segment, segment_residual = Segment.fit(temperatures, single, double)
 
+    circuits = mismatch.subcircuits(settings["netlist"])
+    coefficients = mismatch.kit_coefficients(settings["header"])
+    thresholds = mismatch.ThresholdDraws(settings["header"])
+    sources = mismatch.matched_sources(circuits)
+    outputs = mismatch.matched_outputs(circuits)
+    mismatch.check_matched(sources, outputs)
+    amplifier = mismatch.amplifier_devices(circuits)
+    copies, probes = mismatch.copies_and_probes(sources, outputs)
+
     first = Core(pnp, segment, Ratios.ideal(blocks.TEMPERATURES))
     _, nodes = nodes_of(first, blocks.TEMPERATURES)
-    ratios = sweep_sources(settings, folder, nodes)
+    runs = sweep_sources(settings, folder, nodes, copies, probes)
+    ratios = Ratios(np.array(blocks.TEMPERATURES, dtype=float), {t: table for t, (table, _) in runs.items()})
 
     second = Core(pnp, segment, ratios)
     points, _ = nodes_of(second, blocks.TEMPERATURES)
-    offsets = amplifier_offsets(settings, folder, second, points)
-    core = Core(pnp, segment, ratios, CubicSpline(np.array(blocks.TEMPERATURES, dtype=float), offsets))
+    offsets, offset_slopes = amplifier_offsets(settings, folder, second, points, amplifier)
+    core = Core(pnp, segment, ratios, CubicSpline(np.array(blocks.TEMPERATURES, dtype=float), offsets), base_share)
+
+    running = {t: core.solve(t)["source"] for t in blocks.TEMPERATURES}
+    slopes = {**mismatch.source_sensitivities("iref_sources", sources, runs, running),
+              **mismatch.source_sensitivities("iref_outputs", outputs, runs, running),
+              **offset_slopes}
+    devices = []
+    for element, index, device in ([(m.element, m.index, m.device) for m in sources + outputs]
+                                   + [("offset", 0, d) for d in amplifier]):
+        devices.append({"element": element, "index": index, "name": device.name, "model": device.model,
+                        "area_um2": device.area, "sigma": thresholds.sigma(device),
+                        "sensitivity": [float(slopes[device.name][t]) for t in blocks.TEMPERATURES]})
     fit = {
         "pnp_residual_uv": float(1e6 * np.max(np.abs(pnp_residual))),
         "segment_residual_ppm": float(1e6 * np.max(np.abs(segment_residual / single))),
         "offsets_uv": [float(1e6 * value) for value in offsets],
+        "source_gm_over_id": [float(gate_slope(runs[t][0], "a", running[t])) for t in blocks.TEMPERATURES],
     }
-    return core, fit
+    return core, {"coefficients": coefficients, "devices": devices}, fit
 
 
-def parameters(core, fit, settings):
+def gate_slope(table, column, current):
+    """d ln I / d vg of one source at source A's current, from the sources run."""
+    slope = np.abs(np.gradient(np.log(table[column]), table["vg"]))
+    return mismatch.at_current(table, slope, current)
+
+
+def draw_summary(draws, temperature=27.0):
+    """Each element's change for the same shift of every strip's delvto (1/V) and its spread (1 sigma,
+    relative) at one temperature; for the amplifier's offset, V/V and V."""
+    column = list(blocks.TEMPERATURES).index(temperature)
+    summary = {}
+    for device in draws["devices"]:
+        key = (device["element"], device["index"])
+        slope, spread = summary.get(key, (0.0, 0.0))
+        summary[key] = (slope + device["sensitivity"][column],
+                        spread + (device["sensitivity"][column] * device["sigma"]) ** 2)
+    return {key: (slope, np.sqrt(spread)) for key, (slope, spread) in summary.items()}
+
+
+def parameters(core, draws, fit, settings):
     return {
         "corner": settings["corner"],
         "process": settings["process"],
         "vdd": settings["vdd"],
         "pnp": vars(core.pnp),
+        "pnp_base": {"temperatures": core.base.temperatures.tolist(), "currents": core.base.currents.tolist(),
+                     "shares": core.base.shares.tolist()},
         "segment": vars(core.segment),
         "temperatures": list(blocks.TEMPERATURES),
         "offsets": [float(core.offset(t)) for t in blocks.TEMPERATURES],
         "ratios": {str(t): {name: [float(x) for x in values] for name, values in table.items()}
                    for t, table in core.ratios.tables.items()},
+        "mismatch": draws,
         "fit": fit,
     }
 
@@ -104,8 +158,8 @@ def main():
     settings["process"] = setting(os.environ, "SIGNOFF_PROCESS")
     folder = settings["folder"]
 
-    core, fit = characterise(settings, folder)
-    (folder / "model.json").write_text(json.dumps(parameters(core, fit, settings), indent=1))
+    core, draws, fit = characterise(settings, folder)
+    (folder / "model.json").write_text(json.dumps(parameters(core, draws, fit, settings), indent=1))
 
     code = nearest_code(core, 27.0)
     circuit = blocks.whole_circuit(settings, folder, code, OUTPUT)
@@ -142,6 +196,26 @@ def main():
     print_figure("segment_fit_ppm", fit["segment_residual_ppm"])
     print_figure("offset_27c_uv", float(1e6 * core.offset(27.0)))
     print_figure("checked_points", checked)
+
+    # threshold draws at 27 C: change for 1 mV on every strip of a source, and spreads
+    summary = draw_summary(draws)
+    column = list(blocks.TEMPERATURES).index(27)
+    for device in draws["devices"]:
+        if device["element"] == "offset":
+            slope = f"{device['sensitivity'][column]:+.4f} mV/mV"
+        else:
+            slope = f"{0.1 * device['sensitivity'][column]:+.4f} %/mV"
+        print(f"{device['element']:9s} {device['index']} {device['name']:16s} sigma {1e3 * device['sigma']:.3f} mV  "
+              f"{slope}", file=sys.stderr)
+    print_figure("source_draw_pct_per_mv", 0.1 * summary["source_a", 0][0])
+    print_figure("source_gate_pct_per_mv", 0.1 * fit["source_gm_over_id"][list(blocks.TEMPERATURES).index(27)])
+    print_figure("source_sigma_pct", 100 * summary["source_a", 0][1])
+    print_figure("base_draw_pct_per_mv", 0.1 * summary["mirror_a", 0][0])
+    print_figure("base_sigma_pct", 100 * summary["mirror_a", 0][1])
+    print_figure("unit_draw_pct_per_mv", 0.1 * summary["mirror_a", 7][0])
+    print_figure("bit0_draw_pct_per_mv", 0.1 * summary["mirror_a", 1][0])
+    print_figure("round_draw_pct_per_mv", 0.1 * summary["mirror_a", 8][0])
+    print_figure("offset_sigma_uv", 1e6 * summary["offset", 0][1])
 
 
 if __name__ == "__main__":

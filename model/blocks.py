@@ -8,7 +8,7 @@ import numpy as np
 from measure.raw import MeasureError, read_raw, vector
 from measure.trim_search import check_log
 
-from .core import CORE
+from .core import BITS, CORE, TOP_CODE
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -21,9 +21,11 @@ PNP_CURRENTS = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6)  # per unit, around Q2
 SEGMENT_W = CORE.SEGMENT_W
 SEGMENT_L = CORE.SEGMENT_L
 SEGMENT_CURRENT = 5e-6
-OFFSET_SPAN = 2e-4  # V between the amplifier's inputs, each side of zero
+FEEDBACK = 1e5      # ohm from the amplifier's output current to its input difference, against its 0.36 S
+OFFSET_LIMIT = 5e-3  # V; an input difference beyond it is no offset of a working amplifier
 OUTPUTS = (0.2, 0.6, 1.0)
-CODES = (0, 63)
+CODES = (0, TOP_CODE)
+SHIFTED_OUTPUT = 0.6  # V on the outputs of the shifted copies
 
 
 # RUNS
@@ -100,19 +102,24 @@ def value(plot, name):
 # PNP UNIT
 
 def pnp(settings, folder):
-    """VEB of one unit at every current and temperature, each unit fed from an ideal current."""
+    """VEB and base current of one unit at every current and temperature, each unit fed from an ideal
+    current."""
     lines = [f"model pnp: VEB of one {UNIT_PNP} unit against emitter current", *includes(settings)]
+    bases = []
     for index, current in enumerate(PNP_CURRENTS):
         lines += [f"XQ{index} 0 0 e{index} {UNIT_PNP}", f"I{index} 0 e{index} {current:g}"]
-    lines += control(temperature_loop(["op"], "pnp"))
+        bases.append(f"@q.xq{index}.q{UNIT_PNP}[ib]".lower())
+    body = [f"save {' '.join(f'v(e{index})' for index in range(len(PNP_CURRENTS)))} {' '.join(bases)}"]
+    lines += control(body + temperature_loop(["op"], "pnp"))
     plots = by_temperature(run(folder, "pnp", lines))
-    currents, celsius, veb = [], [], []
+    currents, celsius, veb, base = [], [], [], []
     for temperature, plot in plots.items():
         for index, current in enumerate(PNP_CURRENTS):
             currents.append(current)
             celsius.append(temperature)
             veb.append(float(value(plot, f"v(e{index})")[0]))
-    return np.array(currents), np.array(celsius), np.array(veb)
+            base.append(abs(float(value(plot, f"i({bases[index]})")[0])))
+    return np.array(currents), np.array(celsius), np.array(veb), np.array(base)
 
 
 # RESISTOR SEGMENT
@@ -138,16 +145,40 @@ def segment(settings, folder):
 # SOURCES AND MIRRORS
 
 def code_pins(code):
-    """A mirror's switch gates for a code: a set bit pulls its gate low, as the kit inverters do."""
-    return " ".join("0" if code >> bit & 1 else "vdd" for bit in range(6))
+    """The outputs' switch gates for a code: a set bit pulls its gate low, as the kit inverters do."""
+    return " ".join("0" if code >> bit & 1 else "vdd" for bit in range(BITS))
 
 
-def sources(settings, folder, nodes, low, high, step):
+def outputs_line(name, code, out_a, out_b, test):
+    """Both outputs at a code in normal mode: rounding finger on, output A steered to out_a."""
+    return f"{name} vdd 0 vg vcas {code_pins(code)} 0 0 {out_a} {out_b} {test} iref_outputs"
+
+
+def device_path(instance, device, model):
+    return f"@m.{instance}.{device}.m{model}".lower()
+
+
+def shift_lines(instance, devices, shift):
+    """Adds shift to the delvto of each kit device (name, model) in instance, on top of what the
+    corner put there."""
+    lines = []
+    for device, model in devices:
+        path = device_path(instance, device, model)
+        lines += [f"let shifted = {path}[delvto] + {shift:g}", f"alter {path}[delvto] = shifted"]
+    return lines
+
+
+def sources(settings, folder, nodes, low, high, step, copies, probes, shift):
     """Every source on vg against vg from low to high, at each temperature, with the core nodes held
-    where nodes (temperature to va, vb, vc) puts them and each mirror at codes 0 and 63 into each
-    output voltage."""
+    where nodes (temperature to va, vb, vc) puts them and both outputs at codes 0 and 127 into each
+    output voltage.
+
+    copies maps a copy's instance name to its block (iref_sources or iref_outputs) and the devices
+    (name, model) whose delvto the copy shifts by shift. probes maps an instance to the devices whose
+    drain currents are saved; the shifted copies run at code 127 into SHIFTED_OUTPUT.
+    """
     lines = [
-        "model sources: core sources, Q3 bias and mirrors against vg",
+        "model sources: core sources, Q3 bias and outputs against vg",
         *includes(settings),
         "Vsupply vdd 0 {vdd}",
         "Vg vg 0 0.9",
@@ -157,15 +188,31 @@ def sources(settings, folder, nodes, low, high, step):
         "Vb nb 0 0.7",
         "Vc nc 0 0.7",
     ]
+    saved = ["i(va)", "i(vb)", "i(vc)"]
     for output in OUTPUTS:
         for code in CODES:
             tag = f"{code}_{int(round(output * 10))}"
             lines += [
-                f"xmirror{tag} vdd 0 vg vcas {code_pins(code)} 0 0 out{tag} test{tag} iref_mirror",
-                f"Vout{tag} out{tag} 0 {output:g}",
+                outputs_line(f"xoutputs{tag}", code, f"outa{tag}", f"outb{tag}", f"test{tag}"),
+                f"Vouta{tag} outa{tag} 0 {output:g}",
+                f"Voutb{tag} outb{tag} 0 {output:g}",
                 f"Vtest{tag} test{tag} 0 {output:g}",
             ]
-    body = []
+            saved += [f"i(vouta{tag})", f"i(voutb{tag})"]
+
+    lines += ["", "* COPIES WITH SHIFTED THRESHOLDS", "Ea ea 0 na 0 1", "Eb eb 0 nb 0 1", "Ec ec 0 nc 0 1"]
+    for instance, (block, _) in copies.items():
+        if block == "iref_sources":
+            lines += [f"{instance} vdd 0 vg vcas ea eb ec iref_sources"]
+        else:
+            lines += [outputs_line(instance, TOP_CODE, "held", "held", "held")]
+    lines += [f"Vheld held 0 {SHIFTED_OUTPUT:g}"]
+    for instance, devices in probes.items():
+        saved += [f"{device_path(instance, device, model)}[id]" for device, model in devices]
+
+    body = [f"save {' '.join(saved)}"]
+    for instance, (_, devices) in copies.items():
+        body += shift_lines(instance, devices, shift)
     for temperature in TEMPERATURES:
         va, vb, vc = nodes[temperature]
         body += [
@@ -181,7 +228,7 @@ def sources(settings, folder, nodes, low, high, step):
     tables = {}
     for temperature, plot in plots.items():
         table = {
-            "vg": value(plot, "v(vg)") if "v(vg)" in plot.variables else np.real(plot.scale),
+            "vg": np.real(plot.scale),
             "a": np.abs(value(plot, "i(va)")),
             "b": np.abs(value(plot, "i(vb)")),
             "c": np.abs(value(plot, "i(vc)")),
@@ -189,39 +236,72 @@ def sources(settings, folder, nodes, low, high, step):
         for output in OUTPUTS:
             for code in CODES:
                 tag = f"{code}_{int(round(output * 10))}"
-                table[f"out{tag}"] = np.abs(value(plot, f"i(vout{tag})"))
-        tables[temperature] = table
+                table[f"out{tag}"] = np.abs(value(plot, f"i(vouta{tag})"))
+                table[f"bout{tag}"] = np.abs(value(plot, f"i(voutb{tag})"))
+        drains = {}
+        for instance, devices in probes.items():
+            for device, model in devices:
+                # ngspice writes a saved device current as i(@m...[id])
+                drains[instance, device] = np.abs(value(plot, f"i({device_path(instance, device, model)}[id])"))
+        tables[temperature] = (table, drains)
     return tables
 
 
 # AMPLIFIER
 
-def amplifier(settings, folder, nodes, vg_points):
-    """The amplifier's current into vg against the voltage between its inputs, with vg held at the
-    running point and the inputs at the core's nodes. Its zero is the offset that the loop keeps."""
+def amplifier(settings, folder, nodes, vg_points, devices, shift):
+    """The offset that the loop keeps: the voltage between the amplifier's inputs at which its current
+    into vg is zero, with vg held at the running point and node a's input at the core's node. A
+    transresistance from the output current back to the inputs finds it in one operating point.
+
+    Each device (name, model) of devices also gets a copy of the amplifier with that device's delvto
+    shifted by shift, its output held at vg by a copy of vg's voltage. Returns, a temperature, the
+    input difference (inp - inn) of the amplifier (key None) and of each copy.
+    """
     lines = [
-        "model amplifier: current into vg against the input difference",
+        "model amplifier: input difference at zero current into vg",
         *includes(settings),
         "Vsupply vdd 0 {vdd}",
         "Vg vg 0 0.9",
         "xbias vdd 0 vg vcas iref_cascode_bias",
-        "xamp vdd 0 inp inn vg vg vcas iref_amp",
         "Vinn inn 0 0.7",
-        "Vdiff inp inn 0",
+        "xamp vdd 0 inp inn vg vg vcas iref_amp",
+        f"Hdiff inp inn Vg {-FEEDBACK:g}",
+        "",
+        "* COPIES WITH SHIFTED THRESHOLDS",
+        "Eheld held 0 vg 0 1",
     ]
-    body = []
+    saved = ["v(inp)", "v(inn)"]
+    for device, _ in devices:
+        name = device.lower()
+        lines += [
+            f"xamp_{name} vdd 0 inp_{name} inn out_{name} vg vcas iref_amp",
+            f"Vsense_{name} out_{name} held 0",
+            f"Hdiff_{name} inp_{name} inn Vsense_{name} {-FEEDBACK:g}",
+        ]
+        saved.append(f"v(inp_{name})")
+    body = [f"save {' '.join(saved)}"]
+    for device, model in devices:
+        body += shift_lines(f"xamp_{device.lower()}", [(device, model)], shift)
     for temperature in TEMPERATURES:
-        va, vb, _ = nodes[temperature]
+        va, _, _ = nodes[temperature]
         body += [
             f"option temp = {temperature}",
             f"alter vinn dc = {va:.9g}",
             f"alter vg dc = {vg_points[temperature]:.9g}",
-            f"dc vdiff {-OFFSET_SPAN:g} {OFFSET_SPAN:g} {OFFSET_SPAN / 50:g}",
+            "op",
             *write_point("amplifier"),
         ]
     lines += control(body)
     plots = by_temperature(run(folder, "amplifier", lines))
-    return {temperature: (np.real(plot.scale), value(plot, "i(vg)")) for temperature, plot in plots.items()}
+    result = {}
+    for temperature, plot in plots.items():
+        inn = float(value(plot, "v(inn)")[0])
+        points = {None: float(value(plot, "v(inp)")[0]) - inn}
+        for device, _ in devices:
+            points[device] = float(value(plot, f"v(inp_{device.lower()})")[0]) - inn
+        result[temperature] = points
+    return result
 
 
 # WHOLE CIRCUIT
@@ -238,8 +318,8 @@ def whole_circuit(settings, folder, code, output):
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd 1",
         "Cdecouple vdd 0 100p",
-        "xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 0",
-        "+ c0 c1 c2 c3 c4 c5 done iref_top",
+        "xiref vdd 0 out_a out_b test 0 0 0 0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 0",
+        "+ c0 c1 c2 c3 c4 c5 c6 done iref_top",
         "Rtest test 0 10meg",
         f"Va out_a 0 {output:g}",
         f"Vb out_b 0 {output:g}",
@@ -273,7 +353,8 @@ def noise_run(output, source):
 
 def noise(settings, folder, celsius, point, vg, code):
     """Noise densities at 10 kHz of the blocks on vg, each with vg held: the current of core sources
-    A and B, the Q3 bias and output A at the code, and the amplifier's input-referred voltage."""
+    A and B, the Q3 bias and output A at the code with its rounding finger on, and the amplifier's
+    input-referred voltage."""
     lines = [
         "model noise: blocks on vg with vg held, and the amplifier alone",
         *includes(settings),
@@ -284,8 +365,9 @@ def noise(settings, folder, celsius, point, vg, code):
         f"Va na 0 {point['va']:.9g}",
         f"Vb nb 0 {point['vb']:.9g}",
         f"Vc nc 0 {point['vc']:.9g}",
-        f"xmirror vdd 0 vg vcas {code_pins(code)} 0 0 out test iref_mirror",
+        outputs_line("xoutputs", code, "out", "outb", "test"),
         "Vout out 0 0.6",
+        "Voutb outb 0 0.6",
         "Vtest test 0 0.6",
         *(sense(name, f"V{name}") for name in ("a", "b", "c", "out")),
         "",

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import fsolve
 
-from .devices import Pnp, Segment
+from .devices import BaseShare, Pnp, Segment
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,6 +27,7 @@ def script_constants(name):
 
 CORE = script_constants("make_core")
 SOURCES = script_constants("make_sources")
+OUTPUTS = script_constants("make_outputs")
 Q1_UNITS = CORE.Q1_UNITS
 Q2_UNITS = 8 * CORE.Q1_UNITS
 Q3_UNITS = CORE.Q3_UNITS
@@ -34,6 +35,10 @@ R1_SEGMENTS = CORE.R1_SERIES / CORE.R1_PARALLEL
 R2_SEGMENTS = CORE.R2
 R3_SEGMENTS = CORE.R3
 Q3_RATIO = SOURCES.Q3_STACKS / (SOURCES.CORE_STACKS + SOURCES.CORE_PART)
+BITS = OUTPUTS.BITS
+TOP_CODE = 2 ** BITS - 1
+SIDES = ("out", "bout")  # ratio columns of outputs A and B
+ROUND = 8                 # index of the rounding finger in a mirror's errors, after the base and the bits
 
 
 # SOURCES ON VG
@@ -46,7 +51,7 @@ class Ratios:
     units leave the ratios a little dependent on the inversion level.
     """
     temperatures: np.ndarray
-    tables: dict  # temperature -> {"a": I_A, "b": ..., "c": ..., "out0_6": ..., "out63_6": ..., "vg": ...}
+    tables: dict  # temperature -> {"a": I_A, "b": ..., "c": ..., "out0_6": ..., "bout127_6": ..., "vg": ...}
 
     def at_temperature(self, temperature, name, current):
         table = self.tables[temperature]
@@ -73,8 +78,9 @@ class Ratios:
         current = np.geomspace(2e-6, 60e-6, 5)
         table = {"a": current, "b": current, "c": Q3_RATIO * current, "vg": np.linspace(1.0, 0.8, 5)}
         for tag in (2, 6, 10):
-            table[f"out0_{tag}"] = 1.52 * current
-            table[f"out63_{tag}"] = 2.11 * current
+            for side in SIDES:
+                table[f"{side}0_{tag}"] = 1.52 * current
+                table[f"{side}{TOP_CODE}_{tag}"] = 2.12 * current
         return cls(np.asarray(temperatures, dtype=float), {t: table for t in temperatures})
 
 
@@ -83,7 +89,7 @@ class Ratios:
 @dataclass
 class Die:
     """Relative errors of one die; zero is the nominal die."""
-    offset: float = 0.0               # V, amplifier and everything else read as an input offset
+    offset: float = 0.0               # V, node a less node b
     r1: float = 0.0
     r2a: float = 0.0
     r2b: float = 0.0
@@ -94,8 +100,8 @@ class Die:
     q3: float = 0.0
     source_b: float = 0.0             # core source B against A
     source_c: float = 0.0             # Q3 bias against A
-    mirror_a: np.ndarray = field(default_factory=lambda: np.zeros(8))  # base, fingers 0 to 5, half
-    mirror_b: np.ndarray = field(default_factory=lambda: np.zeros(8))
+    mirror_a: np.ndarray = field(default_factory=lambda: np.zeros(ROUND + 1))  # base, bits 0 to 6, rounding
+    mirror_b: np.ndarray = field(default_factory=lambda: np.zeros(ROUND + 1))
 
 
 # CORE
@@ -106,6 +112,8 @@ class Core:
     segment: Segment
     ratios: Ratios
     offset: CubicSpline = None        # amplifier's own offset against temperature, V
+    base: BaseShare = None            # PNP unit's base current share, for noise and the BF draw
+    nominal_points: dict = field(default_factory=dict, repr=False, compare=False)  # by temperature
 
     def amplifier_offset(self, celsius):
         return 0.0 if self.offset is None else float(self.offset(celsius))
@@ -114,8 +122,8 @@ class Core:
         """Source A's current and the core's node voltages at one temperature.
 
         Unknowns are source A's current and the emitter currents of Q1, Q2 and Q3. The amplifier holds
-        node a at node b plus its offset. inject adds currents (A) into nodes a, b, c and across R1,
-        for the noise transfer.
+        node a at node b plus its offset. inject adds currents (A) into nodes a, b, c and e2, across R1
+        (from b to e2) and an offset (V), for the noise transfer.
         """
         nominal = die is None and not inject
         die = die or Die()
@@ -142,17 +150,20 @@ class Core:
             source_c = source * self.ratios.ratio("c", celsius, source) * (1 + die.source_c)
             leg_a = (vc - va) / r3a
             leg_b = (vc - vb) / r3b
+            branch = (vb - ve2) / r1 + inject.get("r1", 0.0)
             return np.array([
                 (source + leg_a + inject.get("a", 0.0) - q1 - va / r2a) / source,
-                (source_b + leg_b + inject.get("b", 0.0) - q2 - vb / r2b) / source,
-                ((vb - ve2) / r1 + inject.get("r1", 0.0) - q2) / source,
+                (source_b + leg_b + inject.get("b", 0.0) - branch - vb / r2b) / source,
+                (branch + inject.get("e2", 0.0) - q2) / source,
                 (source_c + inject.get("c", 0.0) - q3 - leg_a - leg_b) / source,
             ])
 
         # A die starts from the nominal die's point at the same temperature
         starts = [guess] if guess is not None else []
         if not nominal:
-            starts.append(self.solve(celsius)["guess"])
+            if celsius not in self.nominal_points:
+                self.nominal_points[celsius] = self.solve(celsius)
+            starts.append(self.nominal_points[celsius]["guess"])
         starts.append([11e-6, 9e-6, 9e-6, 38e-6])
         for start in starts:
             solution, _, status, message = fsolve(balance, np.log(start), full_output=True, xtol=1e-13)
@@ -164,29 +175,29 @@ class Core:
         return {"source": source, "q1": q1, "q2": q2, "q3": q3, "va": va, "vb": vb, "ve2": ve2, "vc": vc,
                 "guess": np.exp(solution)}
 
-    def mirror_outputs(self, point, celsius, code, output, die=None, half_a=True):
-        """Outputs A and B of a solved core at a code into an output voltage; B keeps its half finger on.
+    def mirror_outputs(self, point, celsius, code, output, die=None, round_a=True):
+        """Outputs A and B of a solved core at a code into an output voltage; B keeps its rounding
+        finger on.
 
-        The mirror bench gives codes 0 and 63 with the half finger on. Every finger is a whole number
-        of the same unit into the same node, so the output is linear in the code, and the half finger
-        is half a unit.
+        The sources bench gives codes 0 and 127 with the rounding finger on. Every finger is strips of
+        the same unit into the same node, so an output is linear in the code: bit 0 is one step (half
+        a unit), bit k is 2^k steps and the rounding finger half a step.
         """
         die = die or Die()
         source = point["source"]
         tag = int(round(output * 10))
-        low = self.ratios.ratio(f"out0_{tag}", celsius, source)
-        high = self.ratios.ratio(f"out63_{tag}", celsius, source)
-        unit = (high - low) / 63
-        base = low - 0.5 * unit
         result = []
-        for errors, half in ((die.mirror_a, half_a), (die.mirror_b, True)):
-            weights = [base * (1 + errors[0])]
-            weights += [unit * 2 ** bit * (1 + errors[1 + bit]) for bit in range(6) if code >> bit & 1]
-            if half:
-                weights.append(0.5 * unit * (1 + errors[7]))
+        for side, errors, round_on in (("out", die.mirror_a, round_a), ("bout", die.mirror_b, True)):
+            low = self.ratios.ratio(f"{side}0_{tag}", celsius, source)
+            high = self.ratios.ratio(f"{side}{TOP_CODE}_{tag}", celsius, source)
+            step = (high - low) / TOP_CODE
+            weights = [(low - 0.5 * step) * (1 + errors[0])]
+            weights += [step * 2 ** bit * (1 + errors[1 + bit]) for bit in range(BITS) if code >> bit & 1]
+            if round_on:
+                weights.append(0.5 * step * (1 + errors[ROUND]))
             result.append(source * sum(weights))
         return result[0], result[1]
 
-    def outputs(self, celsius, code, output, die=None, half_a=True, inject=None):
+    def outputs(self, celsius, code, output, die=None, round_a=True, inject=None):
         point = self.solve(celsius, die, inject)
-        return (*self.mirror_outputs(point, celsius, code, output, die, half_a), point)
+        return (*self.mirror_outputs(point, celsius, code, output, die, round_a), point)

@@ -91,3 +91,35 @@ class Segment:
         fitted = cls(body_fit[2], body_fit[1] / body_fit[2], body_fit[0] / body_fit[2], head_fit[1],
                      head_fit[0] / head_fit[1])
         return fitted, fitted.resistance(celsius) - segment
+
+
+# PNP BASE CURRENT
+
+@dataclass
+class BaseShare:
+    """Base current over emitter current of one unit, as the pnp run gives it at each temperature.
+
+    The kit's reverse Early voltage (VAR 4.3 V) takes the unit's beta near 15 where VEB is 0.7 V,
+    against its BF of 18.7, so the share is read from the simulation, not from BF.
+    """
+    temperatures: np.ndarray
+    currents: np.ndarray     # emitter current of one unit, A
+    shares: np.ndarray       # temperature by current
+
+    def share(self, current, celsius):
+        by_temperature = [np.interp(np.log(current), np.log(self.currents), row) for row in self.shares]
+        return float(np.interp(celsius, self.temperatures, by_temperature))
+
+    @classmethod
+    def table(cls, currents, celsius, base):
+        """From the pnp run's points: emitter currents, temperatures and base currents, one a point."""
+        temperatures = np.unique(celsius)
+        levels = np.unique(currents)
+        shares = np.empty((len(temperatures), len(levels)))
+        for row, temperature in enumerate(temperatures):
+            for column, level in enumerate(levels):
+                found = (celsius == temperature) & (currents == level)
+                if found.sum() != 1:
+                    raise ValueError(f"the pnp run has {found.sum()} points at {level:g} A and {temperature:g} C")
+                shares[row, column] = base[found][0] / level
+        return cls(temperatures, levels, shares)

@@ -10,25 +10,21 @@ STEP = 1e-9  # A injected, or V of offset, for each transfer
 # W3p40 PNP unit, from the kit's model card
 FLICKER_KF = 4.9435066e-11
 FLICKER_AF = 1.30180
-BETA = 16.603 * 1.1288
-BETA_XTB = 1.692
-BETA_TNOM = 30.0
 
 
 def transfers(core, celsius, code, output):
-    """Change of output A for a current into nodes a, b and c, across R1 (b to e2), and for an
+    """Change of output A for a current into nodes a, b, c and e2, across R1 (b to e2), and for an
     offset between the nodes. The loop is taken at low frequency, where its gain holds vg."""
     base = core.outputs(celsius, code, output)[0]
     result = {}
-    for key in ("a", "b", "c", "r1", "offset"):
+    for key in ("a", "b", "c", "e2", "r1", "offset"):
         result[key] = (core.outputs(celsius, code, output, inject={key: STEP})[0] - base) / STEP
     return result
 
 
-def pnp_density(emitter, units, celsius):
+def pnp_density(emitter, units, celsius, base_share):
     """Shot noise of collector and base currents and the base current's flicker noise, A^2/Hz."""
-    beta = BETA * ((celsius + KELVIN) / (BETA_TNOM + KELVIN)) ** BETA_XTB
-    base = emitter / (1 + beta)
+    base = emitter * base_share.share(emitter / units, celsius)
     return 2 * CHARGE * emitter + units * FLICKER_KF * (base / units) ** FLICKER_AF / FREQUENCY
 
 
@@ -45,9 +41,9 @@ def output_noise(core, celsius, code, output, densities):
     r1, r2, r3 = (count * segment for count in (R1_SEGMENTS, R2_SEGMENTS, R3_SEGMENTS))
     squares = {
         "amplifier": (gain["offset"] * densities["amplifier"]) ** 2,
-        "Q1": gain["a"] ** 2 * pnp_density(point["q1"], Q1_UNITS, celsius),
-        "Q2": gain["r1"] ** 2 * pnp_density(point["q2"], Q2_UNITS, celsius),
-        "Q3": gain["c"] ** 2 * pnp_density(point["q3"], Q3_UNITS, celsius),
+        "Q1": gain["a"] ** 2 * pnp_density(point["q1"], Q1_UNITS, celsius, core.base),
+        "Q2": gain["e2"] ** 2 * pnp_density(point["q2"], Q2_UNITS, celsius, core.base),
+        "Q3": gain["c"] ** 2 * pnp_density(point["q3"], Q3_UNITS, celsius, core.base),
         "R1": gain["r1"] ** 2 * thermal / r1,
         "R2 legs": (gain["a"] ** 2 + gain["b"] ** 2) * thermal / r2,
         "R3 legs": ((gain["a"] - gain["c"]) ** 2 + (gain["b"] - gain["c"]) ** 2) * thermal / r3,
