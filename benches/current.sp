@@ -40,7 +40,11 @@ let idd_ua = -1e6 * supply_average
 echo best_code = $best
 echo idd_ua = $&idd_ua
 
-* the same at both ends of the code, where every copy of vg is largest and smallest
+* pull-down on vcas, off once the injector has released
+let pulldown_off_pa = 1e12 * @m.xiref.xstartup.xmv.msky130_fd_pr__nfet_01v8[id]
+echo pulldown_off_pa = $&pulldown_off_pa
+
+* the same at both ends of the code, for the datasheet
 foreach end 0 127
   alter vselect dc = $end
   .include checked_op.inc
