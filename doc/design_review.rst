@@ -327,7 +327,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        the seven kinds of carry over samples. trim_step is judged over 20 samples at every corner.
      - ``trim`` at every corner with 20 samples, ``tests/test_measure.py`` and
        ``tests/test_post.py`` (carry figures), :doc:`failures/trim_step_mismatch`
-     - TRIM_STEP_STATUS
+     - met, largest step over 20 samples 0.341 % at ss_cold, 0.312 % at ff_hot and 0.300 % at tt
+       (two samples, ``signoff sim`` on the commits of the 7-bit outputs); the clean-clone CI run is
+       named in the README
    * - T24
      - Supply current held only on the nominal die at tt (191.7 uA), and the cascode bias ran its
        diode at four times its reference only to pull vcas down at power-up.
@@ -338,7 +340,10 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        released (:doc:`failures/vcas_pulldown_strong`).
      - ``current`` at tt (with the first and last codes), ``startup`` over mismatch at every corner
        and ramp
-     - T24_STATUS
+     - met, 184.3 uA at tt against 191.7 uA before (aim 185 uA), the pull-down off at 0.08 pA (tt)
+       and 3.1 pA (ff_hot); start-up within 29.7 us over 10 samples a corner at every ramp, one
+       injector turn-on and release in every run; supply at every corner and end code in the
+       datasheet
    * - T25
      - A latched state inside the rails (swapped amplifier inputs) was refused as off balance, so the
        planted fault gave no value.
@@ -347,7 +352,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        off balance is measured and counted, a point outside the rails is still refused.
      - the ``swapped_nodes`` fault on main_typical, ``tests/test_post.py`` (both branches and a
        first solution outside the rails), :doc:`failures/latched_state_refused`
-     - T25_STATUS
+     - met, with the fault main at tt replaces all 10 points, each stays at 0.657 of VT ln 8, and
+       the outputs read 13.41 uA, 32.9 % (``signoff sim`` on a patched copy of a90d004); the fault
+       left ``signoff/pending``
    * - T26
      - A start raised before the clock runs is no edge, so the search silently did not run, and the
        datasheet's procedure allowed it.
@@ -358,7 +365,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        start-before-clock case and checks the outcome that the RTL defines (no search, done low,
        code 1000000).
      - ``logic`` bench, :doc:`notes/logic`, the datasheet
-     - T26_STATUS
+     - met, 0 failures in 43938 checks with the start-before-clock case and the tester's sequence
+       (:doc:`notes/logic`)
    * - T27
      - The 6-bit range left the nominal die at code 1.86 and 61.9 at the two crossings, and 57 of
        1000 model dies needed a code past the end.
@@ -368,11 +376,16 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        screens parts at the first or last code.
      - :doc:`notes/mismatch` (crossings, 100 samples each), ``make yield`` counting the dies at the
        end codes (:doc:`notes/model`)
-     - T27_STATUS
+     - met, no die of 1000 ends at code 0 or 127 at any corner or crossing, every die within 1.5 %
+       (worst 1.112 % where slow transistors meet low resistance, ``make yield`` on 6e1f238)
    * - T28
      - The model's lvt spread was scaled by a typed-in 0.706, figures typed into it came from older
        circuits, and Q2's shot noise was injected across R1.
      - medium
-     - T28_FIX
+     - The sources run holds copies of the sources and outputs with 1 mV more threshold on one strip
+       position each, and the amplifier run a copy per transistor, so the model takes measured
+       sensitivities (0.67 to 0.74 of gm/ID). Every typed-in scale and figure went, each device's
+       draw comes from the kit's own expression at its size, and Q2's shot noise sits at e2.
      - ``model`` bench, ``make yield``, ``tests/test_model.py``
-     - T28_STATUS
+     - met, agreement 0.033 to 0.047 % at the three corners, noise 13.60 against the bench's 13.70
+       pA/rtHz at tt (:doc:`notes/model`, :doc:`failures/model_threshold_sensitivity`)
