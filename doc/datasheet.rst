@@ -83,10 +83,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit f807cbd, on 2026-12-26 (637 s on
+Figures from the CI run of ``.ci/run`` on a clean clone of commit 5ebf4c9, on 2026-12-26 (1117 s on
 8 cores), worst over the three corners unless a corner is named. The figures marked M for the yield
-and the model's noise come from ``make yield`` on commit 2535518, whose circuit and model are those
-of f807cbd. Output B against output A comes from the run named in its row.
+and the model's noise come from ``make yield`` on commit 6e1f238, whose circuit is that of 5ebf4c9.
+Output B against output A comes from the run named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -99,72 +99,73 @@ of f807cbd. Output B against output A comes from the run named in its row.
    * - Output after trim
      - tt, 1.8 V, 27 C, code nearest 20.0 uA
      - within 1.5 %
-     - 0.21 %
+     - 0.03 %
      - X
    * - Output after trim
      - each corner at its own supply and temperature
      - within 1.5 %
-     - 0.21 % (tt)
+     - 0.07 % (ss_cold)
      - X
    * - Output after trim at 27 C and 1.8 V
      - -40 to 85 C, 1.71 and 1.89 V, 0.2 and 1.0 V out
      - within 1.5 %
-     - 0.68 % (ff_hot, 1.89 V, 1.0 V)
+     - 0.57 % (tt, 1.89 V, 1.0 V)
      - X
    * - Output after trim at 27 C, mismatch
      - -40 to 85 C, 1.71 and 1.89 V, 20 samples a corner
      - within 1.5 %
-     - 0.93 % (ff_hot, 1.89 V, sample 6)
+     - 0.91 % (ff_hot, 1.89 V, sample 3)
      - X
    * - Trim yield
      - 1000 dies a corner, trimmed by the search, -40 to 85 C, 0.2 and 1.0 V out
      - within 1.5 %
-     - 1000 of 1000 at each corner, worst 0.98 % (ff_hot); at the four crossings 1000 of 1000, worst 1.32 %
+     - 1000 of 1000 at each corner, worst 1.06 % (tt); at the four crossings 1000 of 1000, worst 1.11 %;
+       no die at code 0 or 127
      - M
    * - Output B against output A
-     - tt, code 32, 100 samples of the breakdown bench on commit ba9465c (mismatch note)
+     - tt, codes 4, 64 and 124, 100 samples of the breakdown bench on commit 1d0c4e0 (mismatch note)
      - none
-     - 0.144 % (1 sigma)
+     - 0.153, 0.126, 0.108 % (1 sigma)
      - X
    * - Output before trim
      - reset code, each corner
      - none
-     - 0.28 % (tt) to 15.9 % (ff_hot)
+     - 0.29 % (tt) to 15.9 % (ff_hot)
      - X
    * - Box temperature coefficient after trim
      - tt, -40 to 85 C
      - 40 ppm/C
-     - 21.5 ppm/C
+     - 21.6 ppm/C
      - X
    * - Line regulation after trim
      - ss_cold, 1.71 to 1.89 V, 0.2 and 1.0 V out
      - 0.5 %/V
-     - 0.055 %/V
+     - 0.054 %/V
      - X
    * - Output noise at 10 kHz after trim
      - tt, into the diode load
      - 15 pA/rtHz
-     - 13.73 pA/rtHz (model 14.24)
+     - 13.70 pA/rtHz (model 13.60)
      - X, M
    * - Start-up, both outputs within 1 % of final
      - from the supply crossing 1.71 V, ramps of 1 us, 30 us and 1 ms
      - 50 us
-     - 29.2 us (29.7 us over 10 mismatch samples a corner)
+     - 28.4 us (28.9 us over 10 mismatch samples a corner)
      - X
    * - Final output after start-up
      - smaller of the two outputs, with mismatch
      - 16 uA or more
-     - 19.87 uA
+     - 19.89 uA
      - X
    * - Trim range, half, relative to its centre
      - each corner
      - 15 % or more
-     - 15.51 % (ff_hot)
+     - 16.49 % (ff_hot)
      - X
    * - Trim step, largest
-     - each corner
+     - each corner, 20 mismatch samples; all 128 codes on the nominal die
      - 0.5 %
-     - 0.495 % (ss_cold)
+     - 0.334 % (ss_cold, sample 10)
      - X
    * - On-chip search against the best code
      - each corner, tester sink 20.0 uA, 100 pF
@@ -174,25 +175,25 @@ of f807cbd. Output B against output A comes from the run named in its row.
    * - Output at the code found by the search
      - each corner
      - within 1.5 %
-     - 0.21 % (tt)
+     - 0.07 % (ss_cold)
      - X, L in d_cosim
    * - Supply current, test mode off
      - tt, outputs included, after trim
      - 200 uA
-     - 191.7 uA
+     - 184.3 uA
      - X
    * - Loop phase margin, gain margin
-     - codes 0, 32 and 63, each corner
+     - codes 0, 64 and 127, each corner
      - 45 deg, 10 dB
-     - 62.2 deg (ff_hot), 12.9 dB (ss_cold)
+     - 62.4 deg (ff_hot), 12.7 dB (ss_cold)
      - X
    * - Model against the whole circuit
      - output current, -40 to 85 C, each corner
      - 0.2 %
-     - 0.048 % (ff_hot)
+     - 0.047 % (ff_hot)
      - M against X
    * - Trim logic, self-checking testbench
-     - 65523 checks, 256 dies, every out-of-order pin sequence
+     - 43938 checks, 256 dies, every out-of-order pin sequence, start before the clock
      - 0 failures
      - 0 failures
      - L
@@ -209,7 +210,7 @@ of f807cbd. Output B against output A comes from the run named in its row.
    * - Trim logic, worst setup and hold slack
      - slow and fast corners, 5 % derate, 200 kHz
      - 0 ns or more
-     - 1497.1 ns, 0.197 ns
+     - 1497.0 ns, 0.205 ns
      - L
 
 Supply current
@@ -384,7 +385,7 @@ Output A against the code at each corner's own supply and temperature (**X**).
 .. image:: figures/yield.png
 
 Worst error of each of 1000 dies a corner after its trim, from -40 to 85 C at 0.2 and 1.0 V out
-(**M**, ``make yield`` on commit 2535518).
+(**M**, ``make yield`` on commit 6e1f238).
 
 .. image:: figures/iref_core_layout.png
 

@@ -398,3 +398,36 @@ trimmed at 27 C and 1.8 V (``crossings/crossings.toml``, commit 1d0c4e0)::
 
 A step is 0.0518 uA, 0.26 % of 20 uA. Both crossings keep more than 3 sigma of their own spread
 inside the range, and the middle of their codes falls on 64, the reset code, so the base was kept.
+
+The trimmed bench at ss_cold, 1.71 V and 1.0 V out, 100 samples, was run again on the 7-bit
+outputs with the cascode-bias change, on commit 5ebf4c9 (same command as above). Every sample holds
+±1.5 %. The nominal die reads 0.421 %, against 0.676 % on the 6-bit outputs, because the trim's
+quantisation halved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 100 samples
+     - Mean
+     - Sigma
+     - Range
+   * - error after trim (%)
+     - 0.611
+     - 0.115
+     - 0.392 to 0.863 (sample 76)
+   * - box after trim (ppm/C)
+     -
+     - 6.6
+     - 18.5 to 56.2
+   * - B - A at the trimmed code (%)
+     -
+     - 0.148
+     - -0.420 to 0.345
+   * - lower code (trims to 20 uA less 45 nA)
+     - 114.7
+     - 1.75
+     - 110 to 119
+   * - error before trim (%)
+     - 12.19
+     - 0.37
+     - 11.27 to 13.20

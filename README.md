@@ -24,72 +24,73 @@ in test mode an on-chip successive-approximation search finds the code against a
 
 ## Results
 
-The table is the sign-off run of `.ci/run` on a clean clone of commit f807cbd, on 2026-12-26, 8
-cores, 637 s in all. The run of 3f5e64f (620 s), before the reversed-bus fault was planted, gave the
-same table. The core is the drawn core's extraction (capacitance only) in every bench that
-holds it, and every other block is a schematic. The drawn core's own configuration,
-`signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three corners, the planted
-open Q2 emitter caught). The whole circuit ended SIGNOFF OPEN: all 24 rows are met, and three of the
-four planted faults are caught (output B's code bus reversed, which breaks main at ss_cold and
-ff_hot, one Q3 unit's emitter left open in the drawn core, which breaks the model's agreement, and
-the search clearing the wrong bit, which breaks the logic's bench). The planted
-swapped-nodes fault is refused by main's operating-point check instead of failing its row with a
-value, which signoff does not count as a catch, so it stays listed in `signoff/pending` with that
-reason. The model's row holds the model against the whole circuit on transistors, and the logic
-rows come from Icarus and the routed block.
+The table is the sign-off run of `.ci/run` on a clean clone of commit 5ebf4c9, on 2026-12-26, 8
+cores, 1117 s in all, 307 tests passed. The core is the drawn core's extraction (capacitance only)
+in every bench that holds it, and every other block is a schematic. The drawn core's own
+configuration, `signoff/iref_core.toml`, ended SIGNOFF PASS (DRC, LVS, the core row at three
+corners, the planted open Q2 emitter caught). The whole circuit ended SIGNOFF PASS: all 24 rows are
+met, and all four planted faults fail their rows with a value (the amplifier's inputs swapped,
+main at tt 32.9 % on the latched state; output B's code bus reversed, main at ff_hot 28.0 %; one Q3
+unit's emitter left open in the drawn core, the model's agreement 6.75 %; the search clearing the
+wrong bit, 20910 failures of the logic's bench). The model's row holds the model against the whole
+circuit on transistors, and the logic rows come from Icarus and the routed block. The stretch box
+coefficient (21.6 ppm/C against 15) and the core's resistance record stay listed in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each output after trim, typical corner alone | at most 1.5 | 0.20766 | % | tt | 0.20766 | 0.20766 | met on the schematic |
-| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.20766 | % | tt | 0.016779 | 0.20766 | met on the schematic |
-| Each output before trim, at the reset code | no limit | 0.28298 | % | tt | 0.28298 | 15.935 | measured on the schematic (stretch) |
-| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.6815 | % | ff_hot vdd=1.89 vout=1.0 | 0.353 | 0.6815 | met on the schematic |
-| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 0.9295 | % | ff_hot vdd=1.89 sample 6 | 0.3045 | 0.9295 | met on the schematic |
-| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.5335 | % | tt vdd=1.71 vout=0.2 | 0.5335 | 16.198 | measured on the schematic (stretch) |
-| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 0.9235 | % | tt vdd=1.71 sample 1 | 0.192 | 17.544 | measured on the schematic (stretch) |
-| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 21.516 | ppm/C | tt | 21.516 | 21.516 | met on the schematic |
-| Box temperature coefficient after trim, stretch goal | at most 15 | 21.516 | ppm/C | tt | 21.516 | 21.516 | missed on the schematic (stretch) |
-| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.054568 | %/V | ss_cold vout=0.2 | 0.038489 | 0.054568 | met on the schematic |
-| Output current noise at 10 kHz by .noise, after trim | at most 15 | 13.73 | pA/rtHz | tt | 13.73 | 13.73 | met on the schematic |
-| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 29.165 | us | ff_hot ramp=1e-06 | 0 | 29.165 | met on the schematic |
-| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.931 | uA | ss_cold ramp=1e-06 | 19.931 | 20.041 | met on the schematic |
-| Start-up over mismatch, whose offset sign decides the release | at most 50 | 29.727 | us | ff_hot ramp=1e-06 sample 4 | 0 | 29.727 | met on the schematic |
-| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.866 | uA | ss_cold ramp=1e-06 sample 3 | 19.866 | 20.037 | met on the schematic |
-| Half of the trim range, relative to its centre | at least 15 | 15.513 | % | ff_hot | 15.513 | 15.578 | met on the schematic |
-| Largest step of one code, relative to the range's centre | at most 0.5 | 0.4948 | % | ss_cold | 0.49286 | 0.4948 | met on the schematic |
+| Each output after trim, typical corner alone | at most 1.5 | 0.032939 | % | tt | 0.032939 | 0.032939 | met on the schematic |
+| Each output after trim at the corner's own supply and temperature | at most 1.5 | 0.069781 | % | ss_cold | 0.018682 | 0.069781 | met on the schematic |
+| Each output before trim, at the reset code | no limit | 0.28627 | % | tt | 0.28627 | 15.933 | measured on the schematic (stretch) |
+| Each output after trim at 27 C, over -40 to 85 C, supply and output voltage | at most 1.5 | 0.566 | % | tt vdd=1.89 vout=1.0 | 0.3625 | 0.566 | met on the schematic |
+| Each output after trim at 27 C, over -40 to 85 C, supply and mismatch | at most 1.5 | 0.9115 | % | ff_hot vdd=1.89 sample 3 | 0.395 | 0.9115 | met on the schematic |
+| Each output before trim, over -40 to 85 C, supply and output voltage | no limit | 0.537 | % | tt vdd=1.71 vout=0.2 | 0.537 | 16.196 | measured on the schematic (stretch) |
+| Each output before trim, over -40 to 85 C, supply and mismatch | no limit | 0.816 | % | tt vdd=1.71 sample 1 | 0.1615 | 17.451 | measured on the schematic (stretch) |
+| Box temperature coefficient after trim, -40 to 85 C | at most 40 | 21.551 | ppm/C | tt | 21.551 | 21.551 | met on the schematic |
+| Box temperature coefficient after trim, stretch goal | at most 15 | 21.551 | ppm/C | tt | 21.551 | 21.551 | missed on the schematic (stretch) |
+| Output change from 1.71 to 1.89 V after trim | at most 0.5 | 0.054121 | %/V | ss_cold vout=0.2 | 0.037964 | 0.054121 | met on the schematic |
+| Output current noise at 10 kHz by .noise, after trim | at most 15 | 13.698 | pA/rtHz | tt | 13.698 | 13.698 | met on the schematic |
+| Both outputs within 1% of final after VDD crosses 1.71 V | at most 50 | 28.383 | us | ff_hot ramp=1e-06 | 0 | 28.383 | met on the schematic |
+| Smaller final output after a supply ramp, never resting at zero or at a false point | at least 16 | 19.938 | uA | ff_hot ramp=1e-06 | 19.938 | 19.993 | met on the schematic |
+| Start-up over mismatch, whose offset sign decides the release | at most 50 | 28.899 | us | ff_hot ramp=1e-06 sample 4 | 0 | 28.899 | met on the schematic |
+| Smaller final output over mismatch, never resting at zero or at a false point | at least 16 | 19.885 | uA | ff_hot ramp=1e-06 sample 2 | 19.885 | 20.021 | met on the schematic |
+| Half of the trim range, relative to its centre | at least 15 | 16.49 | % | ff_hot | 16.49 | 16.557 | met on the schematic |
+| Largest step of one code over mismatch, relative to the range's centre | at most 0.5 | 0.33389 | % | ss_cold sample 10 | 0.26895 | 0.33389 | met on the schematic |
 | Code found by the on-chip search against the best code | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Each output at the code that the on-chip search found | at most 1.5 | 0.20748 | % | tt | 0.016876 | 0.20748 | met on the schematic |
-| Supply current with test mode off, outputs included, after trim | at most 200 | 191.67 | uA | tt | 191.67 | 191.67 | met on the schematic |
-| Phase margin of the error amplifier loop | at least 45 | 62.235 | deg | ff_hot | 62.235 | 67.185 | met on the schematic |
-| Gain margin of the error amplifier loop | at least 10 | 12.918 | dB | ss_cold | 12.918 | 19.802 | met on the schematic |
-| Model against transistors, output current over -40 to 85 C | at most 0.2 | 0.04767 | % | ff_hot | 0.030073 | 0.04767 | met on the schematic |
+| Each output at the code that the on-chip search found | at most 1.5 | 0.069624 | % | ss_cold | 0.018631 | 0.069624 | met on the schematic |
+| Supply current with test mode off, outputs included, after trim | at most 200 | 184.33 | uA | tt | 184.33 | 184.33 | met on the schematic |
+| Phase margin of the error amplifier loop | at least 45 | 62.429 | deg | ff_hot | 62.429 | 67.373 | met on the schematic |
+| Gain margin of the error amplifier loop | at least 10 | 12.735 | dB | ss_cold | 12.735 | 19.545 | met on the schematic |
+| Model against transistors, output current over -40 to 85 C | at most 0.2 | 0.046571 | % | ff_hot | 0.033146 | 0.046571 | met on the schematic |
 | Self-checking bench of the trim logic | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing violations of the trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1497.1 | ns | tt | 1497.1 | 1497.1 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1974 | ns | tt | 0.1974 | 0.1974 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1497 | ns | tt | 1497 | 1497 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.205 | ns | tt | 0.205 | 0.205 | met |
 
 Figures of the same design outside the rows, each from the run named:
 
-- Trim yield of the model: 1000 of 1000 dies within 1.5 % at tt, ss_cold and ff_hot (worst 0.98 %)
-  and at each of the four crossings (worst 1.32 %), 276 dies at code 63 where fast transistors meet
-  high resistance (`make yield` on commit 2535518, the circuit and model of f807cbd,
-  `doc/notes/model.rst`).
-- The model's noise at 10 kHz: 14.24 pA/rtHz at tt against the noise bench's 13.73 (same runs).
-- Output B against output A: 0.144 % (1 sigma) over 100 samples of the breakdown bench at tt and
-  code 32 on commit ba9465c, and 0.176 % at the trimmed codes near 60 of ss_cold
-  (`doc/notes/mismatch.rst`).
-- 100 samples of the trimmed bench at ss_cold, 1.71 V, 1.0 V out, on commit ba9465c: worst 1.020 %,
-  spread 0.141 % (1 sigma), every sample within 1.5 % (same note).
+- Trim yield of the model: 1000 of 1000 dies within 1.5 % at tt, ss_cold and ff_hot (worst 1.06 %)
+  and at each of the four crossings (worst 1.11 %), and no die at code 0 or 127 anywhere
+  (`make yield` on commit 6e1f238, the circuit of 5ebf4c9, `doc/notes/model.rst`).
+- The model's noise at 10 kHz: 13.60 pA/rtHz at tt against the noise bench's 13.70 (same runs).
+- Output B against output A: 0.153, 0.126 and 0.108 % (1 sigma) at codes 4, 64 and 124, over 100
+  samples of the breakdown bench at tt on commit 1d0c4e0 (`doc/notes/mismatch.rst`).
+- 100 samples of the trimmed bench at ss_cold, 1.71 V, 1.0 V out, on commit 5ebf4c9: worst 0.863 %,
+  mean 0.611 %, spread 0.115 % (1 sigma), every sample within 1.5 % (same note).
+- Supply current at every corner and at the first and last codes: 184.3 uA at tt, 166.9 uA at
+  ss_cold, 208.2 uA at ff_hot, 156.2 to 222.1 uA at the end codes (`signoff sim` on a90d004, the
+  circuit of 5ebf4c9, `doc/datasheet.rst`).
 - Output change from 0.2 to 1.0 V out at 1.71 V, nominal die: 0.012 to 0.071 % over tt, ss and ff
-  at -40 and 85 C (`doc/failures/mirror_compression_stacked.rst`).
-- VDS above VDSAT, line bench: core sources 180 mV at ss_cold and 191 mV at ff_hot, Q3 bias 178 and
-  188 mV, amplifier tail 199 and 120 mV, mirror bases 97 to 122 mV (this run at ss_cold, and
-  `signoff sim signoff/iref.toml line --corner ff_hot --at vout=0.2,1.0` on 3f5e64f at ff_hot, the
-  circuit of f807cbd).
-- Capacitance on vg: 61.3 to 71.2 pF at codes 63 to 0 (loop bench, this run).
+  at -40 and 85 C, on the 6-bit outputs with the same cascodes and switches
+  (`doc/failures/mirror_compression_stacked.rst`).
+- VDS above VDSAT, line bench at ss_cold (this run) and ff_hot (`signoff sim signoff/iref.toml line
+  --corner ff_hot --at vout=0.2,1.0` on 5ebf4c9): core sources 180 and 191 mV, Q3 bias 178 and
+  188 mV, amplifier tail 199 and 120 mV, output bases 113 and 97 mV. The output cascodes keep 219 mV
+  at ss_cold and 6 mV at ff_hot with 1.0 V out at 1.71 V, where the bases keep their room instead.
+- Capacitance on vg: 61.1 to 70.9 pF at codes 127 to 0 (loop bench, this run).
 - Every block works at the four crossings of the ranges, and the search ends on the best code there
-  (`doc/notes/crossings.rst`, runs on 6ee52ec and c7a3330, the circuit of f807cbd).
+  (`doc/notes/crossings.rst`, runs on 031aa89 and a90d004).
 - Wiring of the drawn core: 3.0 ohm in R1's loop, 52.5 and 50.6 ohm in the R2 legs, 4.8 and 4.4 ohm
   in the R3 legs, 0.29 ohm in Q3's emitter path (`python3 layout/draw_core.py`). The resistance
   extraction reads the branch 0.33 to 0.41 % under the capacitance-only core, from the devices' own
@@ -246,7 +247,7 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
 `*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
-f807cbd it took 637 s on 8 cores, against the 25 min that the project holds it to.
+5ebf4c9 it took 1117 s on 8 cores, against the 25 min that the project holds it to.
 
 ## Documents
 
