@@ -327,9 +327,8 @@ it stands. "Open" cases are listed in ``signoff/pending``.
        the seven kinds of carry over samples. trim_step is judged over 20 samples at every corner.
      - ``trim`` at every corner with 20 samples, ``tests/test_measure.py`` and
        ``tests/test_post.py`` (carry figures), :doc:`failures/trim_step_mismatch`
-     - met, largest step over 20 samples 0.341 % at ss_cold, 0.312 % at ff_hot and 0.300 % at tt
-       (two samples, ``signoff sim`` on the commits of the 7-bit outputs); the clean-clone CI run is
-       named in the README
+     - met, largest step over 20 samples a corner 0.334 % (ss_cold, sample 10), half range 16.49 %
+       or more (clean-clone CI run of 5ebf4c9)
    * - T24
      - Supply current held only on the nominal die at tt (191.7 uA), and the cascode bias ran its
        diode at four times its reference only to pull vcas down at power-up.
@@ -341,9 +340,9 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - ``current`` at tt (with the first and last codes), ``startup`` over mismatch at every corner
        and ramp
      - met, 184.3 uA at tt against 191.7 uA before (aim 185 uA), the pull-down off at 0.08 pA (tt)
-       and 3.1 pA (ff_hot); start-up within 29.7 us over 10 samples a corner at every ramp, one
-       injector turn-on and release in every run; supply at every corner and end code in the
-       datasheet
+       and 3.1 pA (ff_hot); start-up within 28.9 us over 10 samples a corner and both ramps, one
+       injector turn-on and release in every run (clean-clone CI run of 5ebf4c9); supply at every
+       corner and end code in the datasheet
    * - T25
      - A latched state inside the rails (swapped amplifier inputs) was refused as off balance, so the
        planted fault gave no value.
