@@ -29,7 +29,7 @@ it stands. "Open" cases are listed in ``signoff/pending``.
      - Input pair of 1000 um2 each, low-gm load, R2 legs 2 um wide, unit of 0.495 %, reset code
        centred on the extreme corners. The tap gain is 6.3 %/mV, not the 2 to 3.5 %/mV of the plan.
      - ``sensitivity`` bench (tap gain), ``accuracy_mismatch`` rows, see
-       :doc:`notes/tap_gain`, and the model's 1000-die yield counting dies at code 0 or 63
+       :doc:`notes/tap_gain`, and the model's 1000-die yield counting dies at the first or last code
        (:doc:`notes/model`)
      - fixed by the change of T1, node gain 3.45 %/mV with four Q1 units. accuracy_mismatch is
        met, see T1. The yield holds every die at the corners and crossings, with the core sources
