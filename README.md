@@ -247,7 +247,12 @@ The crossings of the ranges (`crossings/crossings.toml`) are a configuration of 
 `.ci/run` installs the packages, builds the tables, netlists, logic and the core's layout, runs
 `make test`, then `signoff run` with `-j $(nproc)` on every configuration in `signoff/` (the
 `*.toml` files there that are not limits files), and prints `signoff/pending`. On a clean clone of
-5ebf4c9 it took 1117 s on 8 cores, against the 25 min that the project holds it to.
+5ebf4c9 it took 1117 s on 8 cores, against the 25 min that the project holds it to. A second
+clean-clone run on 87394c9, whose changes since are documents only, gave the same table in 1446 s,
+so the margin is small. Its longest single run is the model bench at ss_cold (320 s): its sources
+deck holds about 1400 kit device instances, and loading them under signoff's ngbehavior=hsa takes
+most of its time (the same deck loads in seconds without it, but reads up to 0.1 % apart, so the
+bench keeps signoff's setting).
 
 ## Documents
 
